@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was read against the specification alone, by reviewers who had no part in it, in four passes:
+ordinary operation, limits and mode changes, the budgets, and one pass across all three. A second reading of
+the revised plan added S1 to S3. Each finding below was worked as a concrete case, and the plan carries its fix.
+No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 34 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - At ss_cold the tank sits near 0.95 V. An injection nfet with its drain and source there needs a gate
+       near 1.84 V, above the 1.71 V supply, so injection stops and the lock rows fail at ss_cold.
+     - Drain and source are AC-coupled to coil 1 and returned to avss through res_high_po, so vinj is one
+       V_GS from a single-device replica. The pairs hold the tank at or below 0.85 V at ss_cold.
+     - The ss_cold operating point of the injection device in doc/cells/khor_bias.rst; lock_sens and
+       lock_band at ss_cold.
+   * - R2
+     - blocker
+     - Shorting the filter resistors adds no current. iref alone slews vbn in about 16 ns at ss_cold, and
+       core_en then dumps 1.9 pC from the tail gate onto vbp, so the tail is still off when fast_charge ends.
+     - Boost legs of about ten times the diode current drive vbn and vbp while fast_charge is high. The tail
+       gate stays on vbp and core_en closes a series switch.
+     - bias_start at every corner; wake_lock.
+   * - R3
+     - blocker
+     - With iref parked on avss in power-down, a bench source fed from avdd draws 50 uA, five times the
+       power-down limit, and a source on its own rail would hide it.
+     - Every bench feeds iref from a pfet source on avdd. In power-down a pfet pulls iref to avdd, leaving
+       that source no headroom.
+     - powerdown at every corner, with that source.
+   * - R4
+     - major
+     - ready at cycle 9 came exactly at the planned worst start-and-lock time. A short low pulse on en after
+       ready cleared only the outputs, so ready came back with the tank dead.
+     - en low clears the synchroniser, the counter and the outputs. ready comes at cycle 11, 60 to 65 ns
+       after en.
+     - wake_ready; the logic bench's cases for a short pulse on en, en falling at each cycle and a stopped
+       clock (not built yet, on signoff/pending).
+   * - R5
+     - major
+     - A 20-cycle judgement read a 1 MHz beat, and an input 1 to 2% outside the lock range, as locked on 44 to
+       68% of run ends.
+     - The phase must stay within 10 degrees of its final value from the lock time to the end of a record of
+       at least 100 output cycles, and its fitted slope over the last 50 cycles must be under 0.1 degrees
+       per ns.
+     - tests/lock.test: a 1 MHz beat and an Adler slip one per cent outside the edge, ending where it slips
+       slowest, both read unlocked.
+   * - R6
+     - major
+     - A 15% range at 0 dBm leaves +-2.4% at -10 dBm, less than the 2.85% that a trim residue can leave at
+       4.8 GHz.
+     - The injection is sized for +-3% at -10 dBm at every corner, at least 19% at 0 dBm.
+     - lock_sens at every corner; the edges bench at typical.
+   * - R7
+     - major
+     - divide ran on band 00. At ff_hot the MIM is 11% low, so 4.8 GHz lies 8% below 2 f0.
+     - divide uses band 01, the documented default.
+     - divide at every corner.
+   * - R8
+     - major
+     - The DC-coupled output stage put 0.2 to 0.5 pF on coil 2, most of it switched by out_en, moving 2 f0
+       by 5 to 12% and the trim with it.
+     - A tailed common-source pair with AC-coupled gates biased from vob, its tail switched by out_en, and a
+       fixed MIM on coil 1 to match. Trim runs with out_en high.
+     - swing at every corner; the trim in the lock bench; startup prints the shift of 2 f0 with out_en.
+   * - R9
+     - minor
+     - The lock bench's runs and the drawn core's own configuration were left out of the CPU budget.
+     - One run for each LO case, spread over the cores.
+     - The wall time that .ci/run prints.
+   * - S1
+     - major
+     - lock_band and lock_sens bind on the extracted core, but the plan judged them only with schematic leaf
+       cells. A layout that detunes coil 1 or weakens the injection would pass.
+     - Once khor_core has its layout key in the models configuration, the lock bench simulates the
+       extracted core in every lock case. Until then both rows stay on signoff/pending.
+     - Not built yet: the drawn core is on signoff/pending.
+   * - S2
+     - major
+     - The LO pins' DC level was undefined. A ground-referenced 50 Ohm source would pull vcmi down, and series
+       capacitors added by a user would have to be charged from vcmi at each enable.
+     - khor_inbuf has its own cap_mim_m3_1 coupling capacitors and a floating termination with a MIM to avss
+       at its centre tap, and biases the pair's gates from vcmi through res_high_po. The pins carry no DC
+       current and accept any DC level from 0 V to avdd. Every bench drives them from a ground-referenced
+       source.
+     - wake_lock and lock_sens, whose LO source is ground-referenced.
+   * - S3
+     - major
+     - With en tied high the sequencer is never reset at power-up and may start with ready high and the bias
+       off.
+     - en must be held low until avdd and dvdd are valid. The port table in README.md says so.
+     - The logic bench's power-up case (not built yet, on signoff/pending).
+
+The first review also noted that k = 0.6 places the odd mode of the transformer near the LO frequency. Symmetric
+injection couples 2f only in common mode, and the odd mode's parallel resistance is about a quarter of the wanted
+mode's, so the odd mode stays quiet as long as the injection and layout stay symmetric. Off pfets with
+L = 0.15 um leak about 36 nA/um at ff_hot, so pfets that are off in power-down use L of 0.35 um or more.
