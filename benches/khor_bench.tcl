@@ -246,10 +246,12 @@ proc ::khor::bench::wake {record} {
         }
         dict set figures swing_mv [expr {500.0 * ($high - $low)}]
     }
+    if {$ready ne ""} {
+        dict set figures ready_ns [expr {($ready - $en) * 1e9}]
+    }
     if {[dict get $result locked]} {
         dict set figures lock_ns [expr {([dict get $result lock_time] - $en) * 1e9}]
         if {$ready ne ""} {
-            dict set figures ready_ns [expr {($ready - $en) * 1e9}]
             dict set figures ready_margin_ns [expr {($ready - [dict get $result lock_time]) * 1e9}]
         }
     }

@@ -132,7 +132,7 @@ mult=1}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l38 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1600 290 0 0 {name=l39 sig_type=std_logic lab=inj_p}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l40 sig_type=std_logic lab=avss}
-T {340 ohm, DC level near 1.3 V; a larger load gains little at 4.8 GHz} 1560 305 0 0 0.2 0.2 {}
+T {340 ohm, output DC near 1.3 V, pair clear of triode at ss_cold} 1560 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 1920 260 0 0 {name=RL2
 L=4.6
 model=res_high_po_5p73

@@ -2,15 +2,20 @@ khor_bias
 =========
 
 The bias cell turns the 50 uA reference at iref into the five bias voltages of the divider. iref flows into
-MN0, a single 2.5/0.5 um nfet finger at 20 uA/um whose gate sits 0.49 V above its drain (RLN). Two copies of
-MN0 sink 100 uA from the vbp diode MPV, and two copies of MPV feed 200 uA into the vbn diode MNV. MPV and MNV
-are single 10 um fingers, the finger width of the core tail and of the nfet tails, because the kit's models
-give a 2.5 um finger about 10% less current per um than a 10 um finger at the same V_GS. For the same reason
-every copy in a current ratio is a separate instance of the same device, never a wider multi-finger one.
+MN0, a single 2.5/0.5 um nfet finger at 20 uA/um. Four copies of MN0 sink 200 uA from the vbp diode (MPVA and
+MPVB), and two copies of that diode (MPV1A, MPV1B) feed 200 uA into the vbn diode MNV. The vbp and vbn diodes
+are single 10 um fingers, the finger width of the core tail and of the nfet tails. The kit's models give a
+2.5 um finger about 10% less current per um than a 10 um finger at the same V_GS, so every device in a
+current ratio is a separate instance of the same finger, never a wider multi-finger device.
 
-Each diode has a level-shift resistor between its drain and its gate. MPV then runs at about the core tail's
-V_SD and MNV at about 0.4 V, near the tails' V_DS. vbn and vbp are the diode nodes themselves, with no series
-filter resistor. vbn carries a 2 pF cap_mim_m3_1 to avss and vbp a 0.4 pF one to avdd.
+Each diode has a level-shift resistor between its drain and its gate, so it runs at the V_DS of the devices
+that copy it. MNV sits at about 0.4 V, near the tails' V_DS, and the vbp diode at about the core tail's V_SD.
+The vbp node is at 0.27 V at ss_cold, which would put a copy of MN0 there close to triode. Three of the four
+copies therefore sink from the vbp diode's drain (xp3, 0.68 to 1.01 V) and only the fourth, which carries the
+level-shift current through RLV2, sits on vbp. MN0's own 0.17 V level shift puts it at 0.75 V, between the two.
+
+vbn and vbp are the diode nodes themselves, with no series filter resistor. vbn carries a 2 pF cap_mim_m3_1
+to avss and vbp a 0.4 pF one to avdd.
 
 Ports
 -----
@@ -33,38 +38,46 @@ vcmi        out    input pair gate bias
 Boost
 -----
 
-While fast_charge is high, each of vbn, vbp and the vcmi leg gets a boost source and a boost clamp. Each is
-an exact multiple of the node's own 1x leg, built from the same devices and level-shift resistor units in
-parallel. The node then lands on its settled value during the boost, and nothing is left to settle after it.
+While fast_charge is high, vbn, vbp and the vcmi leg each get a boost source and a boost clamp. Both are
+built from the node's own 1x devices and level-shift resistor units in parallel, in the same ratio as the 1x
+leg. The node then lands on its settled value during the boost, and the 1x leg has nothing left to do when
+the boost stops.
 
-=========== ================================= ==================================== =======
-Node        Boost source                      Clamp                                Current
-=========== ================================= ==================================== =======
-vbn         10 copies of MPV on vbp           5 copies of MNV with 5 RLV units     1 mA
-vbp         10 copies of MN0 on nref          5 copies of MPV with 5 RLV2 units    500 uA
-vcmi leg    8 copies of MPF2A on vbp          4 copies of MNC, RSC and MNCT        800 uA
-=========== ================================= ==================================== =======
+=========== ==================================== ===================================== =======
+Node        Boost source or sink                 Clamp                                 Current
+=========== ==================================== ===================================== =======
+vbn         10 copies of MPV1A on vbp            5 copies of MNV with 5 RLV units      1 mA
+vbp         8 copies of MN0, 6 of them at the    4 copies of MPVA with 2 RLV2 units    400 uA
+            clamp drain
+vcmi leg    8 copies of MPF2A on vbp             4 copies of MNC, RSC and MNCT         800 uA
+=========== ==================================== ===================================== =======
 
-The boost sources on vbp are gated at their gates (MNG0, MPG0) on the undelayed fast_charge edge, while the
-clamps open on fc_d, two inverters later. MPG0 must be strong (20 um). With a weak pull-up the 1 mA source
-kept running for about 1 ns after the clamp had let go, and vbn overshot by 70 mV. The clamp switches sit
-below the level-shift resistors, where they have 1.3 V or more of gate drive at 1.71 V, and are kept small
-because their channel charge lands on vbn and vbp when they open.
+The pfet sources are gated at their gates (MNG0, MPG0) on the undelayed fast_charge edge, and the clamps
+open on fc_d, two inverters later. MPG0 must be strong (20 um). With a 4 um pull-up the 1 mA source kept
+running for about 1 ns after the clamp had let go, and vbn overshot by 70 mV. The clamp switches sit below
+the level-shift resistors, where they have 1.3 V or more of gate drive at 1.71 V. They are kept small because
+their channel charge lands on vbn and vbp when they open.
+
+The vbp sink is too weak to pull vbp and the 1 pF of boost source gates on it down from avdd quickly. A slew
+helper (MNH3) therefore pulls vbp down while fast_charge is high and vbp is above about 0.9 V, as sensed by
+two inverters. It is off well before vbp reaches its settled value (0.27 to 0.62 V), so it does not change
+where the node lands.
 
 The vcmi leg is boosted because vcmi must charge the 1 pF of input coupling capacitors in khor_inbuf. Before
-it was, vcmi took more than 30 ns, and the inbuf tail node rose slowly with it. That tail is 150 um wide and sat in
-triode, so its gate-drain capacitance dragged vbn along for the whole time.
+it was, vcmi took more than 30 ns, and the inbuf tail node rose slowly with it. That tail is 150 um wide and
+sat in triode, so its gate-drain capacitance dragged vbn along the whole time.
 
 The 2 pF on vbn is there for out_en. The output stage tail's drain sits at avss while out_en is low and jumps
-to about 0.3 V when it rises, and the charge it couples into vbn moved the tail current by 3.4% at tt with
-only 0.4 pF on vbn.
+to about 0.3 V when it rises. With only 0.4 pF on vbn the charge it couples in moved the tail current by 3.4%
+at tt.
 
 Power-down
 ----------
 
 With bias_en low, nref, vbn, vinj, vob and vcmi are pulled to avss, vbp to avdd, and MPIU pulls iref to avdd.
 The series switch MPIS opens, so the iref source has no headroom and draws nothing. Every pfet that is off in
-power-down has L of 0.35 um or more, including the fc_d inverter's pfet.
+power-down has L of 0.35 um or more, including the fc_d inverter's pfet and the first inverter of the slew
+helper.
 
 Replicas
 --------
@@ -72,39 +85,42 @@ Replicas
 vinj is the V_GS of one nfet_01v8_lvt (MNI, W = 2, L = 0.15) at 40 uA/um, fed by an 80 uA pfet mirror.
 vob is a W = 3 output device at 50 uA/um on a tail replica that is 20% wide, lifted 0.3 V by a 2 kOhm
 resistor. vcmi is the same arrangement for the input pair, with a W = 6 device, a 1 kOhm lift and a single
-10 um finger tail replica, fed with 200 uA by two copies of MPV.
+10 um finger tail replica, fed with 200 uA by two copies of MPVA.
 
 Simulation results
 ------------------
 
 Every figure is from the schematic with the kit's models, at tt (1.8 V, 27 C), ss_cold (ss, res and cap high,
-1.71 V, -40 C) and ff_hot (ff, res and cap low, 1.89 V, 85 C). khor_core and khor_band were not yet in the
-project, so the runs used a scratch copy of the core designer's working khor_core and khor_band netlists. The
-figures must be rerun once the real cells land.
+1.71 V, -40 C) and ff_hot (ff, res and cap low, 1.89 V, 85 C).
 
 ========================================================= ======== ======== ========
 Run                                                       tt       ss_cold  ff_hot
 ========================================================= ======== ======== ========
-biasstart settle_ns (limit 20)                            15.07    15.10    15.09
-vbn, 100/0.5 um tail at V_DS = 0.4 V, operating point     1966 uA  1820 uA  2049 uA
-vbp, 250/0.5 um tail at V_SD = 0.9 V, operating point     2465 uA  2302 uA  2561 uA
+biasstart settle_ns (limit 20), signoff sim               15.25    15.35    15.07
+vbn, 100/0.5 um tail at V_DS = 0.4 V (design 2000 uA)     1955 uA  1857 uA  2016 uA
+vbp, 250/0.5 um tail at V_SD = 0.9 V (design 2500 uA)     2451 uA  2345 uA  2522 uA
 iref delivered by the bench's pfet source                 49.2 uA  48.5 uA  49.7 uA
-Power-down current on avdd, bias cell with its iref source            0.88 nA
-Power-down current on avdd, inbuf, core and band                      0.27 nA
+Power-down current on avdd, bias cell with its iref source                   1.0 nA
+Power-down current on avdd, inbuf, core and band                             0.27 nA
+Injection overdrive, vinj minus the lvt threshold                  0.143 V
 ========================================================= ======== ======== ========
 
-The tail figures come from operating points of khor_bias alone with bias_en high and fast_charge low, design
-2000 uA and 2500 uA. The power-down figures come from a 40 ns transient at ff_hot with every control low and
-the LO pins at 0 V through 50 Ohm, averaged from 20 to 40 ns. The bias cell draws about 0.86 mA at tt when
-enabled, iref included.
+settle_ns comes from `signoff sim signoff/khor.toml biasstart` with the project's khor_core and khor_band.
+The other rows come from scratch decks that include the same schematics. The tail figures are operating
+points of khor_bias alone with bias_en high and fast_charge low. Relative to the iref that arrives, the tails
+are within 0.7% at tt, 4.3% low at ss_cold and 1.4% high at ff_hot. The power-down figures are averages from
+20 to 40 ns of a 40 ns transient at ff_hot with every control low and the LO pins at 0 V through 50 Ohm. The
+overdrive is from an ss_cold transient of the whole khor_analog with all controls high, with a test
+nfet_01v8_lvt (W = 2, L = 0.15) at V_GS = vinj and V_DS = 0.05 V (vinj 0.866 V, threshold 0.723 V). The bias
+cell draws 0.95 mA at tt when enabled, iref included.
 
 Open items
 ----------
 
-- At ss_cold the tails run 9% low, 6% of it in the cell (the rest is iref). The two copies of MN0 that feed MPV
-  sit at V_DS = vbp = 0.27 V there, near triode, against 0.43 V for MN0. A cascode is not possible at that
-  level. Feeding the copies at MPV's drain and splitting the level-shift current off would halve the error.
-- settle_ns is now set by the small dip on vbn when the boost releases and by the out_en step. The output
-  stage could remove the second one by steering its tail current to avdd while out_en is low, instead of
-  opening a series switch, so that the tail never leaves saturation.
-- The injection overdrive at ss_cold has not been rerun since the bias changed.
+- settle_ns sits just above 15 ns. What is left is a dip of about 9% on vbn when the boost releases, which
+  then recovers through the vbp and vbn diodes in about 4 ns. Switching the boost devices at their gates
+  instead of their drains was tried and made it worse, because the gate switches were too slow to keep the
+  clamp ratio during the boost.
+- The output stage could remove the out_en step on vbn by steering its tail current to avdd while out_en is
+  low, instead of opening a series switch, so that the tail never leaves saturation.
+- At ss_cold the copy of MN0 on vbp and the pfet copies at lower V_SD still leave the tails 4.3% low.

@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix. Figures are from the schematic unless a note says
+otherwise.
+
+Core tail current 27% low
+   The bias replicas used 1 um fingers and the core tail 10 um fingers. On the kit's models the narrow-width
+   effect moves V_GS by 30 to 50 mV between the two. Every replica now has the finger width of the device it
+   biases.
+
+Core enable switch dropped 0.84 V
+   The series pfet that core_en closes was 60 um wide at L = 0.35 um. It is now 360 um wide and drops under
+   0.1 V.
+
+Injection device killed the swing
+   A 10 um lvt injection device biased on loaded coil 1 until the tank swing fell to 0.29 V. The device and its
+   bias were sized again from the locking-range analysis.
+
+Two steady states after core_en
+   With 5.8 pF coupling capacitors and 20 kOhm returns, the injection device's drain and source took about
+   116 ns to settle after core_en. While they were unsettled the device stayed off, and the core could land at
+   0.44 V or 0.88 V of swing depending on how it was enabled. The coupling is now 1.5 pF with 3 kOhm returns
+   (4.5 ns).
+
+Bias boost stalled behind the filter
+   The boost legs were mirrored from the reference node, which itself charged vbn's filter capacitor through the
+   filter resistor, so the boost took about 100 ns. vbn and vbp now have their own diodes, and the reference
+   nodes settle in about 3 ns.
+
+Parallel resistors given with m=
+   The kit's res_high_po subcircuit ignores m= and mult=, so a clamp resistor meant as ten in parallel was one,
+   and the termination came out at 149 Ohm a side. Parallel resistors are separate instances.
+
+Kick on vbn when fast_charge fell
+   A weak inverter on fast_charge switched the boost legs apart, so one leg ran alone and kicked vbn up by
+   0.6 V. The switches are buffered by two inverters and sit where an nfet has full gate drive, and the boost
+   source is turned off on the undelayed edge.
+
+Switch drop moved every bias
+   Source switches placed in the vbn and vbp diodes, to match the boost switches, shifted both nets for every
+   user (vbp by 40%). They were removed.
+
+Oscillation dies once vinj settles
+   In the whole circuit (divide and lock benches, tt) the tank reached full swing by 30 ns and then decayed to
+   nothing by 90 ns, with the LO on and off. vinj from the bias replica settled to 0.79 V while the first-cut
+   core had been sized for 0.45 V, so the 30 um injection device ended up strongly on across coil 1.
