@@ -4,7 +4,7 @@
 * inductance. The cross couplings (ks between halves on the same side, kx between
 * opposite halves) give k = (ks + kx) / (1 + kh) between the whole coils, which
 * sets the wanted mode at L (1 + k) and the odd mode at L (1 - k).
-.subckt khor_xfmr c1p c1n ct1 c2p c2n ct2 sub lcoil=3n k=0.6 q=10 fq=2.4g csub=20f
+.subckt khor_xfmr c1p c1n ct1 c2p c2n ct2 sub lcoil=6n k=0.75 q=10 fq=2.4g csub=20f
 .param kh=0.5
 .param lhalf={lcoil/(2*(1+kh))}
 .param rhalf={6.283185*fq*lcoil/q/2}

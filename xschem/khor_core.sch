@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 20 -1230 0 0 {name=l18 sig_type=std_logic lab=c1p}
 C {devices/lab_pin.sym} -20 -1200 0 0 {name=l19 sig_type=std_logic lab=c1n}
 C {devices/lab_pin.sym} 20 -1170 0 0 {name=l20 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 20 -1200 0 0 {name=l21 sig_type=std_logic lab=avss}
-T {W = 48 keeps the tank common mode, one V_GS at 0.63 mA, at or under 0.85 V at ss_cold} 40 -1150 0 0 0.2 0.2 {}
+T {W = 48 keeps the tank common mode, one V_GS at 1 mA, at or under 0.85 V at ss_cold} 40 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -1200 0 0 {name=MA2
 L=0.15
 W=48
@@ -88,11 +88,11 @@ C {devices/lab_pin.sym} 700 -1200 0 0 {name=l31 sig_type=std_logic lab=c2p}
 C {devices/lab_pin.sym} 740 -1170 0 0 {name=l32 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 740 -1200 0 0 {name=l33 sig_type=std_logic lab=avss}
 T {tank capacitors} 1000 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -1200 0 0 {name=CT1 model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -1200 0 0 {name=CT1 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -1230 0 0 {name=l34 sig_type=std_logic lab=c1p}
 C {devices/lab_pin.sym} 1000 -1170 0 0 {name=l35 sig_type=std_logic lab=c1n}
-T {sets 2 f0 near 5.0 GHz at band code 00 with 3 nH and k = 0.6} 1040 -1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -1200 0 0 {name=CT2 model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
+T {sets 2 f0 near 4.74 GHz at band code 01 with 6 nH and k = 0.75} 1040 -1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -1200 0 0 {name=CT2 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -1230 0 0 {name=l36 sig_type=std_logic lab=c2p}
 C {devices/lab_pin.sym} 1240 -1170 0 0 {name=l37 sig_type=std_logic lab=c2n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -1200 0 0 {name=CM1 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
@@ -105,8 +105,8 @@ C {devices/lab_pin.sym} 1720 -1170 0 0 {name=l41 sig_type=std_logic lab=avss}
 T {tail and enable switch} 0 -950 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -850 0 0 {name=MT
 L=0.5
-W=250
-nf=25
+W=400
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 20 -880 0 0 {name=l42 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} -20 -850 0 0 {name=l43 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -820 0 0 {name=l44 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 -850 0 0 {name=l45 sig_type=std_logic lab=avdd}
-T {2.5 mA at 10 uA/um from vbp} 40 -800 0 0 0.2 0.2 {}
+T {4 mA at 10 uA/um from vbp, keeps the swing near 0.5 V with MI loading coil 1} 40 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -850 0 0 {name=MS
 L=0.35
 W=360
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 260 -880 0 0 {name=l46 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 -850 0 0 {name=l47 sig_type=std_logic lab=core_enb}
 C {devices/lab_pin.sym} 260 -820 0 0 {name=l48 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 260 -850 0 0 {name=l49 sig_type=std_logic lab=avdd}
-T {under 0.1 V drop at 2.5 mA; L = 0.35 because it is off in power-down} 280 -800 0 0 0.2 0.2 {}
+T {L = 0.35 because it is off in power-down} 280 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -850 0 0 {name=MIP
 L=0.15
 W=2
@@ -173,8 +173,8 @@ C {devices/lab_pin.sym} 740 -850 0 0 {name=l57 sig_type=std_logic lab=avss}
 T {injection} 0 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -500 0 0 {name=MI
 L=0.15
-W=30
-nf=6
+W=24
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 20 -530 0 0 {name=l58 sig_type=std_logic lab=inj_d}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l59 sig_type=std_logic lab=inj_g}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l60 sig_type=std_logic lab=inj_s}
 C {devices/lab_pin.sym} 20 -500 0 0 {name=l61 sig_type=std_logic lab=avss}
-T {W = 30 and vinj below threshold gave the widest lock range at tt without quenching the tank} 40 -450 0 0 0.2 0.2 {}
+T {2 um fingers, the width of the vinj replica. A wider MI loads coil 1 more than the pairs can make up} 40 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -500 0 0 {name=CI1 model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -530 0 0 {name=l62 sig_type=std_logic lab=c1p}
 C {devices/lab_pin.sym} 240 -470 0 0 {name=l63 sig_type=std_logic lab=inj_d}
@@ -203,7 +203,7 @@ mult=1}
 C {devices/lab_pin.sym} 720 -530 0 0 {name=l66 sig_type=std_logic lab=inj_d}
 C {devices/lab_pin.sym} 720 -470 0 0 {name=l67 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 700 -500 0 0 {name=l68 sig_type=std_logic lab=avss}
-T {DC return to avss, 4.5 ns with CI1 so the taps settle soon after core_en, 6 kOhm across coil 1} 760 -450 0 0 0.2 0.2 {}
+T {3 kOhm return to avss, 4.5 ns with CI1} 760 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 960 -500 0 0 {name=RI2
 L=5.3
 model=res_high_po_0p69
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 940 -500 0 0 {name=l71 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -500 0 0 {name=CG1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -530 0 0 {name=l72 sig_type=std_logic lab=inj_p}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l73 sig_type=std_logic lab=inj_g}
-T {0.4 pF, several times the gate capacitance, about 60 fF load on inj_p} 1240 -450 0 0 0.2 0.2 {}
+T {0.4 pF, about 10 times the MI gate} 1240 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1440 -500 0 0 {name=RG1
 L=20
 model=res_high_po_0p35
@@ -227,8 +227,8 @@ C {devices/lab_pin.sym} 1420 -500 0 0 {name=l76 sig_type=std_logic lab=avss}
 T {gate bias from vinj} 1480 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -250 0 0 {name=MID
 L=0.15
-W=30
-nf=6
+W=24
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -10,10 +10,10 @@ The band switches put two binary-weighted cap_mim_m3_1 units on each coil. Each 
      - Size
      - Reason
    * - C10P/N, C20P/N (LSB)
-     - 8.3 x 8.3 um each
-     - about 3.5 % of frequency per step
+     - 5.6 x 5.6 um each
+     - about 4 % of frequency per step with the 6 nH transformer
    * - C11P/N, C21P/N (MSB)
-     - 11.8 x 11.8 um each
+     - 7.9 x 7.9 um each
      - twice the LSB area
    * - M10, M20
      - nfet_01v8 10/0.15, nf 2
@@ -25,20 +25,32 @@ The band switches put two binary-weighted cap_mim_m3_1 units on each coil. Each 
      - res_high_po_0p35, L = 20
      - holds the switch nodes at avss
 
-Free-running runs of the core with the band cell (schematic, tt, out_en high, seeded start-up noise, 40 ns) give the doubled frequency 2 f0 for each code below. 01 is the default code, nearest 4.8 GHz at tt.
+The units were halved in area when the transformer went to 6 nH, because the tank capacitance per coil dropped by about half and the old units gave 10 % steps.
+
+Free-running runs of the core with the band cell, transformer, the real khor_bias and khor_inbuf (schematic, out_en high, seeded start-up noise, 30 ns, no LO) give the doubled frequency 2 f0 below. 01 is the default code, nearest 4.8 GHz at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - band1 band0
-     - 2 f0 (GHz)
+     - tt (GHz)
+     - ss_cold (GHz)
+     - ff_hot (GHz)
    * - 00
-     - 5.01
+     - 4.945
+     - 4.749
+     - 5.172
    * - 01
-     - 4.82
+     - 4.739
+     - 4.536
+     - 4.969
    * - 10
-     - 4.65
+     - 4.554
+     - 4.351
+     - 4.784
    * - 11
-     - 4.50
+     - 4.396
+     - 4.182
+     - 4.627
 
-The band cell has not been run at ss_cold or ff_hot yet.
+The code nearest 4.75 GHz is 01 at tt, 00 at ss_cold and 10 at ff_hot, each within 0.7 % of it. The corner spread of 2 f0 at a fixed code is about 4.5 % down at ss_cold and 5 % up at ff_hot, a little more than one step. The swing in these free-running runs is 0.44 to 0.49 V differential peak per coil at tt, 0.38 to 0.44 V at ss_cold and 0.46 to 0.52 V at ff_hot.
