@@ -3,9 +3,8 @@ KHOR duty: khor_analog enabled and locked at 4.8 GHz, 0 dBm, band 01
 .param vdd=1.8
 .param lo_ghz=4.8 lo_dbm=0
 .csparam lo_hz={lo_ghz * 1e9}
-* 14.7 pA/rtHz across a coil from the core's .noise run, held for 50 ps (1.47 uA, and 1.5 uA after the
-* hold's sinc loss at 2.4 GHz)
-.param noise_sigma=1.5u
+* 18.5 pA/rtHz across coil 1, held for 50 ps (the tanknoise bench at tt)
+.param noise_sigma=1.9u
 
 .include ../spice/khor_analog.spice
 .include parts.spice

@@ -5,11 +5,11 @@ source [file join [file dirname [file normalize [info script]]] khor_bench.tcl]
 lassign [khor::bench::trim] code
 puts "trim_code = $code"
 
-# each edge to 20 MHz, searched from 4.75 GHz out to 4.0 and 5.6 GHz
-set result [khor::lock::edges [list khor::bench::locks $code 0 90] 4.75 4.0 5.6 0.02]
+# each edge to 40 MHz, searched from 4.75 GHz out to 4.0 and 5.6 GHz
+set result [khor::lock::edges [list khor::bench::locks $code 0 90] 4.75 4.0 5.6 0.04]
 foreach side {lower upper} {
     if {[dict get $result ${side}_at_bound]} {
-        puts "edges: the $side edge lies beyond the search bound"
+        puts "edges: the $side edge lies at or beyond the search bound"
     }
 }
 puts [format "lower_ghz = %.4f" [dict get $result lower]]

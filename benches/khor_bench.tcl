@@ -7,13 +7,13 @@ namespace eval ::khor::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable names {lo out ready en}
 
-    # seeded start-up noise across each coil: 14.7 pA/rtHz from the core's .noise run, held 50 ps
-    variable noise_sigma 1.5u
+    # seeded start-up noise across each coil: 18.5 pA/rtHz (the tanknoise bench at tt), held 50 ps
+    variable noise_sigma 1.9u
 
     # run lengths: lock within 60 ns of en, then 100 output cycles
     variable en_ns 5.0
     variable whole_ns 115.0
-    variable trim_ns 40.0
+    variable trim_ns 50.0
     variable target_ghz 4.75
 }
 

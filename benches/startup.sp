@@ -1,9 +1,8 @@
 KHOR startup: khor_analog from power-down with no LO, released in the sequencer's order
 
 .param vdd=1.8
-* 14.7 pA/rtHz across a coil from the core's .noise run, held for 50 ps (1.47 uA, and 1.5 uA after the
-* hold's sinc loss at 2.4 GHz)
-.param noise_sigma=1.5u
+* 18.5 pA/rtHz across coil 1, held for 50 ps (the tanknoise bench at tt)
+.param noise_sigma=1.9u
 
 .include ../spice/khor_analog.spice
 .include parts.spice

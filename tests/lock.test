@@ -123,8 +123,18 @@ test edges-unequal-other-way {edges skewed the other way, bounds given high firs
 
 test edges-at-bound {a lock beyond the search bound is flagged} -body {
     set result [khor::lock::edges {window 3.0 5.3} 4.75 4.0 5.6 0.005]
-    list [dict get $result lower] [dict get $result lower_at_bound] [dict get $result upper_at_bound]
-} -result {4.0 1 0}
+    list [near [dict get $result lower] 4.0 0.005] [dict get $result lower_at_bound] [dict get $result upper_at_bound]
+} -result {1 1 0}
+
+test edges-probes {each edge costs one probe per halving, and the bounds are never run} -body {
+    set ::probed {}
+    proc counted {frequency} {
+        lappend ::probed $frequency
+        window 4.31 5.12 $frequency
+    }
+    khor::lock::edges counted 4.75 4.0 5.6 0.04
+    list [llength $::probed] [expr {4.0 in $::probed || 5.6 in $::probed}]
+} -result {11 0}
 
 test edges-no-centre {no lock at the centre fails} -body {
     khor::lock::edges {window 5.0 5.3} 4.75 4.0 5.6 0.005

@@ -217,14 +217,14 @@ C {devices/lab_pin.sym} 1200 -530 0 0 {name=l72 sig_type=std_logic lab=inj_p}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l73 sig_type=std_logic lab=inj_g}
 T {0.4 pF, about 10 times the MI gate} 1240 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1440 -500 0 0 {name=RG1
-L=20
+L=4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1440 -530 0 0 {name=l74 sig_type=std_logic lab=vinj}
 C {devices/lab_pin.sym} 1440 -470 0 0 {name=l75 sig_type=std_logic lab=inj_g}
 C {devices/lab_pin.sym} 1420 -500 0 0 {name=l76 sig_type=std_logic lab=avss}
-T {gate bias from vinj} 1480 -450 0 0 0.2 0.2 {}
+T {gate bias from vinj, 3.7k so the gate recovers in about 2 ns from the inj_p step at start-up} 1480 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -250 0 0 {name=MID
 L=0.15
 W=24
@@ -246,7 +246,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -250 0 0 {name=CG2 model=cap_mim_m3_1 W=14
 C {devices/lab_pin.sym} 240 -280 0 0 {name=l81 sig_type=std_logic lab=inj_n}
 C {devices/lab_pin.sym} 240 -220 0 0 {name=l82 sig_type=std_logic lab=dum_g}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -250 0 0 {name=RG2
-L=20
+L=4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

@@ -138,12 +138,19 @@ Every bias net must come from a replica with the same device type, L and finger 
 Seeded start-up noise
 ---------------------
 
-A .noise run of the first cut (3 nH, k = 0.6, schematic, tt) gave 14.7 pA/sqrt(Hz) across coil 1 near 2.4 GHz. For held Gaussian samples every 10 ps the one-sided density is 2 sigma^2 dt, so sigma = 3.3 uA. The .noise run has not been repeated with the 6 nH transformer, and the benches below use the same source:
+The tanknoise bench (benches/tanknoise.sp, ``signoff sim signoff/khor.toml tanknoise --corner tt``, schematic)
+runs .noise on the whole khor_analog with every control on and no LO, and refers the noise of v(c1p, c1n) to a
+current across coil 1. It gives 18.5 pA/sqrt(Hz) at 2.4 GHz. Held Gaussian samples every 50 ps have a one-sided
+density of 2 sigma^2 T, less their sinc loss at 2.4 GHz, so the transient benches use sigma = 1.9 uA across each
+coil:
 
 .. code-block:: spice
 
-   I c1p c1n dc 0 trrandom(2 10p 0 3.3u)
-   I c2p c2n dc 0 trrandom(2 10p 0 3.3u)
+   I c1p c1n dc 0 trrandom(2 50p 0 1.9u)
+   I c2p c2n dc 0 trrandom(2 50p 0 1.9u)
+
+Coil 2 takes the coil 1 figure. The maximum time step must divide the 50 ps sample time, or trrandom stops after
+its first sample.
 
 Results
 -------
@@ -205,10 +212,10 @@ Every figure below is from the schematic. The benches hold the real khor_bias (i
 
 The following are not yet met or not yet run:
 
-- MI's overdrive at ss_cold is 0.176 V, above the 0.10 to 0.15 V we aim for, because MI's own threshold in the operating point (0.692 V) is lower than the replica test device's. A lower replica density should bring it into the band, and the lock range must then be rerun.
-- The tank common mode at ss_cold is 0.862 V with the core enabled and not oscillating, above the 0.85 V limit, since the tail went to 4 mA. Wider pairs would lower it at the cost of some capacitance.
+- MI's overdrive at ss_cold is 0.176 V, above the 0.10 to 0.15 V we aim for (R1 asks for at least 0.1 V, which it meets), because MI's own threshold in the operating point (0.692 V) is lower than the replica test device's. A lower replica density should bring it into the band, and the lock range must then be rerun.
+- The tank common mode at ss_cold is 0.862 V with the core enabled and not oscillating, above the plan's 0.85 V, since the tail went to 4 mA. Wider pairs would lower it at the cost of some capacitance.
 - The free-running swing is under 0.5 V at ss_cold and tt (0.40 and 0.45 V). It rises above 0.5 V once locked.
 - The output common mode at ss_cold is 1.10 V, under its 1.2 V floor. The output stage has not changed, and the real khor_bias currently sets vbn about 20 % high.
 - The lock range has been run at tt only, by LO ramps rather than fixed-frequency runs of at least 100 output cycles. The edges at ss_cold and ff_hot, the -10 dBm case at those corners, and the load-matching check of CM1 and CM2 against the output stage have not been run.
-- The first cut's .noise run and AC run of the transformer have not been repeated with the new values.
+- The AC run of the transformer has not been repeated with the new values.
 

@@ -235,8 +235,9 @@ proc ::khor::lock::range_pct {one other} {
 
 # Search both lock edges by bisection. LOCKED is a command prefix that takes a
 # frequency and returns 1 or 0. CENTRE must lock; each edge is searched between
-# CENTRE and its outer bound to RESOLUTION. An edge that reaches its bound is
-# returned as the bound and flagged, since the true edge lies beyond it.
+# CENTRE and its outer bound to RESOLUTION. The bounds themselves are never run,
+# so an edge that ends within RESOLUTION of its bound is flagged: the true edge
+# may lie beyond it.
 proc ::khor::lock::edges {locked centre one other resolution} {
     set low [expr {min($one, $other)}]
     set high [expr {max($one, $other)}]
@@ -250,11 +251,6 @@ proc ::khor::lock::edges {locked centre one other resolution} {
     foreach {side outer} [list lower $low upper $high] {
         set inside $centre
         set beyond $outer
-        if {[{*}$locked $outer]} {
-            dict set result $side $outer
-            dict set result ${side}_at_bound 1
-            continue
-        }
         while {abs($beyond - $inside) > $resolution} {
             set middle [expr {($inside + $beyond) / 2.0}]
             if {[{*}$locked $middle]} {
@@ -264,7 +260,7 @@ proc ::khor::lock::edges {locked centre one other resolution} {
             }
         }
         dict set result $side $inside
-        dict set result ${side}_at_bound 0
+        dict set result ${side}_at_bound [expr {abs($outer - $inside) <= $resolution}]
     }
     dict set result range_pct [range_pct [dict get $result lower] [dict get $result upper]]
     return $result
