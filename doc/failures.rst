@@ -45,3 +45,10 @@ Oscillation dies once vinj settles
    In the whole circuit (divide and lock benches, tt) the tank reached full swing by 30 ns and then decayed to
    nothing by 90 ns, with the LO on and off. vinj from the bias replica settled to 0.79 V while the first-cut
    core had been sized for 0.45 V, so the 30 um injection device ended up strongly on across coil 1.
+
+vinj settled in 60 ns and moved the trim
+   With the first 80 uA vinj replica and 18 kOhm gate returns, the 0.5 V fall of the input stage's output at
+   start-up was pulled out of vinj and took about 60 ns to recover (trim bench, tt). The free-running frequency
+   drifted by 10% meanwhile, so the band trim measured 2 f0 near 5.1 GHz at code 01 and picked code 11 at every
+   corner. The replica now carries 400 uA in five fingers and the gate returns are 3.7 kOhm, so vinj settles in
+   about 20 ns and the trim reads within about 1% of the settled frequency.

@@ -27,7 +27,9 @@ The band switches put two binary-weighted cap_mim_m3_1 units on each coil. Each 
 
 The units were halved in area when the transformer went to 6 nH, because the tank capacitance per coil dropped by about half and the old units gave 10 % steps.
 
-Free-running runs of the core with the band cell, transformer, the real khor_bias and khor_inbuf (schematic, out_en high, seeded start-up noise, 30 ns, no LO) give the doubled frequency 2 f0 below. 01 is the default code, nearest 4.8 GHz at tt.
+The band trim of the lock bench (``signoff run signoff/khor.toml``, schematic, out_en high, LO off, seeded
+start-up noise, 2 f0 over the last 10 ns of a 50 ns run, 4.8 GHz case) gives the doubled frequency below. 01 is
+the default code, nearest 4.8 GHz at tt.
 
 .. list-table::
    :header-rows: 1
@@ -37,20 +39,22 @@ Free-running runs of the core with the band cell, transformer, the real khor_bia
      - ss_cold (GHz)
      - ff_hot (GHz)
    * - 00
-     - 4.945
-     - 4.749
-     - 5.172
+     - 5.032
+     - 4.800
+     - 5.279
    * - 01
-     - 4.739
-     - 4.536
-     - 4.969
+     - 4.819
+     - 4.583
+     - 5.070
    * - 10
-     - 4.554
-     - 4.351
-     - 4.784
+     - 4.632
+     - 4.399
+     - 4.882
    * - 11
-     - 4.396
-     - 4.182
-     - 4.627
+     - 4.466
+     - 4.232
+     - 4.717
 
-The code nearest 4.75 GHz is 01 at tt, 00 at ss_cold and 10 at ff_hot, each within 0.7 % of it. The corner spread of 2 f0 at a fixed code is about 4.5 % down at ss_cold and 5 % up at ff_hot, a little more than one step. The swing in these free-running runs is 0.44 to 0.49 V differential peak per coil at tt, 0.38 to 0.44 V at ss_cold and 0.46 to 0.52 V at ff_hot.
+The trim picks 01 at tt, 00 at ss_cold and 11 at ff_hot, each within 1.1 % of 4.75 GHz. Each step is about 4 %.
+The corner spread at a fixed code is about 4.8 % down at ss_cold and 5.2 % up at ff_hot, so the four codes only
+just cover the corners, and the edge codes have no room left there.

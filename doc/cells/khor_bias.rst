@@ -82,7 +82,11 @@ helper.
 Replicas
 --------
 
-vinj is the V_GS of one nfet_01v8_lvt (MNI, W = 2, L = 0.15) at 40 uA/um, fed by an 80 uA pfet mirror.
+vinj is the V_GS of five nfet_01v8_lvt fingers (MNI to MNI5, each W = 2, L = 0.15) at 40 uA/um, fed by a
+400 uA pfet mirror (MPF0) and filtered by about 1 kOhm and 0.65 pF. At the core's start the input stage's output
+falls by 0.5 V, and the coupling capacitors of the injection gate and its dummy pull that step out of vinj. With
+the first 80 uA replica vinj then took 60 ns to settle and the free-running frequency drifted by 10% over the
+band trim, so the replica now carries five times the current.
 vob is a W = 3 output device at 50 uA/um on a tail replica that is 20% wide, lifted 0.3 V by a 2 kOhm
 resistor. vcmi is the same arrangement for the input pair, with a W = 6 device, a 1 kOhm lift and a single
 10 um finger tail replica, fed with 200 uA by two copies of MPVA.
@@ -96,28 +100,29 @@ Every figure is from the schematic with the kit's models, at tt (1.8 V, 27 C), s
 ========================================================= ======== ======== ========
 Run                                                       tt       ss_cold  ff_hot
 ========================================================= ======== ======== ========
-biasstart settle_ns (limit 20), signoff sim               15.25    15.35    15.07
+biasstart settle_ns (limit 20), sign-off run              16.17    16.75    15.74
 vbn, 100/0.5 um tail at V_DS = 0.4 V (design 2000 uA)     1955 uA  1857 uA  2016 uA
 vbp, 250/0.5 um tail at V_SD = 0.9 V (design 2500 uA)     2451 uA  2345 uA  2522 uA
 iref delivered by the bench's pfet source                 49.2 uA  48.5 uA  49.7 uA
 Power-down current on avdd, bias cell with its iref source                   1.0 nA
 Power-down current on avdd, inbuf, core and band                             0.27 nA
-Injection overdrive, vinj minus the lvt threshold                  0.143 V
+Injection overdrive at MI's operating point, injop bench  180 mV   141 mV   210 mV
 ========================================================= ======== ======== ========
 
-settle_ns comes from `signoff sim signoff/khor.toml biasstart` with the project's khor_core and khor_band.
-The other rows come from scratch decks that include the same schematics. The tail figures are operating
+settle_ns and the overdrive come from ``signoff run signoff/khor.toml`` (biasstart and injop benches) with the
+project's other cells, after the vinj replica went to 400 uA. The other rows come from design-time decks, not
+kept as benches, that include the same schematics before that change. The tail figures are operating
 points of khor_bias alone with bias_en high and fast_charge low. Relative to the iref that arrives, the tails
 are within 0.7% at tt, 4.3% low at ss_cold and 1.4% high at ff_hot. The power-down figures are averages from
 20 to 40 ns of a 40 ns transient at ff_hot with every control low and the LO pins at 0 V through 50 Ohm. The
-overdrive is from an ss_cold transient of the whole khor_analog with all controls high, with a test
-nfet_01v8_lvt (W = 2, L = 0.15) at V_GS = vinj and V_DS = 0.05 V (vinj 0.866 V, threshold 0.723 V). The bias
-cell draws 0.95 mA at tt when enabled, iref included.
+injop bench takes V_GS less V_th of MI itself from an operating point of the whole khor_analog with every
+control on. The powerdown bench of the sign-off run gives 0.78 nA (tt), 0.13 nA (ss_cold) and 7.8 nA (ff_hot)
+for the whole circuit. The bias cell draws 0.95 mA at tt when enabled, iref included (design-time deck).
 
 Open items
 ----------
 
-- settle_ns sits just above 15 ns. What is left is a dip of about 9% on vbn when the boost releases, which
+- settle_ns sits between 15.7 and 16.8 ns. What is left is a dip of about 9% on vbn when the boost releases, which
   then recovers through the vbp and vbn diodes in about 4 ns. Switching the boost devices at their gates
   instead of their drains was tried and made it worse, because the gate switches were too slow to keep the
   clamp ratio during the boost.

@@ -10,7 +10,7 @@ Injection sizing
 
 With MI biased above threshold, its channel conductance loads coil 1 (R_inj in section 2.3.3.1 of the dissertation), and it grows with MI's width just as the mixing factor alpha_inj does. The lock range at the gain-condition edge is about 4 alpha_inj V_i / ((1 + k) C), so we widened it in two ways. The transformer went from 3 nH to 6 nH per coil (k from 0.6 to 0.75, see khor_xfmr), which halves the tank capacitance at the same frequency and raises its parallel resistance. MI went from 30 um class-C to 24 um in 2 um fingers at the replica bias, and the tail went from 2.5 mA to 4 mA, so the pairs still hold the swing with MI loading coil 1.
 
-The sweep below was run at tt on the schematic with the real khor_bias and khor_inbuf at 0 dBm. The edges come from one run per direction in which the LO frequency ramps at about 8.5 MHz per ns from 4.75 GHz after 15 ns of lock, and the edge is where the phase first slips by half an LO cycle. These runs used the earlier band units and CT, so the centre was near 4.62 GHz.
+The sweep below comes from design-time runs that are not kept as benches (tt, schematic, the real khor_bias and khor_inbuf, 0 dBm). The edges come from one run per direction in which the LO frequency ramps at about 8.5 MHz per ns from 4.75 GHz after 15 ns of lock, and the edge is where the phase first slips by half an LO cycle. These runs used the earlier band units and CT, so the centre was near 4.62 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -85,9 +85,12 @@ Sizes
    * - CG1, CG2
      - MIM 14 x 14 (0.4 pF)
      - gate coupling
-   * - RG1, RG2, RO1, RO2
+   * - RG1, RG2
+     - res_high_po_0p35, L = 4 (3.7 kOhm)
+     - gate bias from vinj, back within about 2 ns of the inj_p step at start-up
+   * - RO1, RO2
      - res_high_po_0p35, L = 20
-     - gate bias
+     - gate bias from vob
    * - MO1, MO2
      - nfet_01v8 20/0.15, nf 4
      - 1 mA a side at 50 uA/um
@@ -115,9 +118,9 @@ Every bias net must come from a replica with the same device type, L and finger 
      - Density
      - Users
    * - vinj
-     - one diode-connected nfet_01v8_lvt, source on avss
+     - five diode-connected nfet_01v8_lvt fingers, source on avss
      - 2, 0.15
-     - 40 uA/um (80 uA)
+     - 40 uA/um (five fingers, 400 uA)
      - MI, MID
    * - vbp
      - pfet_01v8 diode
@@ -155,67 +158,93 @@ its first sample.
 Results
 -------
 
-Every figure below is from the schematic. The benches hold the real khor_bias (iref 50 uA from an ideal source, bias_en high, fast_charge low) and the real khor_inbuf, fed from a ground-referenced 100 Ohm differential source (0 dBm is 0.447 V open-circuit peak per side behind 50 Ohm). core_en rises at 0.5 ns with a 100 ps edge behind 1 kOhm. The outputs are loaded with 20 fF each. Lock means the output period is twice the LO's and its phase against the LO moves less than 0.1 degrees per ns over the last 30 ns of a 60 ns run, which is shorter than the lock measurement's record.
+The figures below come from the sign-off run, ``signoff run signoff/khor.toml`` (``make check``), on the
+schematic of every leaf cell, with the real bias and input stage, the sequencer in d_cosim where the bench has
+it, a ground-referenced 100 Ohm LO source and the CML latch load. The band trim measures 2 f0 with the core
+free-running, out_en high and the LO off, over the last 10 ns of a 50 ns run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Run
-   * - 2 f0 at codes 00, 01, 10, 11, tt
-     - 4.945, 4.739, 4.554, 4.396 GHz
-     - free-running, 30 ns
-   * - 2 f0 at codes 00, 01, 10, 11, ss_cold
-     - 4.749, 4.536, 4.351, 4.182 GHz
-     - free-running, 30 ns
-   * - 2 f0 at codes 00, 01, 10, 11, ff_hot
-     - 5.172, 4.969, 4.784, 4.627 GHz
-     - free-running, 30 ns
-   * - Lock range at 0 dBm, band 01, tt
-     - 4.368 to 5.503 GHz (23 % of the centre)
-     - LO ramp from 4.75 GHz, 100 ns, one run each way
-   * - Lock at -10 dBm, band 01, tt
-     - locked at 4.597 and 4.881 GHz (2 f0 -3 % and +3 %)
-     - lock, 60 ns
-   * - Lock at 4.8 GHz, 0 dBm, band 01
-     - locked at ss_cold and ff_hot
-     - lock, 60 ns
-   * - Swing at inj_p
-     - 0.16 V peak (-10 dBm), 0.34 to 0.50 V peak (0 dBm, ff_hot to ss_cold)
-     - lock, 60 ns
-   * - Tank swing, free-running, band 01
-     - 0.45 V (tt), 0.40 V (ss_cold), 0.46 V (ff_hot) differential peak, coil 1
-     - free-running, 30 ns
-   * - Tank swing, locked at 4.8 GHz, 0 dBm
-     - 0.81 V coil 1, 0.54 V coil 2 (ss_cold), 0.82 V and 0.66 V (ff_hot)
-     - lock, 60 ns
-   * - Highest node voltage
-     - 1.86 V (ff_hot, locked at 4.8 GHz)
-     - lock, 60 ns
-   * - MI at ss_cold
-     - V_GS 0.868 V, V_th 0.692 V, overdrive 0.176 V
-     - operating point, core enabled
-   * - Tank common mode, ss_cold
-     - 0.862 V not oscillating, 0.826 V free-running
-     - operating point; free-running, 30 ns
-   * - Tank common mode, tt and ff_hot, free-running
-     - 0.768 V, 0.715 V
-     - free-running, 30 ns
-   * - Output common mode, free-running
-     - 1.25 V (tt), 1.10 V (ss_cold), 1.41 V (ff_hot)
-     - free-running, 30 ns
-   * - Current from avdd, whole analog part
-     - 11.3 mA (tt), 10.7 mA (ss_cold), 11.4 mA (ff_hot)
-     - free-running, 30 ns
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - 2 f0 at codes 00, 01, 10, 11 (GHz)
+     - 5.03, 4.82, 4.63, 4.47
+     - 4.80, 4.58, 4.40, 4.23
+     - 5.28, 5.07, 4.88, 4.72
+     - lock (trim, 4.8 GHz case)
+   * - Code picked by the trim
+     - 01
+     - 00
+     - 11
+     - lock
+   * - Lock at 4.5 to 5.0 GHz, 0 dBm, and 4.8 GHz, -10 dBm
+     - locked
+     - locked
+     - locked
+     - lock
+   * - Lock edges at 0 dBm after trim
+     - 4.469 to 5.388 GHz (18.6 %)
+     - not run
+     - not run
+     - edges
+   * - Differential output swing, least over the LO cases (mV)
+     - 854
+     - 879
+     - 730
+     - lock
+   * - MI overdrive at its operating point (mV)
+     - 180
+     - 141
+     - 210
+     - injop
+   * - Tank common mode, core enabled, not oscillating (V)
+     - 0.802
+     - 0.858
+     - 0.742
+     - injop
+   * - Tank peak 100 ns after core_en, no LO (mV)
+     - 344
+     - 276
+     - 393
+     - startup
+   * - Shift of 2 f0 when out_en falls (%)
+     - 0.57
+     - 0.61
+     - 0.54
+     - startup
 
+The edges bench bisects each edge to 40 MHz with runs of 90 ns, each judged by the lock measurement (at least
+100 output cycles inside 10 degrees after the lock time, slope under 0.1 degrees per ns). Just outside the
+edges the output runs at 1.5 to 1.7 LO periods below and 2.06 to 2.14 above, so it is free-running there rather
+than slipping slowly.
 
-The following are not yet met or not yet run:
+Design-time runs
+----------------
 
-- MI's overdrive at ss_cold is 0.176 V, above the 0.10 to 0.15 V we aim for (R1 asks for at least 0.1 V, which it meets), because MI's own threshold in the operating point (0.692 V) is lower than the replica test device's. A lower replica density should bring it into the band, and the lock range must then be rerun.
-- The tank common mode at ss_cold is 0.862 V with the core enabled and not oscillating, above the plan's 0.85 V, since the tail went to 4 mA. Wider pairs would lower it at the cost of some capacitance.
-- The free-running swing is under 0.5 V at ss_cold and tt (0.40 and 0.45 V). It rises above 0.5 V once locked.
-- The output common mode at ss_cold is 1.10 V, under its 1.2 V floor. The output stage has not changed, and the real khor_bias currently sets vbn about 20 % high.
-- The lock range has been run at tt only, by LO ramps rather than fixed-frequency runs of at least 100 output cycles. The edges at ss_cold and ff_hot, the -10 dBm case at those corners, and the load-matching check of CM1 and CM2 against the output stage have not been run.
-- The AC run of the transformer has not been repeated with the new values.
+While sizing, we used short runs (30 ns free-running, 60 ns locked, judged over their last 30 ns) of the core
+with the real bias and input stage, which are not kept as benches. With the injection device at 24/0.15 and the
+6 nH, k = 0.75 transformer they gave a lock range of 4.37 to 5.50 GHz from one 100 ns LO ramp each way at tt.
+A ramp keeps the core locked past the edge that a fixed-frequency run finds, which is why the edges bench reads
+less. They also put the output common mode at 1.25 V (tt), 1.10 V (ss_cold) and 1.41 V (ff_hot), before the
+bias mirrors were corrected. The sign-off run does not measure it yet.
 
+Open items
+----------
+
+- The lock range at 0 dBm is 18.6 % at tt, under the 22 % stretch figure and the plan's 19 % at every corner.
+  The edges at ss_cold and ff_hot have not been searched.
+- The tank common mode at ss_cold is 0.858 V, above the plan's 0.85 V, since the tail went to 4 mA. Wider pairs
+  would lower it at the cost of some capacitance.
+- The free-running tank swing was under 0.5 V in the design-time runs. Locked, the output swing is well above
+  its limit.
+- The output common mode at ss_cold (1.10 V in the design-time runs, under the 1.2 V floor of the port table)
+  has not been measured again.
+- The band codes only just cover the corners: at ss_cold code 00 gives 4.80 GHz and at ff_hot code 11 gives
+  4.72 GHz.
+- The vob replica in khor_bias is still a 3 um finger, not the 5 um finger of MO1 and MO2.
+- The load-matching check of CM1 and CM2 against the output stage and the AC run of the transformer with the
+  new values have not been run.

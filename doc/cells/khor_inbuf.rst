@@ -29,11 +29,11 @@ be charged to vcmi at every start, which is why khor_bias boosts its vcmi leg du
 Simulation results
 ------------------
 
-The figures come from transients of the whole khor_analog (schematic, kit models) with the bias enabled,
+The figures come from design-time transients, not kept as benches, of the whole khor_analog (schematic, kit models) with the bias enabled,
 core_en and out_en low, band 01, and a 4.8 GHz LO from a ground-referenced 100 Ohm differential source. The
 source is 50 Ohm a side with an open-circuit peak of 0.1414 V a side at -10 dBm and 0.447 V at 0 dBm. The
-load is the injection network and its dummy of the current khor_core (a 10/0.15 um nfet_01v8_lvt behind a
-0.2 pF MIM on each side). Each figure is measured from 5 to 8 ns. The gain is the peak-to-peak of inj_p minus
+load is the injection network and its dummy of the khor_core of that time (a 10/0.15 um nfet_01v8_lvt behind a
+0.2 pF MIM on each side); the final core has a 24/0.15 um device behind 0.4 pF, which loads inj_p more. Each figure is measured from 5 to 8 ns. The gain is the peak-to-peak of inj_p minus
 inj_n over that of lo_p minus lo_n, and the swing is half the peak-to-peak of inj_p.
 
 =================================== ======= ======= =======

@@ -37,7 +37,14 @@ with its fast-charge boost, closes the core's tail switch, ends the boost, enabl
 11 (60 to 65 ns after en), raises ready. The core starts from noise, the LO pulls it into lock, and ready is
 planned to come after lock. en low powers everything down at once, with no clock needed.
 
-STATUS
+### Status
+
+This is the first cut. Every analog block is transistors on the kit's models, from schematics, and the sequencer
+runs in the whole-circuit transient through d_cosim. At the three corners every row of the specification that
+has a bench is met on the schematic, and `signoff run` ends SIGNOFF OPEN. Not built yet: the drawn and
+extracted core (so the two lock rows that bind on the extracted core are met on the schematic only), the
+Verilog-A model, the sequencer's own bench and OpenROAD flow, the planted faults and the datasheet. The lock
+range at typical is 18.6%, under the 22% stretch figure. signoff/pending lists every open item.
 
 ### Ports
 
@@ -56,7 +63,36 @@ STATUS
 The LO pins carry no DC current. The termination's centre tap goes to avss through a MIM and the input pair is
 AC-coupled, so a ground-referenced source can drive them directly.
 
-RESULTS
+## Results
+
+From `signoff run signoff/khor.toml` (what `make check` runs), on the schematic of every leaf cell, at tt (1.8 V,
+27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and cap low, 1.89 V, 85 C). signoff
+writes the same figures to build/signoff/khor/spec/table.md.
+
+| Row | Limit | Value | Worst corner | View | Run |
+|---|---|---|---|---|---|
+| divide_tt: divides 4.8 GHz at 0 dBm | locked | locked | tt | schematic | divide |
+| divide: the same at every corner | locked | locked | all three | schematic | divide |
+| lock_band: 4.5 to 5.0 GHz, 0 dBm, after trim | locked | locked in all 18 cases | all | schematic (extracted: not built) | lock |
+| lock_sens: 4.8 GHz, -10 dBm, after trim | locked | locked | all three | schematic (extracted: not built) | lock |
+| swing: differential peak into the latch | at least 300 mV | 730 mV | ff_hot, 5.0 GHz | schematic | lock |
+| duty: 20 mismatch samples | 47 to 53% | 49.59 to 50.18% | tt | schematic | duty |
+| wake_lock: lock after en | at most 60 ns | 34.2 ns | ss_cold, 4.5 GHz | schematic | lock |
+| wake_ready: ready less lock time | at least 0 ns | 28.6 ns | ss_cold, 4.5 GHz | schematic | lock |
+| active_current | at most 14 mA | 9.66 mA | tt | schematic | divide |
+| powerdown | at most 10 µA | 0.0078 µA | ff_hot | schematic | powerdown |
+| core_start: tank peak 100 ns after release | at least 200 mV | 276 mV | ss_cold | schematic | startup |
+| bias_start: within 2% of settled | at most 20 ns | 16.7 ns | ss_cold | schematic | biasstart |
+| lock_range (stretch) | at least 22% | 18.6% (4.469 to 5.388 GHz) | tt | schematic | edges |
+| model_agreement, model_sensitivity (stretch) | 3%, -15 dBm | not built | | model | |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | |
+| inj_overdrive (the project's own, R1) | at least 100 mV | 141 mV | ss_cold | schematic | injop |
+| lo_dc (the project's own, LO pins at 0 V and avdd) | at most 1 µA | about 0 | | schematic | lodc |
+
+The lock measurement (tcl/khor_lock) judges each record: the output period must be twice the LO's, the phase
+must stay within 10 degrees of its final value from the lock time to the end, over at least 100 output cycles,
+and its fitted slope over the last 50 cycles must be under 0.1 degrees per ns. The lock time is the last output
+edge outside that band. The band trim picks the code whose free-running 2 f0 lies nearest 4.75 GHz.
 
 ## What
 
