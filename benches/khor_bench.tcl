@@ -56,8 +56,7 @@ proc ::khor::bench::includes {} {
 }
 
 proc ::khor::bench::common {} {
-    variable noise_sigma
-    return [string map [list @noise $noise_sigma] {
+    return {
 * supplies and bench parts
 vavdd avdd 0 {vdd}
 xiref avdd iref iref_source
@@ -69,7 +68,7 @@ vband0 band0_src 0 {b0 * vdd}
 rband0 band0_src band0 1k
 vband1 band1_src 0 {b1 * vdd}
 rband1 band1_src band1 1k
-}]
+}
 }
 
 # khor_analog alone, its controls driven on in the sequencer's order, with
@@ -150,7 +149,6 @@ proc ::khor::bench::trim {} {
 
 # Locked or not at one LO frequency, khor_analog enabled with the LO on
 proc ::khor::bench::locks {code lo_dbm stop_ns lo_ghz} {
-    variable names
     set name [format "probe_%.4f" $lo_ghz]
     set control "save lo_p lo_n out_p out_n\ntran 2p ${stop_ns}n 0 5p\nwrdata $name.txt v(lo_p)-v(lo_n) v(out_p)-v(out_n)"
     ngspice $name [analog_deck "lock probe" $lo_ghz $lo_dbm [expr {$code & 1}] [expr {$code >> 1}] $control]

@@ -87,7 +87,7 @@ writes the same figures to build/signoff/khor/spec/table.md.
 | model_agreement, model_sensitivity (stretch) | 3%, -15 dBm | not built | | model | |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | |
 | inj_overdrive (the project's own, R1) | at least 100 mV | 141 mV | ss_cold | schematic | injop |
-| lo_dc (the project's own, LO pins at 0 V and avdd) | at most 1 µA | about 0 | | schematic | lodc |
+| lo_dc (the project's own, LO pins at 0 V and avdd) | at most 1 µA | 3e-11 µA, numerically zero | ff_hot | schematic | lodc |
 
 The lock measurement (tcl/khor_lock) judges each record: the output period must be twice the LO's, the phase
 must stay within 10 degrees of its final value from the lock time to the end, over at least 100 output cycles,
