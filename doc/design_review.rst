@@ -21,8 +21,8 @@ No limit was eased for any of them.
        near 1.84 V, above the 1.71 V supply, so injection stops and the lock rows fail at ss_cold.
      - Drain and source are AC-coupled to coil 1 and returned to avss through res_high_po, so vinj is one
        V_GS from a single-device replica. The pairs hold the tank at or below 0.85 V at ss_cold.
-     - The ss_cold operating point of the injection device in doc/cells/khor_bias.rst; lock_sens and
-       lock_band at ss_cold.
+     - The project's own row inj_overdrive (injop bench, an operating point of the whole circuit, at least
+       100 mV at every corner; 141 mV at ss_cold); lock_sens and lock_band at ss_cold.
    * - R2
      - blocker
      - Shorting the filter resistors adds no current. iref alone slews vbn in about 16 ns at ss_cold, and
@@ -92,15 +92,20 @@ No limit was eased for any of them.
        at its centre tap, and biases the pair's gates from vcmi through res_high_po. The pins carry no DC
        current and accept any DC level from 0 V to avdd. Every bench drives them from a ground-referenced
        source.
-     - wake_lock and lock_sens, whose LO source is ground-referenced.
+     - The project's own row lo_dc (lodc bench: the pins held at 0 V and at avdd draw no DC current);
+       wake_lock and lock_sens, whose LO source is ground-referenced.
    * - S3
      - major
      - With en tied high the sequencer is never reset at power-up and may start with ready high and the bias
        off.
      - en must be held low until avdd and dvdd are valid. The port table in README.md says so.
-     - The logic bench's power-up case (not built yet, on signoff/pending).
+     - A design-time Icarus run, not kept as a test, with en high from time zero left core_en, out_en and
+       ready unknown after 100 ns, and a 1 ns low pulse then ran the whole sequence. The logic bench's
+       power-up case (not built yet, on signoff/pending) keeps it.
 
 The first review also noted that k = 0.6 places the odd mode of the transformer near the LO frequency. Symmetric
 injection couples 2f only in common mode, and the odd mode's parallel resistance is about a quarter of the wanted
-mode's, so the odd mode stays quiet as long as the injection and layout stay symmetric. Off pfets with
+mode's, so the odd mode stays quiet as long as the injection and layout stay symmetric. The design has since
+moved to k = 0.75 with 6 nH coils and a 4 mA core tail (khor_xfmr and khor_core notes), which puts the odd mode
+near 6.3 GHz by hand calculation. That change has not had a review of its own. Off pfets with
 L = 0.15 um leak about 36 nA/um at ff_hot, so pfets that are off in power-down use L of 0.35 um or more.
