@@ -4,26 +4,14 @@ KHOR tank noise: current noise across coil 1 with the core enabled and no LO, fo
 
 .include ../spice/khor_analog.spice
 .include parts.spice
+.include enabled.spice
 
 * KLU gives wrong .noise results in ngspice 45
 .options sparse
 
-vavdd avdd 0 {vdd}
-vlatch latch_vdd 0 {vdd}
-xiref avdd iref iref_source
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 
-* band 01, every control on
-vband0 band0 0 {vdd}
-vband1 band1 0 0
-vbias_en bias_en 0 {vdd}
-vfast_charge fast_charge 0 0
-vcore_en core_en 0 {vdd}
-vout_en out_en 0 {vdd}
-
-xdut avdd 0 lo_p lo_n band0 band1 iref bias_en fast_charge core_en out_en out_p out_n khor_analog
-xload out_p out_n latch_vdd 0 cml_latch
 iprobe xdut.c1n xdut.c1p dc 0 ac 1
 
 * The input-referred noise of v(c1p, c1n) against a current across the coil is the density that the
