@@ -2,7 +2,7 @@ KHOR divide: whole circuit from en, 4.8 GHz at 0 dBm, band 01
 
 .param vdd=1.8 dvdd=1.8
 .param lo_ghz=4.8 lo_dbm=0
-* 18.5 pA/rtHz across coil 1, held for 50 ps (the tanknoise bench at tt)
+* 18.4 pA/rtHz across coil 1, held for 50 ps (the tanknoise bench at tt)
 .param noise_sigma=1.9u
 
 .include khor_whole.spice

@@ -7,7 +7,7 @@ namespace eval ::khor::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable names {lo out ready en}
 
-    # seeded start-up noise across each coil: 18.5 pA/rtHz (the tanknoise bench at tt), held 50 ps
+    # seeded start-up noise across each coil: 18.4 pA/rtHz (the tanknoise bench at tt), held 50 ps
     variable noise_sigma 1.9u
 
     # run lengths: lock within 60 ns of en, then 100 output cycles

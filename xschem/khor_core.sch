@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 20 -1230 0 0 {name=l18 sig_type=std_logic lab=c1p}
 C {devices/lab_pin.sym} -20 -1200 0 0 {name=l19 sig_type=std_logic lab=c1n}
 C {devices/lab_pin.sym} 20 -1170 0 0 {name=l20 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 20 -1200 0 0 {name=l21 sig_type=std_logic lab=avss}
-T {W = 48 keeps the tank common mode, one V_GS at 1 mA, at or under 0.85 V at ss_cold} 40 -1150 0 0 0.2 0.2 {}
+T {W = 48 puts the tank common mode, one V_GS at 1 mA, at 0.86 V at ss_cold (injop bench)} 40 -1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -1200 0 0 {name=MA2
 L=0.15
 W=48

@@ -57,7 +57,7 @@ Sizes
      - Reason
    * - MA1, MA2, MB1, MB2
      - nfet_01v8 48/0.15, nf 8
-     - tank common mode at or under 0.85 V at ss_cold
+     - tank common mode near 0.85 V at ss_cold (0.858 V in the injop bench)
    * - CT1, CT2
      - MIM 10.5 x 10.5
      - sets 2 f0 near 4.74 GHz at code 01
@@ -143,7 +143,7 @@ Seeded start-up noise
 
 The tanknoise bench (benches/tanknoise.sp, ``signoff sim signoff/khor.toml tanknoise --corner tt``, schematic)
 runs .noise on the whole khor_analog with every control on and no LO, and refers the noise of v(c1p, c1n) to a
-current across coil 1. It gives 18.5 pA/sqrt(Hz) at 2.4 GHz. Held Gaussian samples every 50 ps have a one-sided
+current across coil 1. It gives 18.4 pA/sqrt(Hz) at 2.4 GHz. Held Gaussian samples every 50 ps have a one-sided
 density of 2 sigma^2 T, less their sinc loss at 2.4 GHz, so the transient benches use sigma = 1.9 uA across each
 coil:
 
