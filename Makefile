@@ -5,8 +5,22 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists demo check test signoff pending clean
+.PHONY: all deps netlists demo check test signoff pending clean
 all: netlists rtl
+
+# Debian packages that the tests, the benches, the demo's plot and CI need
+PACKAGES := tcl tcllib make rsync gnuplot-nox patch
+
+# installs only what is missing, so it needs root only on a machine that lacks something
+deps:
+	@missing=$$(for package in $(PACKAGES); do \
+	    dpkg-query -W -f '$${Status}\n' $$package 2>/dev/null | grep -q '^install ok installed$$' || echo $$package; \
+	done); \
+	if [ -z "$$missing" ]; then echo "deps: $(PACKAGES) installed"; exit 0; fi; \
+	if [ "$$(id -u)" != 0 ]; then echo "deps: missing" $$missing "(run make deps as root)"; exit 1; fi; \
+	echo "deps: installing" $$missing; \
+	export DEBIAN_FRONTEND=noninteractive; \
+	apt-get update -qq && apt-get install -y -qq --no-install-recommends $$missing >/dev/null
 
 netlists: $(NETLISTS)
 
@@ -18,11 +32,11 @@ build/xschem/%.spice: xschem/%.sch
 
 include benches/rtl.mk
 
-test:
+test: deps
 	tclsh tests/all.tcl
 
 # every configuration, whole; SIGNOFF OPEN (exit 0) leaves the misses on signoff/pending
-signoff: all
+signoff: deps all
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -34,7 +48,7 @@ pending:
 
 check: test signoff pending
 
-demo: all
+demo: deps all
 	tclsh benches/demo.tcl
 
 clean:

@@ -12,6 +12,7 @@ namespace eval ::khor::lock {
     variable record_cycles 100
     variable fit_cycles 50
     variable ratio_tolerance 0.01
+    variable period_tolerance_deg 10.0
 }
 
 # Read an ngspice wrdata file whose vectors are NAMES, in that order.
@@ -113,13 +114,16 @@ proc ::khor::lock::wrap {degrees} {
 # The phase of each output rising edge is its delay after the LO rising edge
 # before it, in output degrees (one LO period is 180 output degrees).
 # Returns a dict: locked (0 or 1), lock_time (s), phase_deg, slope_deg_per_ns,
-# ratio (output period over LO period), cycles (after lock_time), reason.
+# ratio (output period over LO period), cycles (after lock_time), slip_time (s)
+# and slip_periods (LO periods) of the first output period after lock_time that
+# is not two LO periods, reason.
 proc ::khor::lock::judge {time lo out} {
     variable band_deg
     variable slope_deg_per_ns
     variable record_cycles
     variable fit_cycles
     variable ratio_tolerance
+    variable period_tolerance_deg
 
     set lo_edges [crossings $time $lo [expr {0.1 * [peak $lo]}]]
     if {[llength $lo_edges] < 3} {
@@ -127,11 +131,13 @@ proc ::khor::lock::judge {time lo out} {
     }
     set out_edges [crossings $time $out [expr {0.1 * [peak $out]}]]
 
-    set result [dict create locked 0 lock_time {} phase_deg {} slope_deg_per_ns {} ratio {} cycles 0 reason ""]
+    set result [dict create locked 0 lock_time {} phase_deg {} slope_deg_per_ns {} ratio {} cycles 0 \
+        slip_time {} slip_periods {} reason ""]
 
-    # output edges with an LO edge on each side
+    # output edges with an LO edge on each side, and their places in LO periods
     set stamps {}
     set phases {}
+    set places {}
     set index 0
     set last [expr {[llength $lo_edges] - 1}]
     foreach edge $out_edges {
@@ -145,6 +151,7 @@ proc ::khor::lock::judge {time lo out} {
         set after [lindex $lo_edges [expr {$index + 1}]]
         lappend stamps $edge
         lappend phases [expr {180.0 * ($edge - $before) / ($after - $before)}]
+        lappend places [expr {$index + ($edge - $before) / ($after - $before)}]
     }
     set count [llength $stamps]
     if {$count < $fit_cycles + 1} {
@@ -210,10 +217,26 @@ proc ::khor::lock::judge {time lo out} {
     dict set result lock_time $lock_time
     dict set result cycles $cycles
 
+    # The band folds both lock phases together, so a jump of 180 degrees after
+    # the lock time shows only in the length of the output period across it.
+    # The first period checked starts at the lock time, because a jump from a
+    # trough adds an edge that can itself become the lock time.
+    for {set k [expr {max($outside, 1)}]} {$k < $count} {incr k} {
+        set length [expr {[lindex $places $k] - [lindex $places [expr {$k - 1}]]}]
+        if {abs(180.0 * ($length - 2.0)) > $period_tolerance_deg} {
+            dict set result slip_time [lindex $stamps $k]
+            dict set result slip_periods $length
+            break
+        }
+    }
+
     if {abs($ratio - 2.0) > 2.0 * $ratio_tolerance} {
         dict set result reason [format "output period is %.4f LO periods, not 2" $ratio]
     } elseif {abs($slope) >= $slope_deg_per_ns} {
         dict set result reason [format "phase drifts %.3f degrees per ns over the last %d cycles" $slope $fit_cycles]
+    } elseif {[dict get $result slip_time] ne ""} {
+        dict set result reason [format "the output period ending at %.3f ns is %.3f LO periods, not 2" \
+            [expr {[dict get $result slip_time] * 1e9}] [dict get $result slip_periods]]
     } elseif {$cycles < $record_cycles} {
         dict set result reason "only $cycles output cycles inside +-$band_deg degrees after the lock time"
     } else {

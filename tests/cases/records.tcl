@@ -32,6 +32,17 @@ proc ::records::settling {lead_deg tau t} {
     return [expr {($lead_deg + 90.0 * exp(-$t / $tau)) * $pi / 180.0}]
 }
 
+# the same settling, with the output inverted from JUMP_TIME on: a jump of 180
+# output degrees that the folded phase band can't see
+proc ::records::jump {lead_deg tau jump_time t} {
+    variable pi
+    set theta [settling $lead_deg $tau $t]
+    if {$t >= $jump_time} {
+        set theta [expr {$theta + $pi}]
+    }
+    return $theta
+}
+
 proc ::records::constant {lead_deg t} {
     variable pi
     return [expr {$lead_deg * $pi / 180.0}]

@@ -58,7 +58,7 @@ range at typical is 18.6%, under the 22% stretch figure. signoff/pending lists e
 | clk | in | CMOS, 200 MHz | sequencing clock; may stop while en is low |
 | band[1:0] | in | CMOS, static | tank band code; 00 is the highest frequency, 01 the default |
 | iref | in | 50 µA into the pin | bias reference |
-| ready | out | CMOS | high 11 clock cycles after the synchronised en, once the output is locked |
+| ready | out | CMOS | high a fixed 11 clock cycles after the synchronised en. It is timed to follow lock whenever the LO is inside its frequency and power range, and is not a lock detector: with no LO it still rises while the core free-runs |
 
 The LO pins carry no DC current. The termination's centre tap goes to avss through a MIM and the input pair is
 AC-coupled, so a ground-referenced source can drive them directly.
@@ -92,7 +92,10 @@ writes the same figures to build/signoff/khor/spec/table.md.
 The lock measurement (tcl/khor_lock) judges each record: the output period must be twice the LO's, the phase
 must stay within 10 degrees of its final value from the lock time to the end, over at least 100 output cycles,
 and its fitted slope over the last 50 cycles must be under 0.1 degrees per ns. The lock time is the last output
-edge outside that band. The band trim picks the code whose free-running 2 f0 lies nearest 4.75 GHz.
+edge outside that band. The band counts both lock phases of the divider, which lie 180 degrees apart, so every
+output period from the lock time to the end must also last two LO periods within 10 output degrees
+(period_tolerance_deg). A phase that jumps from one lock phase to the other after the lock time therefore reads
+unlocked. The band trim picks the code whose free-running 2 f0 lies nearest 4.75 GHz.
 
 ## What
 
@@ -111,13 +114,20 @@ edge outside that band. The band trim picks the code whose free-running 2 f0 lie
 ## Getting started
 
 The project needs the tools of this machine's chip image on PATH (ngspice 45, xschem, Icarus Verilog, Magic,
-Netgen, tclsh) with SKY130 under `$PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the Debian
-packages that it needs (tcl, tcllib, make, rsync, gnuplot-nox).
+Netgen, tclsh) with SKY130 under `$PDK_ROOT`, and the sign-off command `signoff`. The Debian packages that the
+tests, the demo's plot and CI use (tcl, tcllib, make, rsync, gnuplot-nox, patch) are listed once, in the
+Makefile's `deps` target. `make demo` and `make check` run it first, and it installs with apt-get whatever is
+missing, which needs root only on a machine that lacks a package.
 
 ```
 make demo    # whole-circuit wake-up at typical, 4.8 GHz at 0 dBm: lock time, ready time, swing, build/demo_wakeup.png
 make check   # lock measurement tests, signoff run on every configuration, then signoff/pending
 ```
+
+`make demo` builds the netlists and the sequencer, trims the band and runs the whole circuit from en at tt
+through `signoff sim` (about 3 CPU minutes), prints the lock time, the ready time and the swing, and plots the
+output, en and ready. `make check` runs tests/all.tcl and then `signoff run` on each configuration in signoff/,
+which is what CI runs, and takes far longer.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on signoff/pending, which `make check` prints.
