@@ -3,8 +3,9 @@ Design review
 
 The plan was read against the specification alone, by reviewers who had no part in it, in four passes:
 ordinary operation, limits and mode changes, the budgets, and one pass across all three. A second reading of
-the revised plan added S1 to S3. Each finding below was worked as a concrete case, and the plan carries its fix.
-No limit was eased for any of them.
+the revised plan added S1 to S3. The first cut as built was then read against the specification, the plan and
+the netlists and checked with short runs, which added T1 to T6. Each finding below was worked as a concrete
+case, and the plan carries its fix. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -102,10 +103,70 @@ No limit was eased for any of them.
      - A design-time Icarus run, not kept as a test, with en high from time zero left core_en, out_en and
        ready unknown after 100 ns, and a 1 ns low pulse then ran the whole sequence. The logic bench's
        power-up case (not built yet, on signoff/pending) keeps it.
+   * - T1
+     - major
+     - khor_xfmr gives each coil end 20 fF to substrate. A 6 nH metal5 coil with Q = 10 at 2.4 GHz needs about
+       4 turns of 14.5 um track, 420 um across, and the kit's area and fringe capacitance put it at 0.6 to
+       0.9 pF to substrate, which acts as 100 to 155 fF at each end in the wanted mode. With 130 fF per end at
+       ss_cold, band 00 falls from 4.80 to 4.51 GHz and the trim has no code left. 4.8 GHz at -10 dBm and
+       5.0 GHz at 0 dBm still locked, but the lock time grew from 34 to 44 ns.
+     - khor_xfmr takes its coil capacitance, turn-to-turn capacitance included, from a stated coil geometry
+       that its note records. The same capacitance comes out of CT1 and CT2, and the band is recentred on
+       the 2-bit code.
+     - The lock bench at every corner with the new transformer model; the edges bench at tt, ss_cold and
+       ff_hot (``make edges``, outside CI, recorded in doc/runs/edges.rst).
+   * - T2
+     - major
+     - The output common mode is avdd less half the output tail current times R_L. R_L (res_high_po_2p85,
+       L = 2.7 um) runs from 371 Ohm (res low, -40 C) to 545 Ohm (res high, 85 C) while the tail follows
+       iref, so the common mode is 1.50 V at ff_hot and 1.21 V at ss_cold, and 1.55 V and 1.16 V at the two
+       crossings of passives against transistors, outside the 1.2 to 1.5 V of the port table.
+     - The output stage's tail tracks 1/R_L of its loads through a res_high_po reference leg in khor_bias.
+     - The project's own row out_cm (lock bench, out_cm_v, 1.2 to 1.5 V at every corner); the lock case of
+       the crossing runs (``make crossings``, outside CI, recorded in doc/runs/crossings.rst).
+   * - T3
+     - major
+     - In power-down the input pair's tail is off, its drains sit at avdd and vcmi is pulled to avss. A 0 dBm
+       LO still reaches the gates through the coupling MIMs, so the pair's V_DG peaks at 2.01 V at tt and
+       2.08 V at ff_hot, above the 1.95 V that 1.8 V devices allow, in every sleep period while the shared
+       LO runs.
+     - In power-down vcmi is pulled to avdd through a pfet with L of at least 0.35 um. The tail is off, so
+       the pull-up draws no current.
+     - The project's own row inpair_vdg (powerdown bench, inpair_vdg_v at most 1.95 V at every corner).
+   * - T4
+     - minor
+     - The lock measurement folds both lock phases together, so an output whose phase jumps by 180 output
+       degrees after the lock time, and stays there, reads locked.
+     - Every output period from the lock time to the end of the record must last two LO periods within
+       10 output degrees (period_tolerance_deg in tcl/khor_lock).
+     - tests/lock.test: a 180-degree jump after the lock time reads unlocked, with the length of the period
+       across it, whether it starts on a crest, in a trough or just after a zero crossing. A jump before the
+       lock time reads locked.
+   * - T5
+     - minor
+     - With the LO absent, ready still rises 62.9 ns after en while the core free-runs at 2.40 GHz, yet the
+       port table said that ready means the output is locked.
+     - ready is documented as a fixed count of 11 clock cycles after the synchronised en, timed to follow
+       lock whenever the LO is inside its frequency and power range, and not a lock detector.
+     - The port table in README.md and the khor_seq note; the datasheet (not written yet, on
+       signoff/pending).
+   * - T6
+     - major
+     - At 0 dBm after trim the lock edges are 4.469 to 5.388 GHz at tt, 4.422 to 5.414 GHz at ss_cold and
+       4.445 to 5.175 GHz at ff_hot (edges bench, schematic), from -7.3% to +11.8% of the trimmed 2 f0 at tt.
+       The trim aims 2 f0 at 4.75 GHz, so the 4.5 GHz end keeps only 0.7% at tt, 1.7% at ss_cold and 1.2% at
+       ff_hot, while the 5.0 GHz end keeps 3.5 to 8%. Capacitance added by extraction or by T1 without a
+       matching recentre, or any loss of injection, breaks lock_band at 4.5 GHz first.
+     - The trim aims where 4.5 and 5.0 GHz at 0 dBm and 4.8 GHz at -10 dBm all keep margin on one code.
+     - The edges bench at tt, ss_cold and ff_hot (``make edges``, outside CI, recorded in
+       doc/runs/edges.rst), which prints the margin left at each band end (lower_margin_pct,
+       upper_margin_pct).
 
 The first review also noted that k = 0.6 places the odd mode of the transformer near the LO frequency. Symmetric
 injection couples 2f only in common mode, and the odd mode's parallel resistance is about a quarter of the wanted
 mode's, so the odd mode stays quiet as long as the injection and layout stay symmetric. The design has since
 moved to k = 0.75 with 6 nH coils and a 4 mA core tail (khor_xfmr and khor_core notes), which puts the odd mode
-near 6.3 GHz by hand calculation. That change has not had a review of its own. Off pfets with
+near 6.3 GHz by hand calculation. The review of the first cut as built covers that move. It found the mode
+structure sound, with the odd mode near 6.6 GHz and about twice the loss of the wanted mode, and its faults
+between the parts are T1 to T6. Off pfets with
 L = 0.15 um leak about 36 nA/um at ff_hot, so pfets that are off in power-down use L of 0.35 um or more.
