@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists demo check test signoff pending clean
+.PHONY: all deps netlists demo check test signoff pending edges crossings mismatch clean
 all: netlists rtl
 
 # Debian packages that the tests, the benches, the demo's plot and CI need
@@ -50,6 +50,12 @@ check: test signoff pending
 
 demo: deps all
 	tclsh benches/demo.tcl
+
+# Runs outside CI, each recorded in doc/runs. JOBS sets the cores; CORNERS, BENCHES and
+# SAMPLES narrow a run while trying it out, and the results file then shows the narrower command.
+JOBS ?= 4
+edges crossings mismatch: deps all
+	tclsh runs/$@.tcl -j $(JOBS)$(if $(CORNERS), --corners $(CORNERS))$(if $(BENCHES), --benches $(BENCHES))$(if $(SAMPLES), --samples $(SAMPLES))
 
 clean:
 	rm -rf build

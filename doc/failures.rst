@@ -52,3 +52,10 @@ vinj settled in 60 ns and moved the trim
    drifted by 10% meanwhile, so the band trim measured 2 f0 near 5.1 GHz at code 01 and picked code 11 at every
    corner. The replica now carries 400 uA in five fingers and the gate returns are 3.7 kOhm, so vinj settles in
    about 20 ns and the trim reads within about 1% of the settled frequency.
+
+Period check blind to a jump from a trough
+   The first check on the output periods started one edge after the lock time. An output inverted in a trough
+   gains a rising edge at the jump, about 90 degrees outside the band, so that edge became the lock time and
+   the short period after it was never checked (tests/lock.test, jump-at-trough). The check now starts at the
+   lock time, and its tolerance is the band's 10 degrees, so a jump that adds an edge just outside the band is
+   caught too (jump-near-band).

@@ -1,0 +1,254 @@
+# Runs outside CI: signoff sim, what it printed, and the results file in doc/runs
+
+package require Tcl 8.6
+
+namespace eval ::record {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable started [clock seconds]
+}
+
+# Options -j N and those in ALLOWED (names without the dashes, each taking one value).
+# Anything else stops the run, so a mistyped option never runs the full sweep.
+proc ::record::options {arguments allowed} {
+    set options [dict create jobs 4]
+    foreach name $allowed {
+        dict set options $name {}
+    }
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option value]
+        if {$value eq ""} {
+            error "record: $option needs a value"
+        }
+        if {$option eq "-j"} {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "record: -j takes a number of cores, not '$value'"
+            }
+            dict set options jobs $value
+        } elseif {[string range $option 0 1] eq "--" && [string range $option 2 end] in $allowed} {
+            dict set options [string range $option 2 end] $value
+        } else {
+            error "record: unknown option $option (allowed: -j [lmap name $allowed {string cat -- $name}])"
+        }
+    }
+    return $options
+}
+
+# CPU seconds of every finished child process, ngspice under signoff included
+proc ::record::cpu_seconds {} {
+    set stream [open /proc/self/stat r]
+    set text [read $stream]
+    close $stream
+    set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
+    set ticks [exec getconf CLK_TCK]
+    return [expr {double([lindex $fields 13] + [lindex $fields 14]) / $ticks}]
+}
+
+# Run signoff sim with ARGUMENTS from the project's root and read what it printed.
+# signoff exits 1 when a row is missed or a run fails, which is a result to record;
+# any other failure, or output with no case in it, stops the run.
+proc ::record::simulate {arguments} {
+    variable root
+    set command [list signoff sim {*}$arguments]
+    puts $command
+    set cpu [cpu_seconds]
+    set wall [clock seconds]
+    set status [catch {exec -ignorestderr sh -c "cd '$root' && exec \"\$@\" 2>&1" sh {*}$command} output options]
+    puts $output
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS" || $code != 1} {
+            error "record: '$command' failed: [lindex [split $output \n] end]"
+        }
+    }
+    set result [read_output $output]
+    if {![llength [dict get $result cases]]} {
+        error "record: '$command' printed no case"
+    }
+    dict set result command $command
+    dict set result cpu_s [expr {[cpu_seconds] - $cpu}]
+    dict set result wall_s [expr {[clock seconds] - $wall}]
+    return $result
+}
+
+# Case lines (BENCH CASE: name=value, ... or an error), row lines, and the view.
+# A line of no known form is kept in "unread" and fails the run.
+proc ::record::read_output {text} {
+    set result [dict create cases {} rows {} view {} folder {} unread {}]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> name verdict detail]} {
+            dict lappend result rows [list $name $verdict $detail]
+        } elseif {[regexp {^Not a sign-off\. (.+); runs in (\S+)$} $line -> view folder]} {
+            dict set result view $view
+            dict set result folder $folder
+        } elseif {[regexp {^(\S+) ([^:]+): (.*)$} $line -> bench label rest]} {
+            set figures [dict create]
+            set error {}
+            # a mismatch run prints a spread, such as lock_ns=34.699..35.112(sigma 0.292)
+            if {[regexp {^\w+=[^,=]+(, \w+=[^,=]+)*$} $rest]} {
+                foreach pair [split $rest ,] {
+                    lassign [split [string trim $pair] =] name value
+                    dict set figures $name $value
+                }
+            } else {
+                set error $rest
+            }
+            dict lappend result cases [dict create bench $bench label $label figures $figures error $error]
+        } else {
+            dict lappend result unread $line
+        }
+    }
+    if {[dict get $result view] eq ""} {
+        dict lappend result unread "(no line saying which views were simulated)"
+    }
+    return $result
+}
+
+# a paragraph broken into lines of at most 112 characters
+proc ::record::paragraph {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 112} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trim "$line $word"]
+        }
+    }
+    lappend lines $line
+    return "[join $lines \n]\n\n"
+}
+
+# reStructuredText list-table from a header and rows
+proc ::record::table {header rows} {
+    set text ".. list-table::\n   :header-rows: 1\n\n"
+    foreach row [linsert $rows 0 $header] {
+        set mark "*"
+        foreach cell $row {
+            if {$cell eq ""} {
+                set cell " "
+            }
+            append text "   $mark - $cell\n"
+            set mark " "
+        }
+    }
+    return "$text\n"
+}
+
+# One table per bench: a line per case, a column per figure
+proc ::record::figure_tables {runs} {
+    set text ""
+    set benches {}
+    foreach run $runs {
+        foreach case [dict get $run cases] {
+            dict lappend by_bench [dict get $case bench] $case
+            if {[dict get $case bench] ni $benches} {
+                lappend benches [dict get $case bench]
+            }
+        }
+    }
+    foreach bench $benches {
+        set names {}
+        foreach case [dict get $by_bench $bench] {
+            foreach name [dict keys [dict get $case figures]] {
+                if {$name ni $names} {
+                    lappend names $name
+                }
+            }
+        }
+        set lines {}
+        foreach case [dict get $by_bench $bench] {
+            set line [list [dict get $case label]]
+            if {[dict get $case error] ne ""} {
+                lappend line "no figures: [dict get $case error]"
+                lappend line {*}[lrepeat [expr {max([llength $names] - 1, 0)}] ""]
+            } else {
+                foreach name $names {
+                    lappend line [expr {[dict exists $case figures $name] ? [dict get $case figures $name] : "none"}]
+                }
+            }
+            lappend lines $line
+        }
+        if {![llength $names]} {
+            set names {result}
+        }
+        append text "$bench bench:\n\n" [table [list Case {*}$names] $lines]
+    }
+    return $text
+}
+
+proc ::record::row_table {runs} {
+    set lines {}
+    foreach run $runs {
+        lappend lines {*}[dict get $run rows]
+    }
+    if {![llength $lines]} {
+        return "signoff judged no row in these runs.\n\n"
+    }
+    return [table {Row Verdict Figure} $lines]
+}
+
+# The results file: TITLE, the text ABOUT, the commands, then BODY. Returns 1 when
+# every row was met and every case gave figures, else 0.
+proc ::record::write {name title about runs body} {
+    variable root
+    variable started
+    set views [lsort -unique [lmap run $runs {dict get $run view}]]
+    set cpu 0.0
+    set wall 0
+    set clean 1
+    foreach run $runs {
+        set cpu [expr {$cpu + [dict get $run cpu_s]}]
+        set wall [expr {$wall + [dict get $run wall_s]}]
+        foreach row [dict get $run rows] {
+            if {![string match "met *" [lindex $row 1]]} {
+                set clean 0
+            }
+        }
+        foreach case [dict get $run cases] {
+            if {[dict get $case error] ne ""} {
+                set clean 0
+            }
+        }
+        if {[llength [dict get $run unread]]} {
+            set clean 0
+        }
+    }
+
+    set text "$title\n[string repeat = [string length $title]]\n\n[paragraph $about]"
+    append text [paragraph "This file was written by runs/$name.tcl (``make $name``) at\
+        [clock format $started -format {%Y-%m-%d %H:%M} -timezone :UTC] UTC from what signoff printed, with these\
+        commands. The views simulated, in signoff's words: [join $views {, }].\
+        [format {The runs took %.1f CPU minutes and %.1f minutes of wall time.} [expr {$cpu / 60.0}] [expr {$wall / 60.0}]]"]
+    append text "::\n\n"
+    foreach run $runs {
+        append text "    [dict get $run command]\n"
+    }
+    append text "\n$body"
+    append text "Rows\n----\n\n" [row_table $runs]
+    set unread {}
+    foreach run $runs {
+        lappend unread {*}[dict get $run unread]
+    }
+    if {[llength $unread]} {
+        append text "Output that was not read\n------------------------\n\n::\n\n"
+        foreach line $unread {
+            append text "    $line\n"
+        }
+        append text "\n"
+    }
+
+    file mkdir [file join $root doc runs]
+    set path [file join $root doc runs $name.rst]
+    set stream [open $path w]
+    puts -nonewline $stream [string trimright $text \n]\n
+    close $stream
+    puts "record: wrote doc/runs/$name.rst"
+    if {!$clean} {
+        puts "record: a row was missed, a run gave no figures or a line was not read; see doc/runs/$name.rst"
+    }
+    return $clean
+}

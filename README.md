@@ -110,6 +110,7 @@ unlocked. The band trim picks the code whose free-running 2 f0 lies nearest 4.75
 | Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/pending |
 | Cell notes | doc/cells/ |
 | Design review and failures | doc/design_review.rst, doc/failures.rst |
+| Runs outside CI (Tcl) and their results | runs/edges.tcl, crossings.tcl, mismatch.tcl with runs/crossings.toml and runs/mismatch.toml; doc/runs/ |
 
 ## Getting started
 
@@ -128,6 +129,18 @@ make check   # lock measurement tests, signoff run on every configuration, then 
 through `signoff sim` (about 3 CPU minutes), prints the lock time, the ready time and the swing, and plots the
 output, en and ready. `make check` runs tests/all.tcl and then `signoff run` on each configuration in signoff/,
 which is what CI runs, and takes far longer.
+
+Three longer runs are kept out of CI and recorded in doc/runs, each file saying which command made it. They
+take JOBS cores (default 4), for example `make crossings JOBS=2`.
+
+```
+make edges       # both lock edges at 0 dBm after trim, at tt, ss_cold and ff_hot
+make crossings   # startup, biasstart, powerdown, injop and one lock case at each crossing in runs/crossings.toml
+make mismatch    # lock at 4.8 GHz and -10 dBm over 20 mismatch samples at tt
+```
+
+The crossings are extra corners in runs/crossings.toml, and the mismatch rows are in runs/mismatch.toml. Both
+files include signoff/khor.toml and sit outside signoff/, so `make check` never runs them.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on signoff/pending, which `make check` prints.
