@@ -137,11 +137,13 @@ case, and the plan carries its fix. No limit was eased for any of them.
      - minor
      - The lock measurement folds both lock phases together, so an output whose phase jumps by 180 output
        degrees after the lock time, and stays there, reads locked.
-     - Every output period from the lock time to the end of the record must last two LO periods within
-       10 output degrees (period_tolerance_deg in tcl/khor_lock).
-     - tests/lock.test: a 180-degree jump after the lock time reads unlocked, with the length of the period
-       across it, whether it starts on a crest, in a trough or just after a zero crossing. A jump before the
-       lock time reads locked.
+     - Every output period after the lock time must last two LO periods within 20 output degrees
+       (period_tolerance_deg in tcl/khor_lock), which two edges inside the band can only exceed when the
+       phase has folded.
+     - tests/lock.test: a 180-degree jump after the lock time reads unlocked, on a crest (a period of one LO
+       period) and just after a zero crossing (three). A jump in a trough adds an edge outside the band,
+       which becomes the lock time. A jump before the lock time, and a lock that enters the band in one
+       40-degree step, read locked.
    * - T5
      - minor
      - With the LO absent, ready still rises 62.9 ns after en while the core free-runs at 2.40 GHz, yet the

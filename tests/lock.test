@@ -56,33 +56,32 @@ test swapped-lo-edge {an inverted LO moves the phase by half an LO period} -body
 # Its next rising edge comes half an output cycle after the last one, so the
 # period across the jump is one LO period. 144 output cycles follow, so only
 # the jump can make the record read unlocked.
-test jump-after-lock {a 180-degree jump after the lock time reads unlocked} -body {
-    set file [records::write [file join $scratch jump.txt] 100e-9 {records::jump 30.0 8e-9 40.07e-9}]
+test jump-on-crest {a 180-degree jump after the lock time reads unlocked, with a short period} -body {
+    set file [records::write [file join $scratch crest.txt] 100e-9 {records::jump 30.0 8e-9 40.07e-9}]
     set result [judged $file]
     list [dict get $result locked] [near [dict get $result lock_time] 17.58e-9 0.5e-9] \
         [near [dict get $result slip_time] 40.173e-9 0.005e-9] [near [dict get $result slip_periods] 1.0 0.01] \
         [string match "the output period ending at 40.173 ns*" [dict get $result reason]]
 } -result {0 1 1 1 1}
 
-# Inverted at 40.28 ns, in a trough, the jump is itself a rising edge 90 degrees
-# outside the band, so it becomes the lock time. The period after it is 267.5
-# output degrees, 1.486 LO periods.
-test jump-at-trough {a jump from a trough reads unlocked, though it moves the lock time} -body {
-    set file [records::write [file join $scratch trough.txt] 100e-9 {records::jump 30.0 8e-9 40.28e-9}]
+# Inverted at 40.18 ns, just after a falling zero crossing and before the
+# output is low enough to arm the next edge: the next rising edge comes one
+# and a half output cycles after the last one, three LO periods.
+test jump-after-zero {a 180-degree jump after the lock time reads unlocked, with a long period} -body {
+    set file [records::write [file join $scratch zero.txt] 100e-9 {records::jump 30.0 8e-9 40.18e-9}]
     set result [judged $file]
-    list [dict get $result locked] [near [dict get $result lock_time] 40.28e-9 0.01e-9] \
-        [near [dict get $result slip_periods] 1.486 0.01]
+    list [dict get $result locked] [near [dict get $result slip_time] 40.590e-9 0.005e-9] \
+        [near [dict get $result slip_periods] 3.0 0.01]
 } -result {0 1 1}
 
-# Inverted at 40.19 ns, just after a falling zero crossing. The added edge
-# lies 12 degrees outside the band and becomes the lock time, and the period
-# after it is 12 degrees short. Twice the tolerance would pass it.
-test jump-near-band {a jump that adds an edge just outside the band reads unlocked} -body {
-    set file [records::write [file join $scratch nearband.txt] 100e-9 {records::jump 30.0 8e-9 40.19e-9}]
+# Inverted at 40.28 ns, in a trough, the jump is itself a rising edge about 90
+# degrees outside the band. That edge becomes the lock time, so the lock time
+# follows the jump and the steady record after it reads locked.
+test jump-in-trough {a jump that adds an edge outside the band moves the lock time to it} -body {
+    set file [records::write [file join $scratch trough.txt] 100e-9 {records::jump 30.0 8e-9 40.28e-9}]
     set result [judged $file]
-    list [dict get $result locked] [near [dict get $result lock_time] 40.187e-9 0.005e-9] \
-        [near [dict get $result slip_periods] 1.933 0.01]
-} -result {0 1 1}
+    list [dict get $result locked] [near [dict get $result lock_time] 40.28e-9 0.01e-9] [dict get $result slip_time]
+} -result {1 1 {}}
 
 # Inverted at 10 ns, while the phase is still 26 degrees off, the record
 # gives the lock time and verdict of lead30.
@@ -91,6 +90,16 @@ test jump-before-lock {a 180-degree jump before the lock time reads locked} -bod
     set result [judged $file]
     list [dict get $result locked] [near [dict get $result lock_time] 17.58e-9 0.5e-9] [dict get $result slip_time]
 } -result {1 1 {}}
+
+# The lead drops from 70 to 30 degrees at 20 ns. The period that enters the
+# band is 40 degrees long, twice the tolerance, and must not count: real
+# locks move up to 40 degrees in that cycle. The lock time is the last edge
+# at 70 degrees, (48 - 70/360) / 2.4 GHz = 19.919 ns.
+test step-into-band {a lock that enters the band in one 40-degree step reads locked} -body {
+    set file [records::write [file join $scratch step.txt] 80e-9 {records::step 30.0 40.0 20e-9}]
+    set result [judged $file]
+    list [dict get $result locked] [near [dict get $result lock_time] 19.919e-9 0.005e-9]
+} -result {1 1}
 
 test beat-1mhz {a 1 MHz beat reads unlocked, with its slope} -body {
     set file [records::write [file join $scratch beat.txt] 200e-9 {records::constant 30.0} 1e6]

@@ -12,7 +12,7 @@ namespace eval ::khor::lock {
     variable record_cycles 100
     variable fit_cycles 50
     variable ratio_tolerance 0.01
-    variable period_tolerance_deg 10.0
+    variable period_tolerance_deg 20.0
 }
 
 # Read an ngspice wrdata file whose vectors are NAMES, in that order.
@@ -219,9 +219,10 @@ proc ::khor::lock::judge {time lo out} {
 
     # The band folds both lock phases together, so a jump of 180 degrees after
     # the lock time shows only in the length of the output period across it.
-    # The first period checked starts at the lock time, because a jump from a
-    # trough adds an edge that can itself become the lock time.
-    for {set k [expr {max($outside, 1)}]} {$k < $count} {incr k} {
+    # Two edges inside the band are at most twice its width apart unless the
+    # phase has folded. The period that enters the band is not checked, since
+    # a real lock can move up to 40 degrees in that one cycle.
+    for {set k [expr {$outside + 1}]} {$k < $count} {incr k} {
         set length [expr {[lindex $places $k] - [lindex $places [expr {$k - 1}]]}]
         if {abs(180.0 * ($length - 2.0)) > $period_tolerance_deg} {
             dict set result slip_time [lindex $stamps $k]

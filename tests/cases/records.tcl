@@ -43,6 +43,15 @@ proc ::records::jump {lead_deg tau jump_time t} {
     return $theta
 }
 
+# LEAD_DEG + STEP_DEG until STEP_TIME, then LEAD_DEG: a lock that enters the band in one cycle
+proc ::records::step {lead_deg step_deg step_time t} {
+    variable pi
+    if {$t < $step_time} {
+        return [expr {($lead_deg + $step_deg) * $pi / 180.0}]
+    }
+    return [expr {$lead_deg * $pi / 180.0}]
+}
+
 proc ::records::constant {lead_deg t} {
     variable pi
     return [expr {$lead_deg * $pi / 180.0}]

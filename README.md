@@ -93,9 +93,12 @@ The lock measurement (tcl/khor_lock) judges each record: the output period must 
 must stay within 10 degrees of its final value from the lock time to the end, over at least 100 output cycles,
 and its fitted slope over the last 50 cycles must be under 0.1 degrees per ns. The lock time is the last output
 edge outside that band. The band counts both lock phases of the divider, which lie 180 degrees apart, so every
-output period from the lock time to the end must also last two LO periods within 10 output degrees
-(period_tolerance_deg). A phase that jumps from one lock phase to the other after the lock time therefore reads
-unlocked. The band trim picks the code whose free-running 2 f0 lies nearest 4.75 GHz.
+output period after the lock time must also last two LO periods within 20 output degrees (period_tolerance_deg).
+Two edges inside the band can't be further apart than that unless the phase has folded, so a phase that jumps
+from one lock phase to the other after the lock time reads unlocked. The period that enters the band is not
+checked, because a real lock can move up to 40 degrees in that one cycle. A jump that itself adds an edge
+outside the band makes that edge the lock time. The band trim picks the code whose free-running 2 f0 lies
+nearest 4.75 GHz.
 
 ## What
 
