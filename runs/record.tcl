@@ -81,6 +81,10 @@ proc ::record::read_output {text} {
         if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> name verdict detail]} {
             dict lappend result rows [list $name $verdict $detail]
         } elseif {[regexp {^Not a sign-off\. (.+); runs in (\S+)$} $line -> view folder]} {
+            # signoff names the cells in no fixed order
+            if {[regexp {^(.+ of )([\w, ]+)$} $view -> kind cells]} {
+                set view $kind[join [lsort [split [string map {", " ,} $cells] ,]] ", "]
+            }
             dict set result view $view
             dict set result folder $folder
         } elseif {[regexp {^(\S+) ([^:]+): (.*)$} $line -> bench label rest]} {
