@@ -58,7 +58,7 @@ range at typical is 18.6%, under the 22% stretch figure. signoff/pending lists e
 | clk | in | CMOS, 200 MHz | sequencing clock; may stop while en is low |
 | band[1:0] | in | CMOS, static | tank band code; 00 is the highest frequency, 01 the default |
 | iref | in | 50 µA into the pin | bias reference |
-| ready | out | CMOS | high a fixed 11 clock cycles after the synchronised en. It is timed to follow lock whenever the LO is inside its frequency and power range, and is not a lock detector: with no LO it still rises while the core free-runs |
+| ready | out | CMOS | a fixed count of 11 clock cycles after the synchronised en, not a lock detector. It is timed to follow lock whenever the LO is inside its frequency and power range, and it still rises with no LO while the core free-runs |
 
 The LO pins carry no DC current. The termination's centre tap goes to avss through a MIM and the input pair is
 AC-coupled, so a ground-referenced source can drive them directly.
