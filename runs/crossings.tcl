@@ -49,7 +49,8 @@ if {"lock" in $benches} {
 
 set about "The shortest bench of each block runs once at each crossing of process, passives, supply and\
 temperature below, which CI's three corners (tt, ss_cold, ff_hot) leave out. The rows are those of signoff/khor.toml,\
-judged at each crossing as at a corner. The lock case is 4.8 GHz at 0 dBm after band trim."
+judged at each crossing as at a corner. The lock case is 4.8 GHz at 0 dBm after band trim. Because --at\
+sets the LO case of every row, the lock bench's rows are all judged on that one case, lock_sens among them."
 set lines {}
 foreach crossing $crossings {
     if {[dict get $crossing name] in $corners} {

@@ -44,7 +44,8 @@ foreach folder $folders {
 
 set about "The lock bench runs at tt with the LO at 4.8 GHz and -10 dBm, the case of lock_sens, once without\
 mismatch and once for each mismatch sample. Each sample is trimmed on its own, as a part would be.\
-The rows lock_sens_mismatch and wake_lock_mismatch of runs/mismatch.toml judge every sample."
+The rows lock_sens_mismatch and wake_lock_mismatch of runs/mismatch.toml judge every sample. Because --at\
+sets the LO case of every row, signoff also judges the lock bench's rows of signoff/khor.toml on this one case."
 set body "Figures\n-------\n\n"
 append body [record::paragraph "signoff's summary gives the nominal run and the spread over the samples,\
 as lowest..highest with the standard deviation."]

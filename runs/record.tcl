@@ -195,8 +195,9 @@ proc ::record::row_table {runs} {
     return [table {Row Verdict Figure} $lines]
 }
 
-# The results file: TITLE, the text ABOUT, the commands, then BODY. Returns 1 when
-# every row was met and every case gave figures, else 0.
+# The results file: TITLE, the text ABOUT, the commands, then BODY. A missed row is
+# a result and is recorded like any other. Returns 0 when a case gave no figures or
+# a line was not read, since the run itself then failed, else 1.
 proc ::record::write {name title about runs body} {
     variable root
     variable started
@@ -204,12 +205,13 @@ proc ::record::write {name title about runs body} {
     set cpu 0.0
     set wall 0
     set clean 1
+    set missed {}
     foreach run $runs {
         set cpu [expr {$cpu + [dict get $run cpu_s]}]
         set wall [expr {$wall + [dict get $run wall_s]}]
         foreach row [dict get $run rows] {
             if {![string match "met *" [lindex $row 1]]} {
-                set clean 0
+                lappend missed [lindex $row 0]
             }
         }
         foreach case [dict get $run cases] {
@@ -251,8 +253,11 @@ proc ::record::write {name title about runs body} {
     puts -nonewline $stream [string trimright $text \n]\n
     close $stream
     puts "record: wrote doc/runs/$name.rst"
+    if {[llength $missed]} {
+        puts "record: not met: [join [lsort -unique $missed] {, }]"
+    }
     if {!$clean} {
-        puts "record: a row was missed, a run gave no figures or a line was not read; see doc/runs/$name.rst"
+        puts "record: a case gave no figures or a line was not read; see doc/runs/$name.rst"
     }
     return $clean
 }
