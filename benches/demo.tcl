@@ -43,7 +43,10 @@ set key top left
 plot "@wave" using ($7*1e9):8 with lines title "en", "@wave" using ($5*1e9):6 with lines title "ready"
 unset multiplot
 }]
-set stream [open "|gnuplot" w]
+# gnuplot crashes when HOME is empty, so it gets a settings folder under build/ as xschem does
+set home [file join $root build home]
+file mkdir $home
+set stream [open [list |env HOME=$home gnuplot] w]
 puts $stream $script
 close $stream
 puts "waveform: $plot"
