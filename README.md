@@ -129,7 +129,7 @@ make check   # lock measurement tests, signoff run on every configuration, then 
 ```
 
 `make demo` builds the netlists and the sequencer, trims the band and runs the whole circuit from en at tt
-through `signoff sim` (about 3 CPU minutes), prints the lock time, the ready time and the swing, and plots the
+through `signoff sim` (2 to 3 CPU minutes), prints the lock time, the ready time and the swing, and plots the
 output, en and ready. `make check` runs tests/all.tcl and then `signoff run` on each configuration in signoff/,
 which is what CI runs, and takes far longer.
 
