@@ -65,8 +65,8 @@ test jump-on-crest {a 180-degree jump after the lock time reads unlocked, with a
 } -result {0 1 1 1 1}
 
 # Inverted at 40.18 ns, just after a falling zero crossing and before the
-# output is low enough to arm the next edge: the next rising edge comes one
-# and a half output cycles after the last one, three LO periods.
+# output is low enough to arm the next edge. The next rising edge then comes
+# one and a half output cycles after the last one, three LO periods.
 test jump-after-zero {a 180-degree jump after the lock time reads unlocked, with a long period} -body {
     set file [records::write [file join $scratch zero.txt] 100e-9 {records::jump 30.0 8e-9 40.18e-9}]
     set result [judged $file]
