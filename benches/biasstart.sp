@@ -47,7 +47,7 @@ vmonrp monrp 0 0.9
 
 .control
 set num_threads=1
-save i(vmonn) i(vmonp)
+save i(vmonn) i(vmonp) xdut.vcmi
 tran 20p 130n 0 50p
 
 * settled value and the last time outside 2 percent
@@ -63,5 +63,12 @@ if final_n > 1e-5
     print settle_ns
   end
 end
+
+* vcmi comes down from avdd, where power-down parks it, to within 10 mV of its settled value
+let final_cmi = 0
+meas tran final_cmi avg v(xdut.vcmi) from=110n to=130n
+let late_cmi = vecmax(time * (abs(v(xdut.vcmi) - final_cmi) gt 0.01))
+let vcmi_settle_ns = (late_cmi - 10n) / 1n
+print vcmi_settle_ns
 .endc
 .end

@@ -12,6 +12,12 @@ foreach side {lower upper} {
         puts "edges: the $side edge lies at or beyond the search bound"
     }
 }
-puts [format "lower_ghz = %.4f" [dict get $result lower]]
-puts [format "upper_ghz = %.4f" [dict get $result upper]]
+set lower [dict get $result lower]
+set upper [dict get $result upper]
+puts [format "lower_ghz = %.4f" $lower]
+puts [format "upper_ghz = %.4f" $upper]
 puts [format "range_pct = %.4f" [dict get $result range_pct]]
+
+# margins beyond the ends of the 4.5 to 5.0 GHz band
+puts [format "lower_margin_pct = %.4f" [expr {(4.5 - $lower) / 4.5 * 100.0}]]
+puts [format "upper_margin_pct = %.4f" [expr {($upper - 5.0) / 5.0 * 100.0}]]

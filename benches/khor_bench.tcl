@@ -5,7 +5,7 @@ package require khor::lock
 
 namespace eval ::khor::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable names {lo out ready en}
+    variable names {lo out ready en cm}
 
     # seeded start-up noise across each coil: 18.4 pA/rtHz (the tanknoise bench at tt), held 50 ps
     variable noise_sigma 1.9u
@@ -13,8 +13,9 @@ namespace eval ::khor::bench {
     # run lengths: lock within 60 ns of en, then 100 output cycles
     variable en_ns 5.0
     variable whole_ns 115.0
-    variable trim_ns 50.0
-    variable target_ghz 4.75
+    variable trim_ns 25.0
+    variable trim_window_ns 10.0
+    variable target_ghz 4.70
 }
 
 proc ::khor::bench::setting {name} {
@@ -73,27 +74,21 @@ rband1 band1_src band1 1k
 
 # khor_analog alone, its controls driven on in the sequencer's order, with
 # CONTROL as the deck's control block
-proc ::khor::bench::analog_deck {title lo_ghz lo_dbm b0 b1 control} {
+proc ::khor::bench::analog_deck {title lo_ghz lo_dbm b0 b1 control {controls ""}} {
     variable root
     variable noise_sigma
+    if {$controls eq ""} {
+        set controls [sequenced]
+    }
     return [string map [list @title $title @includes [includes] @root $root @common [common] \
-        @noise $noise_sigma @ghz $lo_ghz @dbm $lo_dbm @b0 $b0 @b1 $b1 @control $control] {* @title
+        @noise $noise_sigma @ghz $lo_ghz @dbm $lo_dbm @b0 $b0 @b1 $b1 @control $control @drive $controls] {* @title
 @includes
 .include "@root/spice/khor_analog.spice"
 .param b0=@b0 b1=@b1
 @common
 xlo lo_p lo_n lo_source lo_ghz=@ghz lo_dbm=@dbm
 
-* controls in the sequencer's order, held on
-vbias bias_en_src 0 pwl(0 0 1n 0 1.1n {vdd})
-rbias bias_en_src bias_en 1k
-vfast fast_src 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
-rfast fast_src fast_charge 1k
-vcore core_src 0 pwl(0 0 6n 0 6.1n {vdd})
-rcore core_src core_en 1k
-vout out_src 0 pwl(0 0 16n 0 16.1n {vdd})
-rout out_src out_en 1k
-
+@drive
 xdut avdd 0 lo_p lo_n band0 band1 iref bias_en fast_charge core_en out_en out_p out_n khor_analog
 inoise1 xdut.c1p xdut.c1n dc 0 trrandom(2 50p 0 @noise)
 inoise2 xdut.c2p xdut.c2n dc 0 trrandom(2 50p 0 @noise)
@@ -104,10 +99,40 @@ inoise2 xdut.c2p xdut.c2n dc 0 trrandom(2 50p 0 @noise)
 .end}]
 }
 
+proc ::khor::bench::sequenced {} {
+    return {* controls in the sequencer's order, held on
+vbias bias_en_src 0 pwl(0 0 1n 0 1.1n {vdd})
+rbias bias_en_src bias_en 1k
+vfast fast_src 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
+rfast fast_src fast_charge 1k
+vcore core_src 0 pwl(0 0 6n 0 6.1n {vdd})
+rcore core_src core_en 1k
+vout out_src 0 pwl(0 0 16n 0 16.1n {vdd})
+rout out_src out_en 1k
+}
+}
+
+# The trim wants the settled free-running frequency. From power-down, 2 f0 falls
+# by about 7% over the first 40 ns while vinj and the tank common mode settle, so
+# the trim deck starts from the enabled operating point instead, and kicks both
+# coils in the wanted mode (0.2 pC each) so the tank is at full swing within a
+# few ns.
+proc ::khor::bench::settled {} {
+    return {* every control on from the operating point, and a kick across each coil
+vbias bias_en 0 {vdd}
+vfast fast_charge 0 0
+vcore core_en 0 {vdd}
+vout out_en 0 {vdd}
+ikick1 xdut.c1n xdut.c1p pulse(0 1m 0.2n 20p 20p 200p 1)
+ikick2 xdut.c2n xdut.c2p pulse(0 1m 0.2n 20p 20p 200p 1)
+}
+}
+
 # Free-running core at each band code with out_en high and the LO off.
 # Returns the code whose 2 f0 lies nearest the target, and code -> 2 f0 in GHz.
 proc ::khor::bench::trim {} {
     variable trim_ns
+    variable trim_window_ns
     variable target_ghz
 
     set control "save out_p out_n\n"
@@ -115,7 +140,7 @@ proc ::khor::bench::trim {} {
         append control "alterparam b0 = [expr {$code & 1}]\nalterparam b1 = [expr {$code >> 1}]\nreset\n"
         append control "tran 2p ${trim_ns}n 0 5p\nwrdata trim$code.txt v(out_p)-v(out_n)\n"
     }
-    ngspice trim [analog_deck "band trim, core free-running" 4.75 -200 0 0 $control]
+    ngspice trim [analog_deck "band trim, core free-running" 4.75 -200 0 0 $control [settled]]
 
     set folder [setting SIGNOFF_DIR]
     set found [dict create]
@@ -125,12 +150,12 @@ proc ::khor::bench::trim {} {
         set time [dict get $record time]
         set edges {}
         foreach edge [khor::lock::crossings $time [dict get $record out] 0.05] {
-            if {$edge > ($trim_ns - 10.0) * 1e-9} {
+            if {$edge > ($trim_ns - $trim_window_ns) * 1e-9} {
                 lappend edges $edge
             }
         }
         if {[llength $edges] < 5} {
-            puts "trim: code $code gives no steady oscillation ([llength $edges] edges in the last 10 ns)"
+            puts "trim: code $code gives no steady oscillation ([llength $edges] edges in the last $trim_window_ns ns)"
             continue
         }
         set period [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
@@ -196,7 +221,7 @@ inoise2 xdut.xana.c2p xdut.xana.c2n dc 0 trrandom(2 50p 0 @noise)
 .control
 save lo_p lo_n out_p out_n ready en
 tran 2p @stopn 0 5p
-wrdata wave.txt v(lo_p)-v(lo_n) v(out_p)-v(out_n) v(ready) v(en)
+wrdata wave.txt v(lo_p)-v(lo_n) v(out_p)-v(out_n) v(ready) v(en) (v(out_p)+v(out_n))/2
 .endc
 .end}]
     ngspice $name $deck
@@ -218,6 +243,7 @@ proc ::khor::bench::rise {time values level} {
 }
 
 # Figures of a wake-up record: lock, lock time and ready margin after en, swing
+# and output common mode
 proc ::khor::bench::wake {record} {
     set time [dict get $record time]
     set out [dict get $record out]
@@ -229,20 +255,29 @@ proc ::khor::bench::wake {record} {
     }
     set ready [rise $time [dict get $record ready] [expr {$dvdd / 2.0}]]
 
-    # swing over the last 20 output cycles
+    # swing and time-weighted mean common mode over the last 20 output cycles
     set edges [khor::lock::crossings $time $out [expr {0.1 * [khor::lock::peak $out]}]]
     set figures [dict create locked [dict get $result locked] reason [dict get $result reason]]
     if {[llength $edges] > 21} {
         set from [lindex $edges end-20]
         set high -1e9
         set low 1e9
-        foreach now $time value $out {
+        set area 0.0
+        set last_time {}
+        set last_cm {}
+        foreach now $time value $out cm [dict get $record cm] {
             if {$now >= $from} {
                 set high [expr {max($high, $value)}]
                 set low [expr {min($low, $value)}]
+                if {$last_time ne ""} {
+                    set area [expr {$area + 0.5 * ($cm + $last_cm) * ($now - $last_time)}]
+                }
+                set last_time $now
+                set last_cm $cm
             }
         }
         dict set figures swing_mv [expr {500.0 * ($high - $low)}]
+        dict set figures out_cm_v [expr {$area / ($last_time - $from)}]
     }
     if {$ready ne ""} {
         dict set figures ready_ns [expr {($ready - $en) * 1e9}]

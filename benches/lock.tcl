@@ -10,7 +10,7 @@ puts "trim_code = $code"
 
 set figures [khor::bench::wake [khor::bench::whole whole $lo_ghz $lo_dbm $code]]
 puts "lock: [dict get $figures reason]"
-foreach name {locked swing_mv lock_ns ready_ns ready_margin_ns} {
+foreach name {locked swing_mv out_cm_v lock_ns ready_ns ready_margin_ns} {
     if {[dict exists $figures $name]} {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
     }

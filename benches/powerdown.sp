@@ -32,10 +32,16 @@ xload out_p out_n latch_vdd 0 cml_latch
 * The window is a whole number of LO periods, so the LO's displacement current averages out.
 .control
 set num_threads=1
-save i(vavdd)
+save i(vavdd) xdut.xana.inj_p xdut.xana.xinbuf.g_p xdut.xana.inj_n xdut.xana.xinbuf.g_n
 tran 5p 20n 0 5p
 let iavdd = -1e6 * i(vavdd)
 meas tran iavdd_ua avg iavdd from=10n to=20n
+
+* input pair drain to gate, M1 and M2 of khor_inbuf, over the whole record
+let vdg1 = abs(v(xdut.xana.inj_p) - v(xdut.xana.xinbuf.g_p))
+let vdg2 = abs(v(xdut.xana.inj_n) - v(xdut.xana.xinbuf.g_n))
+let inpair_vdg_v = max(vecmax(vdg1), vecmax(vdg2))
+print inpair_vdg_v
 .endc
 
 .end

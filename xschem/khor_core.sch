@@ -10,6 +10,7 @@ C {devices/ipin.sym} -400 -1120 0 0 {name=p3 lab=vbp}
 C {devices/ipin.sym} -400 -1080 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} -400 -1040 0 0 {name=p5 lab=vinj}
 C {devices/ipin.sym} -400 -1000 0 0 {name=p6 lab=vob}
+C {devices/ipin.sym} -400 -980 0 0 {name=p18 lab=vbr}
 C {devices/ipin.sym} -400 -960 0 0 {name=p7 lab=core_en}
 C {devices/ipin.sym} -400 -920 0 0 {name=p8 lab=out_en}
 C {devices/ipin.sym} -400 -880 0 0 {name=p9 lab=inj_p}
@@ -88,11 +89,11 @@ C {devices/lab_pin.sym} 700 -1200 0 0 {name=l31 sig_type=std_logic lab=c2p}
 C {devices/lab_pin.sym} 740 -1170 0 0 {name=l32 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 740 -1200 0 0 {name=l33 sig_type=std_logic lab=avss}
 T {tank capacitors} 1000 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -1200 0 0 {name=CT1 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -1200 0 0 {name=CT1 model=cap_mim_m3_1 W=8.15 L=8.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -1230 0 0 {name=l34 sig_type=std_logic lab=c1p}
 C {devices/lab_pin.sym} 1000 -1170 0 0 {name=l35 sig_type=std_logic lab=c1n}
-T {sets 2 f0 near 4.74 GHz at band code 01 with 6 nH and k = 0.75} 1040 -1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -1200 0 0 {name=CT2 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+T {with the coil capacitance of khor_xfmr, puts one band code near 4.70 GHz at each corner} 1040 -1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -1200 0 0 {name=CT2 model=cap_mim_m3_1 W=8.15 L=8.15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -1230 0 0 {name=l36 sig_type=std_logic lab=c2p}
 C {devices/lab_pin.sym} 1240 -1170 0 0 {name=l37 sig_type=std_logic lab=c2n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -1200 0 0 {name=CM1 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
@@ -358,10 +359,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 420 0 0 {name=l114 sig_type=std_logic lab=out_x}
-C {devices/lab_pin.sym} 220 450 0 0 {name=l115 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 220 450 0 0 {name=l115 sig_type=std_logic lab=vbr}
 C {devices/lab_pin.sym} 260 480 0 0 {name=l116 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 260 450 0 0 {name=l117 sig_type=std_logic lab=avss}
-T {2 mA tail at 20 uA/um from vbn} 280 500 0 0 0.2 0.2 {}
+T {2 mA tail at 20 uA/um from vbr, which scales it as 1 / R_L} 280 500 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 700 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 800 0 0 {name=Cw_c1p
 m=1
