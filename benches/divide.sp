@@ -40,7 +40,7 @@ inoise2 xdut.xana.c2p xdut.xana.c2n dc 0 trrandom(2 50p 0 {noise_sigma})
 set num_threads=1
 save v(lo_p) v(lo_n) v(out_p) v(out_n) v(ready) v(en) i(vavdd)
 tran 5p 115n 0 5p
-wrdata wave.txt v(lo_p)-v(lo_n) v(out_p)-v(out_n) v(ready) v(en)
+wrdata wave.txt v(lo_p)-v(lo_n) v(out_p)-v(out_n) v(ready) v(en) (v(out_p)+v(out_n))/2
 let iavdd = -1000 * i(vavdd)
 meas tran iavdd_ma avg iavdd from=95n to=115n
 .endc

@@ -52,3 +52,38 @@ vinj settled in 60 ns and moved the trim
    drifted by 10% meanwhile, so the band trim measured 2 f0 near 5.1 GHz at code 01 and picked code 11 at every
    corner. The replica now carries 400 uA in five fingers and the gate returns are 3.7 kOhm, so vinj settles in
    about 20 ns and the trim reads within about 1% of the settled frequency.
+
+Coil capacitance left out of the tank
+   The transformer model gave each coil end 20 fF, while the metal5 winding that gives 6 nH at Q = 10 has about
+   0.85 pF to substrate and 0.52 pF between the coils. With the derived capacitance in the model and CT1, CT2
+   unchanged, the settled 2 f0 at code 01 fell from about 4.82 to 4.36 GHz at tt (design-time trim run,
+   schematic). CT1 and CT2 went from 10.5 to 8.15 um square, which gives the capacitance back and recentres the
+   band on the new trim target.
+
+Output common mode followed R_L
+   The output tail was mirrored from iref while the loads are res_high_po, so the common mode ran from 1.21 V
+   at ss_cold to 1.50 V at ff_hot and left 1.2 to 1.5 V at the crossings of resistor and transistor corners.
+   The tail now copies a reference leg with a res_high_po of the load's body width, so it scales as 1 / R_L.
+
+Input pair overstressed in power-down
+   Power-down pulled vcmi to avss while the input pair's drains sat at avdd, and the running LO reached the
+   gates through the coupling MIMs, so V_DG peaked at 2.0 to 2.1 V. vcmi is now pulled to avdd, which leaves
+   about 0.2 V.
+
+Trim read a drifting frequency
+   Started from power-down, the free-running 2 f0 fell by about 7% between 15 and 50 ns while vinj and the
+   tank common mode settled, so a shorter trim window would have read high. The trim now starts from the
+   enabled operating point with a kick across each coil, and its 25 ns run reads 0.16% under the settled
+   frequency at tt.
+
+Lock range off centre
+   The trim aimed 2 f0 at 4.75 GHz, but the lock range reaches about 12% above 2 f0 and only 8% below, so
+   4.5 GHz kept 0.7 to 1.7% of margin. The trim now aims at 4.70 GHz and CT1, CT2 put a code near it at every
+   corner, which leaves 2.3 to 5.9% beyond 4.5 GHz and 3.5 to 7.2% beyond 5.0 GHz (edges bench).
+
+vcmi slow from above
+   With vcmi parked at avdd, the vcmi boost source and clamp carry equal currents while vcmi is above its
+   settled value, so nothing pulls it down until core_en disturbs vbp. It comes within 10 mV 30 to 37 ns after
+   bias_en (biasstart), where it used to land within the boost. Fewer boost sources made it undershoot and
+   recover as slowly, and a wider tail replica moved the settled value by 0.11 V and was no faster. The boost
+   is unchanged, and lock and ready still hold.

@@ -32,6 +32,7 @@ vbn         out    nfet_01v8 L = 0.5 mirrors at 20 uA/um
 vbp         out    pfet_01v8 L = 0.5 mirrors at 10 uA/um
 vinj        out    injection gate bias, one V_GS of an nfet_01v8_lvt L = 0.15
 vob         out    output stage gate bias
+vbr         out    output stage tail bias, scaled as 1 / R_L
 vcmi        out    input pair gate bias
 =========== ====== ==========================================================
 
@@ -67,14 +68,40 @@ The vcmi leg is boosted because vcmi must charge the 1 pF of input coupling capa
 it was, vcmi took more than 30 ns, and the inbuf tail node rose slowly with it. That tail is 150 um wide and
 sat in triode, so its gate-drain capacitance dragged vbn along the whole time.
 
-The 2 pF on vbn is there for out_en. The output stage tail's drain sits at avss while out_en is low and jumps
-to about 0.3 V when it rises. With only 0.4 pF on vbn the charge it couples in moved the tail current by 3.4%
-at tt.
+The 2 pF on vbn was put there for out_en, when the output stage tail was biased from vbn. The output stage
+tail's drain sits at avss while out_en is low and jumps to about 0.3 V when it rises. With only 0.4 pF on vbn
+the charge it couples in moved the tail current by 3.4% at tt. That tail is now on vbr, which has 1 pF (CFR)
+of its own, and the 2 pF stays on vbn for the input stage tail.
+
+Output tail reference
+---------------------
+
+The output common mode is avdd less half the output tail current times R_L, and R_L (res_high_po_2p85,
+L = 2.7 um) moves by about 20% either way over the corners. The output tail MOT therefore takes its gate from
+vbr, the diode node of a reference leg in which a res_high_po_2p85 of the same body width (RREF, L = 30 um,
+about 3.5 kOhm at tt) runs from avdd into MNR, one 10 um finger of MOT. The leg carries
+(avdd - V_GS) / RREF, about 200 uA, and MOT copies it ten times, so the common mode is
+
+   avdd - a (avdd - V_GS), with a = I_tail R_L / (2 (avdd - V_GS)),
+
+and a stays near 0.45 because I_tail follows 1 / RREF. A low supply comes with the high V_GS of the slow cold
+corner and a high supply with the low V_GS of the fast hot one, so the two terms largely cancel. MPRS (20/0.35)
+opens the leg in power-down and MNPD18 holds vbr at avss.
+
+The vob replica is fed from the same reference, so the output devices' gate bias follows the tail. MNRS copies
+MNR into the pfet diode MPRD, and MPF1 copies that into MNO, a 5 um finger like those of MO1 and MO2, at
+200 uA (40 uA/um against their 50 uA/um, so vob sits about 15 mV low, which comes out of the tail's V_DS).
+RSO (1.5 kOhm) lifts the tail replica MNOT, which is on vbr and 20% wider than a MOT finger so that the feed
+sets the current.
 
 Power-down
 ----------
 
-With bias_en low, nref, vbn, vinj, vob and vcmi are pulled to avss, vbp to avdd, and MPIU pulls iref to avdd.
+With bias_en low, nref, vbn, vinj, vob and vbr are pulled to avss, vbp to avdd, and MPIU pulls iref to avdd.
+MPPU17 (2/0.35) pulls vcmi to avdd. The input pair's tail is then off and its drains sit at avdd, so with the
+gates at avdd the LO that still reaches them through the coupling MIMs leaves the pair about 0.2 V drain to gate,
+where a gate at avss gave 2.0 to 2.1 V, above the 1.95 V that 1.8 V devices allow. It draws nothing, since the
+tail is off.
 The series switch MPIS opens, so the iref source has no headroom and draws nothing. Every pfet that is off in
 power-down has L of 0.35 um or more, including the fc_d inverter's pfet and the first inverter of the slew
 helper.
@@ -87,9 +114,9 @@ vinj is the V_GS of five nfet_01v8_lvt fingers (MNI to MNI5, each W = 2, L = 0.1
 falls by 0.5 V, and the coupling capacitors of the injection gate and its dummy pull that step out of vinj. With
 the first 80 uA replica vinj then took 60 ns to settle and the free-running frequency drifted by 10% over the
 band trim, so the replica now carries five times the current.
-vob is a W = 3 output device at 50 uA/um on a tail replica that is 20% wide, lifted 0.3 V by a 2 kOhm
-resistor. vcmi is the same arrangement for the input pair, with a W = 6 device, a 1 kOhm lift and a single
-10 um finger tail replica, fed with 200 uA by two copies of MPVA.
+vob is described under the output tail reference above. vcmi is the same arrangement for the input pair,
+with a W = 6 device, a 1 kOhm lift and a single 10 um finger tail replica, fed with 200 uA by two copies of
+MPVA.
 
 Simulation results
 ------------------
@@ -100,7 +127,9 @@ Every figure is from the schematic with the kit's models, at tt (1.8 V, 27 C), s
 ========================================================= ======== ======== ========
 Run                                                       tt       ss_cold  ff_hot
 ========================================================= ======== ======== ========
-biasstart settle_ns (limit 20), sign-off run              16.17    16.75    15.74
+biasstart settle_ns (limit 20)                            17.26    16.23    17.85
+biasstart vcmi_settle_ns, to within 10 mV                 35.1     30.2     37.3
+powerdown inpair_vdg_v, input pair drain to gate (V)      0.201    0.211    0.189
 vbn, 100/0.5 um tail at V_DS = 0.4 V (design 2000 uA)     1955 uA  1857 uA  2016 uA
 vbp, 250/0.5 um tail at V_SD = 0.9 V (design 2500 uA)     2451 uA  2345 uA  2522 uA
 iref delivered by the bench's pfet source                 49.2 uA  48.5 uA  49.7 uA
@@ -109,20 +138,27 @@ Power-down current on avdd, inbuf, core and band                             0.2
 Injection overdrive at MI's operating point, injop bench  180 mV   141 mV   210 mV
 ========================================================= ======== ======== ========
 
-settle_ns and the overdrive come from ``signoff run signoff/khor.toml`` (biasstart and injop benches) with the
-project's other cells, after the vinj replica went to 400 uA. The other rows come from design-time decks, not
+settle_ns, vcmi_settle_ns, inpair_vdg_v and the overdrive come from ``signoff sim signoff/khor.toml BENCH
+--corner tt,ss_cold,ff_hot`` (biasstart, powerdown and injop benches) with the project's other cells, after the
+output tail reference and the vcmi pull-up went in. The other rows come from design-time decks, not
 kept as benches, that include the same schematics before that change. The tail figures are operating
 points of khor_bias alone with bias_en high and fast_charge low. Relative to the iref that arrives, the tails
 are within 0.7% at tt, 4.3% low at ss_cold and 1.4% high at ff_hot. The power-down figures are averages from
 20 to 40 ns of a 40 ns transient at ff_hot with every control low and the LO pins at 0 V through 50 Ohm. The
 injop bench takes V_GS less V_th of MI itself from an operating point of the whole khor_analog with every
-control on. The powerdown bench of the sign-off run gives 0.78 nA (tt), 0.13 nA (ss_cold) and 7.8 nA (ff_hot)
-for the whole circuit. The bias cell draws 0.95 mA at tt when enabled, iref included (design-time deck).
+control on. The powerdown bench gives 1.9 nA (tt), 2.5 nA (ss_cold) and 16 nA (ff_hot) for the whole circuit. The bias cell drew 0.95 mA at tt when enabled, iref included (design-time deck), before the output
+tail reference went in. The reference leg, the vob feed diode and the vob replica add about 0.6 mA by hand, and
+the divide bench's active current went from 9.66 to 10.23 mA at tt.
 
 Open items
 ----------
 
-- settle_ns sits between 15.7 and 16.8 ns. What is left is a dip of about 9% on vbn when the boost releases, which
+- vcmi now comes down from avdd, and the boost source and clamp of its leg carry equal currents above the
+  settled value, so only the 1x leg's small imbalance pulls it down after the boost. It takes 30 to 37 ns to
+  come within 10 mV, against landing within the boost when it came up from avss. Lock and ready still hold at
+  every corner (khor_core note). Taking two or three of the eight boost sources away made vcmi undershoot by
+  up to 0.2 V and recover no faster.
+- settle_ns sits between 16.2 and 17.9 ns. What is left is a dip of about 9% on vbn when the boost releases, which
   then recovers through the vbp and vbn diodes in about 4 ns. Switching the boost devices at their gates
   instead of their drains was tried and made it worse, because the gate switches were too slow to keep the
   clamp ratio during the boost.

@@ -3,7 +3,7 @@ khor_core
 
 The core is the split transformer-coupled oscillator of *Research on Millimeter-Wave Frequency Dividers and Phase Shifters*, section 2.3. Pair A (MA1, MA2) is cross-coupled across coil 1 and pair B (MB1, MB2) across coil 2, both with sources on avss. A PMOS tail (MT) on vbp feeds the joined centre taps (ct) through MS, which core_en closes through a small inverter, so the tail gate stays on vbp. The tank common mode is one V_GS of the pairs.
 
-The LO enters through MI, an nfet_01v8_lvt across coil 1. Its drain and source are AC-coupled to c1p and c1n by CI1 and CI2 and returned to avss by RI1 and RI2, so its DC V_GS is vinj itself. vinj is the V_GS of a diode-connected replica with the same 2 um finger at 40 uA/um, which gives MI about 0.14 V of overdrive at ss_cold. The gate of MI is AC-coupled from inj_p. MID, on inj_n, has the same gate network so both sides of the input stage see the same load. The output stage is a tailed common-source pair (MO1, MO2) whose gates are AC-coupled from coil 2 and biased from vob. Its tail (MOT, on vbn) is switched by out_en through MOE, so the gate load on coil 2 hardly moves with out_en. CM1 and CM2 put roughly the same load on coil 1.
+The LO enters through MI, an nfet_01v8_lvt across coil 1. Its drain and source are AC-coupled to c1p and c1n by CI1 and CI2 and returned to avss by RI1 and RI2, so its DC V_GS is vinj itself. vinj is the V_GS of a diode-connected replica with the same 2 um finger at 40 uA/um, which gives MI about 0.14 V of overdrive at ss_cold. The gate of MI is AC-coupled from inj_p. MID, on inj_n, has the same gate network so both sides of the input stage see the same load. The output stage is a tailed common-source pair (MO1, MO2) whose gates are AC-coupled from coil 2 and biased from vob. Its tail (MOT, on vbr) is switched by out_en through MOE, so the gate load on coil 2 hardly moves with out_en. vbr comes from a reference leg in khor_bias whose current scales as 1 / R_L, which holds the output common mode inside 1.2 to 1.5 V (khor_bias note). CM1 and CM2 put roughly the same load on coil 1.
 
 Injection sizing
 ----------------
@@ -59,8 +59,8 @@ Sizes
      - nfet_01v8 48/0.15, nf 8
      - tank common mode near 0.85 V at ss_cold (0.858 V in the injop bench)
    * - CT1, CT2
-     - MIM 10.5 x 10.5
-     - sets 2 f0 near 4.74 GHz at code 01
+     - MIM 8.15 x 8.15
+     - with the coil capacitance of khor_xfmr, puts one band code within 0.9% of 4.70 GHz at each corner
    * - CM1, CM2
      - MIM 4 x 4
      - hand estimate of the output stage load on coil 2
@@ -102,7 +102,7 @@ Sizes
      - output gate coupling
    * - MOE, MOT
      - nfet_01v8 20/0.15, 100/0.5 nf 10
-     - out_en switch, 2 mA tail
+     - out_en switch, 2 mA tail at 20 uA/um from vbr
 
 Bias replicas
 -------------
@@ -131,11 +131,16 @@ Every bias net must come from a replica with the same device type, L and finger 
      - nfet_01v8 diode
      - 10, 0.5
      - 20 uA/um
-     - MOT, and the input stage tail
+     - the input stage tail
+   * - vbr
+     - nfet_01v8 diode fed from avdd through res_high_po_2p85 (RREF)
+     - 10, 0.5
+     - about 20 uA/um, scaled as 1 / R_L
+     - MOT
    * - vob
-     - nfet_01v8 on a tail replica
+     - nfet_01v8 on a tail replica on vbr
      - 5, 0.15
-     - 50 uA/um
+     - 40 uA/um (MO1, MO2 run at 50 uA/um)
      - MO1, MO2
 
 Seeded start-up noise
@@ -155,13 +160,51 @@ coil:
 Coil 2 takes the coil 1 figure. The maximum time step must divide the 50 ps sample time, or trrandom stops after
 its first sample.
 
+Band centre and trim
+--------------------
+
+The lock range sits above the free-running 2 f0 rather than around it. After trim the 0 dBm edges lie about
+8% below and 12% above 2 f0 at tt, and 6.5% below and 10% above at ff_hot, where the range is narrowest. At
+-10 dBm the range is about 4% below and 6% above at tt, and 3% below and 4% above at ff_hot (design-time edge
+searches at -10 dBm, below). The trim therefore aims 2 f0 at 4.70 GHz, under the band centre, where the 4.5 GHz
+and 5.0 GHz ends at 0 dBm and 4.8 GHz at -10 dBm all keep margin at every corner. CT1 and CT2 then place one
+code within 0.9% of 4.70 GHz at each corner (10 at tt, 01 at ss_cold, 11 at ff_hot). That matters most at
+ff_hot, where 2 f0 must lie between about 4.62 and 4.81 GHz for both band ends at 0 dBm and for 4.8 GHz at
+-10 dBm. The trim still picks one code for the whole band, the one whose free-running 2 f0 lies nearest the
+target.
+
+The trim runs khor_analog from its enabled operating point, LO off, and kicks both coils in the wanted mode
+with 1 mA for 200 ps at 0.2 ns, so the tank reaches full swing within a few ns. Each code runs 25 ns, and 2 f0
+is timed over the last 10 ns. Started from power-down instead, 2 f0 falls by about 7% over the first 40 ns
+while vinj and the tank common mode settle, which is why the first cut ran 50 ns per code. The comparison run
+continued the trim deck to 150 ns at tt, code 10 (design-time run, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - 2 f0 (GHz)
+     - From the settled value
+   * - 15 to 25 ns (the trim)
+     - 4.6782
+     - -0.16%
+   * - 40 to 50 ns
+     - 4.6860
+     - 0.00%
+   * - 130 to 150 ns (settled)
+     - 4.6859
+     -
+
+One lock case (``signoff sim signoff/khor.toml lock --corner tt --at lo_ghz=4.8 --at lo_dbm=0 -j 1``, timed
+with ``time``) took 198 s of CPU (user and system) with the first cut's trim and 147 s with this one. The
+whole-circuit run of 115 ns is unchanged and is now most of the cost.
+
 Results
 -------
 
-The figures below come from the sign-off run, ``signoff run signoff/khor.toml`` (``make check``), on the
-schematic of every leaf cell, with the real bias and input stage, the sequencer in d_cosim where the bench has
-it, a ground-referenced 100 Ohm LO source and the CML latch load. The band trim measures 2 f0 with the core
-free-running, out_en high and the LO off, over the last 10 ns of a 50 ns run.
+Every figure is from the schematic of every leaf cell, with the real bias and input stage, the sequencer in
+d_cosim where the bench has it, a ground-referenced 100 Ohm LO source and the CML latch load. The commands are
+``signoff sim signoff/khor.toml BENCH --corner tt,ss_cold,ff_hot`` with the lock cases given by ``--at``.
 
 .. list-table::
    :header-rows: 1
@@ -172,30 +215,50 @@ free-running, out_en high and the LO off, over the last 10 ns of a 50 ns run.
      - ff_hot
      - Bench
    * - 2 f0 at codes 00, 01, 10, 11 (GHz)
-     - 5.03, 4.82, 4.63, 4.47
-     - 4.80, 4.58, 4.40, 4.23
-     - 5.28, 5.07, 4.88, 4.72
-     - lock (trim, 4.8 GHz case)
+     - 5.074, 4.862, 4.678, 4.512
+     - 4.878, 4.658, 4.472, 4.303
+     - 5.240, 5.041, 4.861, 4.702
+     - lock (trim)
    * - Code picked by the trim
+     - 10
      - 01
-     - 00
      - 11
      - lock
-   * - Lock at 4.5 to 5.0 GHz, 0 dBm, and 4.8 GHz, -10 dBm
+   * - Lock at 4.5 and 5.0 GHz, 0 dBm, and 4.8 GHz, -10 dBm
      - locked
      - locked
      - locked
      - lock
-   * - Lock edges at 0 dBm after trim
-     - 4.469 to 5.388 GHz (18.6 %)
-     - not run
-     - not run
+   * - Lock time after en, 4.5 / 5.0 GHz at 0 dBm, 4.8 GHz at -10 dBm (ns)
+     - 27.8, 23.3, 34.7
+     - 27.2, 24.9, 37.0
+     - 25.1, 22.9, 32.2
+     - lock
+   * - Ready less lock time, least of those cases (ns)
+     - 28.1
+     - 25.9
+     - 30.6
+     - lock
+   * - Differential output swing, least of those cases (mV)
+     - 885
+     - 837
+     - 827
+     - lock
+   * - Output common mode, range over those cases (V)
+     - 1.345 to 1.352
+     - 1.296 to 1.304
+     - 1.417 to 1.422
+     - lock
+   * - Lock edges at 0 dBm after trim (GHz)
+     - 4.305 to 5.255 (19.9%)
+     - 4.234 to 5.361 (23.5%)
+     - 4.398 to 5.175 (16.2%)
      - edges
-   * - Differential output swing, least over the LO cases (mV)
-     - 854
-     - 879
-     - 730
-     - lock
+   * - Margin beyond 4.5 GHz and 5.0 GHz (%)
+     - 4.34, 5.09
+     - 5.90, 7.22
+     - 2.26, 3.50
+     - edges
    * - MI overdrive at its operating point (mV)
      - 180
      - 141
@@ -207,44 +270,59 @@ free-running, out_en high and the LO off, over the last 10 ns of a 50 ns run.
      - 0.742
      - injop
    * - Tank peak 100 ns after core_en, no LO (mV)
-     - 344
-     - 276
-     - 393
+     - 431
+     - 346
+     - 480
      - startup
    * - Shift of 2 f0 when out_en falls (%)
-     - 0.57
-     - 0.61
-     - 0.54
+     - 0.53
+     - 0.52
+     - 0.53
      - startup
 
-The edges bench bisects each edge to 40 MHz with runs of 90 ns, each judged by the lock measurement (at least
-100 output cycles inside 10 degrees after the lock time, slope under 0.1 degrees per ns). Just outside the
-edges the output runs at 1.5 to 1.7 LO periods below and 2.06 to 2.14 above, so it is free-running there rather
-than slipping slowly.
+The first cut's edges were 4.469 to 5.388 GHz at tt, 4.422 to 5.414 GHz at ss_cold and 4.445 to 5.175 GHz at
+ff_hot, which left 0.7 to 1.7% beyond 4.5 GHz. The edges bench bisects each edge to 40 MHz with runs of 90 ns,
+each judged by the lock measurement (at least 100 output cycles inside 10 degrees after the lock time, slope
+under 0.1 degrees per ns). Each corner of it took about 11 CPU minutes.
 
 Design-time runs
 ----------------
 
-While sizing, we used short runs (30 ns free-running, 60 ns locked, judged over their last 30 ns) of the core
-with the real bias and input stage, which are not kept as benches. With the injection device at 24/0.15 and the
-6 nH, k = 0.75 transformer they gave a lock range of 4.37 to 5.50 GHz from one 100 ns LO ramp each way at tt.
-A ramp keeps the core locked past the edge that a fixed-frequency run finds, which is why the edges bench reads
-less. They also put the output common mode at 1.25 V (tt), 1.10 V (ss_cold) and 1.41 V (ff_hot), before the
-bias mirrors were corrected. The sign-off run does not measure it yet.
+These runs are not kept as benches. The -10 dBm edge searches used a copy of the edges bench at -10 dBm, with
+CT1 and CT2 at 8.0 um and the trim aimed at 4.75 GHz, so 2 f0 sat 0.5 to 0.6% higher than in the final design
+(4.708, 4.693 and 4.729 GHz at tt, ss_cold and ff_hot, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edges at -10 dBm (GHz)
+     - From 2 f0
+   * - tt
+     - 4.516 to 4.989
+     - -4.1%, +6.0%
+   * - ss_cold
+     - 4.422 to 5.148
+     - -5.8%, +9.7%
+   * - ff_hot
+     - 4.586 to 4.909
+     - -3.0%, +3.8%
+
+Scaled to the final 2 f0, 4.8 GHz keeps about 3% to the upper -10 dBm edge at tt and about 1.7% at ff_hot.
+
+An operating point of khor_analog with every control on (design-time deck, schematic) gave an output common
+mode of 1.359 V at tt, 1.312 V at ss_cold and 1.423 V at ff_hot, and 1.34 to 1.38 V at five crossings: ss
+with res and cap low at -40 C and at 85 C, ff with res and cap high at 85 C and at -40 C, and ff at 85 C with
+a 1.71 V supply. The first cut's common mode was 1.21 V at ss_cold and 1.50 V at ff_hot by hand.
 
 Open items
 ----------
 
-- The lock range at 0 dBm is 18.6 % at tt, under the 22 % stretch figure and the plan's 19 % at every corner.
-  The edges at ss_cold and ff_hot have not been searched.
-- The tank common mode at ss_cold is 0.858 V, above the plan's 0.85 V, since the tail went to 4 mA. Wider pairs
-  would lower it at the cost of some capacitance.
-- The free-running tank swing was under 0.5 V in the design-time runs. Locked, the output swing is well above
-  its limit.
-- The output common mode at ss_cold (1.10 V in the design-time runs, under the 1.2 V floor of the port table)
-  has not been measured again.
-- The band codes only just cover the corners: at ss_cold code 00 gives 4.80 GHz and at ff_hot code 11 gives
-  4.72 GHz.
-- The vob replica in khor_bias is still a 3 um finger, not the 5 um finger of MO1 and MO2.
+- The lock range at 0 dBm is 16.2% at ff_hot and 19.9% at tt, under the 22% stretch figure.
+- ff_hot keeps the least margin, 2.3% beyond 4.5 GHz at 0 dBm and about 1.7% at 4.8 GHz, -10 dBm. The core
+  was not widened, since its devices are frozen for the layout apart from CT1, CT2, CM1 and CM2.
+- The tank common mode at ss_cold is 0.858 V, above the plan's 0.85 V.
+- The lock and edges benches have not been run at the crossings, and the -10 dBm edges have not been searched
+  again with the final CT1 and CT2.
 - The load-matching check of CM1 and CM2 against the output stage and the AC run of the transformer with the
-  new values have not been run.
+  new capacitance have not been run.

@@ -27,9 +27,9 @@ tank at each corner, and a small sequencer wakes the divider in a defined time.
                                   │ injection nfet, AC-coupled to coil 1     │
  band[1:0] ─► khor_band (2 bits)  │ PMOS tail + core_en switch, output stage │
                                   └──────────────────────────────────────────┘
- iref ─► khor_bias ── vbn, vbp, vinj, vob, vcmi (gated, boosted while fast_charge) ─► all blocks
+ iref ─► khor_bias ── vbn, vbp, vinj, vob, vbr, vcmi (gated, boosted while fast_charge) ─► all blocks
  clk, en ─► khor_seq ── bias_en, fast_charge, core_en, out_en ─► khor_bias, khor_core;  ready ─►
- khor_xfmr: lumped coupled coils, Q = 10 at 2.4 GHz, outside the drawn core
+ khor_xfmr: lumped coupled coils, Q = 10 at 2.4 GHz, metal5 capacitance, outside the drawn core
 ```
 
 When en rises, khor_seq synchronises it on the 200 MHz clock and then, one cycle at a time, turns on the bias
@@ -39,12 +39,16 @@ planned to come after lock. en low powers everything down at once, with no clock
 
 ### Status
 
-This is the first cut. Every analog block is transistors on the kit's models, from schematics, and the sequencer
-runs in the whole-circuit transient through d_cosim. At the three corners every row of the specification that
-has a bench is met on the schematic, and `signoff run` ends SIGNOFF OPEN. Not built yet: the drawn and
-extracted core (so the two lock rows that bind on the extracted core are met on the schematic only), the
-Verilog-A model, the sequencer's own bench and OpenROAD flow, the planted faults and the datasheet. The lock
-range at typical is 18.6%, under the 22% stretch figure. signoff/pending lists every open item.
+This is the first cut, repaired after its review: the transformer model carries the capacitance of its metal5
+winding, the output tail scales as 1 / R_L, vcmi is parked at avdd in power-down, and the trim is shorter and
+aimed under the band centre. Every analog block is transistors on the kit's models, from schematics, and the
+sequencer runs in the whole-circuit transient through d_cosim. At the three corners every row of the
+specification that was run after the repairs is met on the schematic (Results). The first cut's `signoff run`
+ended SIGNOFF OPEN, and it has not been run again. Not built yet: the drawn and extracted core (so the two lock
+rows that bind on the extracted core are met on the schematic only), the Verilog-A model, the sequencer's own
+bench and OpenROAD flow, the second circuit fault, the layout and logic faults, and the datasheet. The lock
+range at 0 dBm is 16.2% at ff_hot and 19.9% at tt, under the 22% stretch figure. signoff/pending lists every
+open item.
 
 ### Ports
 
@@ -65,34 +69,40 @@ AC-coupled, so a ground-referenced source can drive them directly.
 
 ## Results
 
-From `signoff run signoff/khor.toml` (what `make check` runs), on the schematic of every leaf cell, at tt (1.8 V,
-27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and cap low, 1.89 V, 85 C). signoff
-writes the same figures to build/signoff/khor/spec/table.md.
+From `signoff sim signoff/khor.toml BENCH --corner tt,ss_cold,ff_hot`, one bench at a time, on the schematic of
+every leaf cell, at tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and cap
+low, 1.89 V, 85 C). The lock bench ran at 4.5 and 5.0 GHz at 0 dBm and 4.8 GHz at -10 dBm at each corner, and at
+4.8 GHz, 0 dBm at tt. The whole `signoff run` has not been repeated since the transformer capacitance, the
+output tail reference and the new trim went in.
 
 | Row | Limit | Value | Worst corner | View | Run |
 |---|---|---|---|---|---|
 | divide_tt: divides 4.8 GHz at 0 dBm | locked | locked | tt | schematic | divide |
 | divide: the same at every corner | locked | locked | all three | schematic | divide |
-| lock_band: 4.5 to 5.0 GHz, 0 dBm, after trim | locked | locked in all 18 cases | all | schematic (extracted: not built) | lock |
+| lock_band: 4.5 to 5.0 GHz, 0 dBm, after trim | locked | locked in the 7 cases run | all | schematic (extracted: not built) | lock |
 | lock_sens: 4.8 GHz, -10 dBm, after trim | locked | locked | all three | schematic (extracted: not built) | lock |
-| swing: differential peak into the latch | at least 300 mV | 730 mV | ff_hot, 5.0 GHz | schematic | lock |
-| duty: 20 mismatch samples | 47 to 53% | 49.59 to 50.18% | tt | schematic | duty |
-| wake_lock: lock after en | at most 60 ns | 34.2 ns | ss_cold, 4.5 GHz | schematic | lock |
-| wake_ready: ready less lock time | at least 0 ns | 28.6 ns | ss_cold, 4.5 GHz | schematic | lock |
-| active_current | at most 14 mA | 9.66 mA | tt | schematic | divide |
-| powerdown | at most 10 µA | 0.0078 µA | ff_hot | schematic | powerdown |
-| core_start: tank peak 100 ns after release | at least 200 mV | 276 mV | ss_cold | schematic | startup |
-| bias_start: within 2% of settled | at most 20 ns | 16.7 ns | ss_cold | schematic | biasstart |
-| lock_range (stretch) | at least 22% | 18.6% (4.469 to 5.388 GHz) | tt | schematic | edges |
+| swing: differential peak into the latch | at least 300 mV | 827 mV | ff_hot, 4.8 GHz, -10 dBm | schematic | lock |
+| duty: 20 mismatch samples | 47 to 53% | not run again (first cut: 49.59 to 50.18%) | tt | schematic | duty |
+| wake_lock: lock after en | at most 60 ns | 37.0 ns | ss_cold, 4.8 GHz, -10 dBm | schematic | lock |
+| wake_ready: ready less lock time | at least 0 ns | 25.9 ns | ss_cold, 4.8 GHz, -10 dBm | schematic | lock |
+| active_current | at most 14 mA | 10.23 mA | tt | schematic | divide |
+| powerdown | at most 10 µA | 0.016 µA | ff_hot | schematic | powerdown |
+| core_start: tank peak 100 ns after release | at least 200 mV | 346 mV | ss_cold | schematic | startup |
+| bias_start: within 2% of settled | at most 20 ns | 17.8 ns | ff_hot | schematic | biasstart |
+| lock_range (stretch) | at least 22% | 16.2% (4.398 to 5.175 GHz) | ff_hot | schematic | edges |
 | model_agreement, model_sensitivity (stretch) | 3%, -15 dBm | not built | | model | |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | |
 | inj_overdrive (the project's own, R1) | at least 100 mV | 141 mV | ss_cold | schematic | injop |
 | lo_dc (the project's own, LO pins at 0 V and avdd) | at most 1 µA | 3e-11 µA, numerically zero | ff_hot | schematic | lodc |
+| out_cm (the project's own, output common mode) | 1.2 to 1.5 V | 1.296 to 1.422 V | ss_cold and ff_hot | schematic | lock |
+| inpair_vdg (the project's own, input pair in power-down) | at most 1.95 V | 0.211 V | ss_cold | schematic | powerdown |
 
 The lock measurement (tcl/khor_lock) judges each record: the output period must be twice the LO's, the phase
 must stay within 10 degrees of its final value from the lock time to the end, over at least 100 output cycles,
 and its fitted slope over the last 50 cycles must be under 0.1 degrees per ns. The lock time is the last output
-edge outside that band. The band trim picks the code whose free-running 2 f0 lies nearest 4.75 GHz.
+edge outside that band. The band trim runs the core free from its enabled operating point after a kick across
+each coil, and picks the code whose 2 f0 lies nearest 4.70 GHz, below the band centre, because the lock range
+reaches further above 2 f0 than below it.
 
 ## What
 
