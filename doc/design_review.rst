@@ -109,3 +109,50 @@ mode's, so the odd mode stays quiet as long as the injection and layout stay sym
 moved to k = 0.75 with 6 nH coils and a 4 mA core tail (khor_xfmr and khor_core notes), which puts the odd mode
 near 6.3 GHz by hand calculation. That change has not had a review of its own. Off pfets with
 L = 0.15 um leak about 36 nA/um at ff_hot, so pfets that are off in power-down use L of 0.35 um or more.
+
+Review of the first cut as built
+--------------------------------
+
+A later reading of the first cut against the specification, the plan and the netlists found the faults below
+between its parts. None was a row failing as then simulated. T4 and T5 (the lock measurement's handling of a
+180-degree phase jump, and what ready means with the LO absent) are not covered here and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 34 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - major
+     - khor_xfmr gave each coil end 20 fF, a fraction of what a 6 nH metal5 coil with Q = 10 has. With the
+       real capacitance the band fell by about 10% and the trim ran out of codes at ss_cold.
+     - A stated interleaved geometry (4 turns a coil, 16 um track, 440 um across) and its capacitance from the
+       kit's metal5 figures, lumped at the ends, the taps and between the coils (khor_xfmr note). CT1 and CT2
+       went from 10.5 to 8.15 um square.
+     - The lock bench at every corner (trim codes 10, 01 and 11 within 0.9% of the 4.70 GHz target); the edges
+       bench at every corner.
+   * - T2
+     - major
+     - The output common mode followed R_L against an iref-scaled tail, 1.21 V at ss_cold and 1.50 V at ff_hot,
+       and outside 1.2 to 1.5 V at the crossings.
+     - The output tail copies a res_high_po reference leg in khor_bias (new net vbr), so it scales as 1 / R_L.
+       The vob replica is fed from the same leg.
+     - The project's own row out_cm (lock bench, 1.2 to 1.5 V): 1.296 to 1.422 V over the cases run. Crossings
+       only as an operating point (khor_core note).
+   * - T3
+     - major
+     - vcmi at avss in power-down with the LO running put 2.0 to 2.1 V drain to gate on the input pair.
+     - MPPU17 (2/0.35) pulls vcmi to avdd in power-down.
+     - The project's own row inpair_vdg (powerdown bench, at most 1.95 V): 0.21 V at worst. vcmi now takes 30
+       to 37 ns to settle after bias_en (biasstart), with lock and ready still met.
+   * - T6
+     - major
+     - The trim aimed 2 f0 at 4.75 GHz while the lock range reaches further above 2 f0 than below, so 4.5 GHz
+       kept 0.7 to 1.7%.
+     - The trim aims at 4.70 GHz and the band places a code near it at every corner.
+     - The edges bench at every corner, which prints the margin beyond each band end: 2.3 to 5.9% at 4.5 GHz
+       and 3.5 to 7.2% at 5.0 GHz.
