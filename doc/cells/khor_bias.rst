@@ -77,18 +77,19 @@ Output tail reference
 ---------------------
 
 The output common mode is avdd less half the output tail current times R_L, and R_L (res_high_po_2p85,
-L = 2.7 um) moves by about 20% either way over the corners. The output tail MOT therefore takes its gate from
+L = 2.7 um) runs from about 371 to 545 Ohm over the corners. The output tail MOT therefore takes its gate from
 vbr, the diode node of a reference leg in which a res_high_po_2p85 of the same body width (RREF, L = 30 um,
-about 3.5 kOhm from the kit's nominal model figures) runs from avdd into MNR, one 10 um finger of MOT. The leg carries
-(avdd - V_GS) / RREF, about 200 uA, and MOT copies it ten times, so the common mode is
+about 3.5 kOhm from the kit's nominal model figures) runs from avdd into MNR, one 10 um finger of MOT. The leg
+carries (avdd - V_GS) / RREF, about 200 uA, and MOT copies it ten times, so the common mode is
 
    avdd - a (avdd - V_GS), with a = I_tail R_L / (2 (avdd - V_GS)),
 
-and a stays near 0.45 because I_tail follows 1 / RREF. MOT runs at only 0.17 to 0.36 V of V_DS (operating
-point of khor_analog with every control on, design-time deck), at the edge of triode at the low end, so it
-carries less than ten times the leg current and RREF was set by simulation rather than from the ratio alone. A low supply comes with the high V_GS of the slow cold
-corner and a high supply with the low V_GS of the fast hot one, so the two terms largely cancel. MPRS (20/0.35)
-opens the leg in power-down and MNPD18 holds vbr at avss.
+and a stays near 0.45 because I_tail follows 1 / RREF. A low supply comes with the high V_GS of the slow cold
+corner and a high supply with the low V_GS of the fast hot one, so the two terms largely cancel. MOT runs at
+only 0.17 to 0.36 V of V_DS (operating point of khor_analog with every control on, design-time deck), at the
+edge of triode at the low end, so it carries less than ten times the leg current and RREF was set by
+simulation rather than from the ratio alone. MPRS (20/0.35) opens the leg in power-down and MNPD18 holds vbr
+at avss.
 
 The vob replica is fed from the same reference, so the output devices' gate bias follows the tail. MNRS copies
 MNR into the pfet diode MPRD, and MPF1 copies that into MNO, a 5 um finger like those of MO1 and MO2, at
