@@ -115,6 +115,7 @@ reaches further above 2 f0 than below it.
 | Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl (Tcl commands), benches/parts.spice |
 | Lock measurement (Tcl package) | tcl/khor_lock/, tests in tests/lock.test |
 | Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/pending |
+| Planted circuit fault (a deliberate bug, applied to a copy by signoff) | tests/faults/ref_switch_phase.patch |
 | Cell notes | doc/cells/ |
 | Design review and failures | doc/design_review.rst, doc/failures.rst |
 
