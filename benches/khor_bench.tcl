@@ -72,8 +72,8 @@ rband1 band1_src band1 1k
 }
 }
 
-# khor_analog alone, its controls driven on in the sequencer's order, with
-# CONTROL as the deck's control block
+# khor_analog alone, its controls driven on in the sequencer's order unless
+# CONTROLS gives other sources, with CONTROL as the deck's control block
 proc ::khor::bench::analog_deck {title lo_ghz lo_dbm b0 b1 control {controls ""}} {
     variable root
     variable noise_sigma
