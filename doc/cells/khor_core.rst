@@ -165,8 +165,8 @@ Band centre and trim
 
 The lock range sits above the free-running 2 f0 rather than around it. After trim the 0 dBm edges lie about
 8% below and 12% above 2 f0 at tt, and 6.5% below and 10% above at ff_hot, where the range is narrowest. At
--10 dBm the range is about 4% below and 6% above at tt, and 3% below and 4% above at ff_hot (design-time edge
-searches at -10 dBm, below). The trim therefore aims 2 f0 at 4.70 GHz, under the band centre, where the 4.5 GHz
+-10 dBm the range is about 4.5% below and 6% above at tt, and 3% below and 4% above at ff_hot (design-time
+edge searches at -10 dBm, below). The trim therefore aims 2 f0 at 4.70 GHz, under the band centre, where the 4.5 GHz
 and 5.0 GHz ends at 0 dBm and 4.8 GHz at -10 dBm all keep margin at every corner. CT1 and CT2 then place one
 code within 0.9% of 4.70 GHz at each corner (10 at tt, 01 at ss_cold, 11 at ff_hot). That matters most at
 ff_hot, where 2 f0 must lie between about 4.62 and 4.81 GHz for both band ends at 0 dBm and for 4.8 GHz at
@@ -288,27 +288,50 @@ under 0.1 degrees per ns). Each corner of it took about 11 CPU minutes.
 Design-time runs
 ----------------
 
-These runs are not kept as benches. The -10 dBm edge searches used a copy of the edges bench at -10 dBm, with
-CT1 and CT2 at 8.0 um and the trim aimed at 4.75 GHz, so 2 f0 sat 0.5 to 0.6% higher than in the final design
-(4.708, 4.693 and 4.729 GHz at tt, ss_cold and ff_hot, schematic):
+These runs are not kept as benches. The -10 dBm edge searches used a copy of the edges bench with the LO at
+-10 dBm and the same trim, on the final design (schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Code, 2 f0 (GHz)
      - Edges at -10 dBm (GHz)
-     - From 2 f0
+     - Margin of 4.8 GHz to the upper edge
    * - tt
-     - 4.516 to 4.989
-     - -4.1%, +6.0%
-   * - ss_cold
-     - 4.422 to 5.148
-     - -5.8%, +9.7%
+     - 10, 4.678
+     - 4.469 to 4.963 (10.5%)
+     - 3.4%
    * - ff_hot
-     - 4.586 to 4.909
-     - -3.0%, +3.8%
+     - 11, 4.702
+     - 4.563 to 4.883 (6.8%)
+     - 1.7%
 
-Scaled to the final 2 f0, 4.8 GHz keeps about 3% to the upper -10 dBm edge at tt and about 1.7% at ff_hot.
+An earlier search at ss_cold, with CT1 and CT2 at 8.0 um and the trim aimed at 4.75 GHz (code 01, 2 f0 =
+4.693 GHz), gave 4.422 to 5.148 GHz. The same earlier searches put the -10 dBm edges at -4.1% and +6.0% of
+2 f0 at tt and -3.0% and +3.8% at ff_hot, which is where the 4.70 GHz target came from.
+
+The lock bench also ran at two crossings defined only for this (``signoff sim`` with a scratch configuration
+that adds the corners, 4.5 GHz at 0 dBm, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Lock time (ns)
+     - Swing (mV)
+     - Output common mode (V)
+   * - ss, res and cap low, 1.71 V, -40 C
+     - 10
+     - 24.1
+     - 789
+     - 1.349
+   * - ff, res and cap high, 1.89 V, 85 C
+     - 01
+     - 32.4
+     - 1067
+     - 1.363
 
 An operating point of khor_analog with every control on (design-time deck, schematic) gave an output common
 mode of 1.359 V at tt, 1.312 V at ss_cold and 1.423 V at ff_hot, and 1.34 to 1.38 V at five crossings: ss
@@ -319,10 +342,10 @@ Open items
 ----------
 
 - The lock range at 0 dBm is 16.2% at ff_hot and 19.9% at tt, under the 22% stretch figure.
-- ff_hot keeps the least margin, 2.3% beyond 4.5 GHz at 0 dBm and about 1.7% at 4.8 GHz, -10 dBm. The core
+- ff_hot keeps the least margin, 2.3% beyond 4.5 GHz at 0 dBm and 1.7% at 4.8 GHz, -10 dBm. The core
   was not widened, since its devices are frozen for the layout apart from CT1, CT2, CM1 and CM2.
 - The tank common mode at ss_cold is 0.858 V, above the plan's 0.85 V.
-- The lock and edges benches have not been run at the crossings, and the -10 dBm edges have not been searched
-  again with the final CT1 and CT2.
+- The lock bench has run at two crossings only, the edges bench at none, and the -10 dBm edges at ss_cold have
+  not been searched again with the final CT1 and CT2.
 - The load-matching check of CM1 and CM2 against the output stage and the AC run of the transformer with the
   new capacitance have not been run.
