@@ -24,7 +24,9 @@ Estimated wire loads are placed on lo_p, lo_n, the gates, inj_p, inj_n and the t
 
 The loads were 270 Ohm in the first cut. At 340 Ohm the swing at inj_p is 13 to 15% larger at the same 3 mA,
 and the output still sits 0.75 V or more above the tail node at ss_cold. The 1 pF of coupling capacitance must
-be charged to vcmi at every start, which is why khor_bias boosts its vcmi leg during fast_charge.
+be brought to vcmi at every start, which is why khor_bias boosts its vcmi leg during fast_charge. In power-down
+khor_bias parks vcmi at avdd, so the gates sit near the drains and the LO that still reaches them leaves the
+pair about 0.2 V drain to gate (powerdown bench, inpair_vdg_v).
 
 Simulation results
 ------------------
