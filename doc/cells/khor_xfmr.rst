@@ -78,4 +78,4 @@ We follow the locking-range analysis of *Research on Millimeter-Wave Frequency D
 
 A larger k raises the wanted mode's parallel resistance, which lets the pairs carry a heavier injection device, and it moves the odd mode away from the LO. With k = 0.6 the odd mode sits at exactly twice the wanted mode, which is the LO frequency. With k = 0.75 the ratio is sqrt(1.75 / 0.25) = 2.65, so the odd mode is near 6.3 GHz while the wanted mode is near 2.37 GHz, well above the 5.0 GHz top of the LO band (hand calculation from the mode inductances, not an AC run).
 
-The AC run of the first cut (3 nH, k = 0.6) has not been repeated with the new values, so the parallel resistances of the two modes are not listed here. The capacitance between like ends lowers the odd mode further, and its frequency with the new model has not been simulated.
+The AC run of the first cut (3 nH, k = 0.6) has not been repeated with the new values, so the parallel resistances of the two modes are not listed here. The capacitance between like ends lowers the odd mode further. An AC run of the model alone, with an ideal capacitor across each coil (350 fF, which puts the wanted mode at 2.35 GHz) standing in for the core, band and MIMs, puts the odd mode at 5.68 GHz, against 6.22 GHz for the first cut's model tuned to the same wanted mode (design-time ngspice deck, not kept). The odd mode's peak impedance there is 321 Ohm, an eighth of the wanted mode's 2.66 kOhm. That is 14% above the 5.0 GHz top of the LO band. The transistors' own capacitance, which is not across the coil alone, has not been included.
