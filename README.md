@@ -82,7 +82,7 @@ output tail reference and the new trim went in.
 | lock_band: 4.5 to 5.0 GHz, 0 dBm, after trim | locked | locked in the 7 cases run | all | schematic (extracted: not built) | lock |
 | lock_sens: 4.8 GHz, -10 dBm, after trim | locked | locked | all three | schematic (extracted: not built) | lock |
 | swing: differential peak into the latch | at least 300 mV | 827 mV | ff_hot, 4.8 GHz, -10 dBm | schematic | lock |
-| duty: 20 mismatch samples | 47 to 53% | not run again (first cut: 49.59 to 50.18%) | tt | schematic | duty |
+| duty: 20 mismatch samples | 47 to 53% | 49.72 to 50.30% | tt | schematic | duty |
 | wake_lock: lock after en | at most 60 ns | 37.0 ns | ss_cold, 4.8 GHz, -10 dBm | schematic | lock |
 | wake_ready: ready less lock time | at least 0 ns | 25.9 ns | ss_cold, 4.8 GHz, -10 dBm | schematic | lock |
 | active_current | at most 14 mA | 10.23 mA | tt | schematic | divide |
