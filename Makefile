@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists demo check test signoff pending clean
+.PHONY: all netlists layout layout-picture demo check test signoff pending clean
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -17,6 +17,20 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 include benches/rtl.mk
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the script draws in its own folder, so every subcell lands beside khor_core.mag
+layout: build/layout/khor_core.gds
+
+build/layout/khor_core.gds: layout/khor_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/khor_core.tcl </dev/null >magic.log 2>&1
+	@test -s $@ && test -s build/layout/khor_core.mag
+
+# Magic writes no PNG, so KLayout draws the picture
+layout-picture: build/layout/khor_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/khor_core_layout.png
 
 test:
 	tclsh tests/all.tcl

@@ -362,148 +362,3 @@ C {devices/lab_pin.sym} 220 450 0 0 {name=l115 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 260 480 0 0 {name=l116 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 260 450 0 0 {name=l117 sig_type=std_logic lab=avss}
 T {2 mA tail at 20 uA/um from vbn} 280 500 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 700 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 800 0 0 {name=Cw_c1p
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 770 0 0 {name=l118 sig_type=std_logic lab=c1p}
-C {devices/lab_pin.sym} 0 830 0 0 {name=l119 sig_type=std_logic lab=avss}
-T {estimated wire load} 40 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 160 800 0 0 {name=Cw_c1n
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 160 770 0 0 {name=l120 sig_type=std_logic lab=c1n}
-C {devices/lab_pin.sym} 160 830 0 0 {name=l121 sig_type=std_logic lab=avss}
-T {estimated wire load} 200 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 320 800 0 0 {name=Cw_c2p
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 320 770 0 0 {name=l122 sig_type=std_logic lab=c2p}
-C {devices/lab_pin.sym} 320 830 0 0 {name=l123 sig_type=std_logic lab=avss}
-T {estimated wire load} 360 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 480 800 0 0 {name=Cw_c2n
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 770 0 0 {name=l124 sig_type=std_logic lab=c2n}
-C {devices/lab_pin.sym} 480 830 0 0 {name=l125 sig_type=std_logic lab=avss}
-T {estimated wire load} 520 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 640 800 0 0 {name=Cw_ct
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 640 770 0 0 {name=l126 sig_type=std_logic lab=ct}
-C {devices/lab_pin.sym} 640 830 0 0 {name=l127 sig_type=std_logic lab=avss}
-T {estimated wire load} 680 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 800 0 0 {name=Cw_inj_p
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 770 0 0 {name=l128 sig_type=std_logic lab=inj_p}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l129 sig_type=std_logic lab=avss}
-T {estimated wire load} 840 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 960 800 0 0 {name=Cw_inj_n
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 960 770 0 0 {name=l130 sig_type=std_logic lab=inj_n}
-C {devices/lab_pin.sym} 960 830 0 0 {name=l131 sig_type=std_logic lab=avss}
-T {estimated wire load} 1000 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1120 800 0 0 {name=Cw_inj_g
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1120 770 0 0 {name=l132 sig_type=std_logic lab=inj_g}
-C {devices/lab_pin.sym} 1120 830 0 0 {name=l133 sig_type=std_logic lab=avss}
-T {estimated wire load} 1160 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1280 800 0 0 {name=Cw_dum_g
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1280 770 0 0 {name=l134 sig_type=std_logic lab=dum_g}
-C {devices/lab_pin.sym} 1280 830 0 0 {name=l135 sig_type=std_logic lab=avss}
-T {estimated wire load} 1320 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1440 800 0 0 {name=Cw_inj_d
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1440 770 0 0 {name=l136 sig_type=std_logic lab=inj_d}
-C {devices/lab_pin.sym} 1440 830 0 0 {name=l137 sig_type=std_logic lab=avss}
-T {estimated wire load} 1480 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 800 0 0 {name=Cw_inj_s
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 770 0 0 {name=l138 sig_type=std_logic lab=inj_s}
-C {devices/lab_pin.sym} 1600 830 0 0 {name=l139 sig_type=std_logic lab=avss}
-T {estimated wire load} 1640 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1760 800 0 0 {name=Cw_out_g1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1760 770 0 0 {name=l140 sig_type=std_logic lab=out_g1}
-C {devices/lab_pin.sym} 1760 830 0 0 {name=l141 sig_type=std_logic lab=avss}
-T {estimated wire load} 1800 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1920 800 0 0 {name=Cw_out_g2
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1920 770 0 0 {name=l142 sig_type=std_logic lab=out_g2}
-C {devices/lab_pin.sym} 1920 830 0 0 {name=l143 sig_type=std_logic lab=avss}
-T {estimated wire load} 1960 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2080 800 0 0 {name=Cw_out_p
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2080 770 0 0 {name=l144 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 2080 830 0 0 {name=l145 sig_type=std_logic lab=avss}
-T {estimated wire load} 2120 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2240 800 0 0 {name=Cw_out_n
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2240 770 0 0 {name=l146 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 2240 830 0 0 {name=l147 sig_type=std_logic lab=avss}
-T {estimated wire load} 2280 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 800 0 0 {name=Cw_vbp
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2400 770 0 0 {name=l148 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 2400 830 0 0 {name=l149 sig_type=std_logic lab=avss}
-T {estimated wire load} 2440 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2560 800 0 0 {name=Cw_vinj
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2560 770 0 0 {name=l150 sig_type=std_logic lab=vinj}
-C {devices/lab_pin.sym} 2560 830 0 0 {name=l151 sig_type=std_logic lab=avss}
-T {estimated wire load} 2600 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2720 800 0 0 {name=Cw_vob
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2720 770 0 0 {name=l152 sig_type=std_logic lab=vob}
-C {devices/lab_pin.sym} 2720 830 0 0 {name=l153 sig_type=std_logic lab=avss}
-T {estimated wire load} 2760 850 0 0 0.2 0.2 {}

@@ -1,0 +1,12 @@
+# khor_core layout picture for doc/, from the GDS that make layout writes
+import sys
+import klayout.db as db
+import klayout.lay as lay
+
+view = lay.LayoutView()
+view.load_layout(sys.argv[1], 0)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(sys.argv[2], 900, 900)
