@@ -52,3 +52,18 @@ vinj settled in 60 ns and moved the trim
    drifted by 10% meanwhile, so the band trim measured 2 f0 near 5.1 GHz at code 01 and picked code 11 at every
    corner. The replica now carries 400 uA in five fingers and the gate returns are 3.7 kOhm, so vinj settles in
    about 20 ns and the trim reads within about 1% of the settled frequency.
+
+Generator drew over an old copy of its cell
+   Magic's load reads a cell of that name from the working folder when one exists, so a second run of the
+   layout script drew every device a second time over the saved one, with its straps, and DRC found 1,295
+   errors. The script now deletes the .mag files in build/layout before it draws.
+
+Metal2 too close on the 1 um inverter device
+   A drop from a source or drain bar is extended by half its width at its ends, so a 0.5 um drop from the
+   0.35 um bars of the 1 um nfet came within 0.125 um of the other bar (met2.2). Drops are now at most as wide
+   as their bar less 0.04 um.
+
+MIM spacing to the next bottom plate
+   The kit's MIM draws capm 0.2 um beyond its top-plate contact, not the 0.04 um that the top plate suggests,
+   so CO2 sat 1.26 um from CO1's metal3 and the matching capacitors 1.2 um from their avss track (capm.11, at
+   least 1.34 um). Both were moved out by 0.35 um.

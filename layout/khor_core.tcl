@@ -6,6 +6,9 @@ set tank_cap_l 10.5
 set match_cap_w 4.0
 set match_cap_l 4.0
 
+# MOT's gate has its own track and pin
+set out_tail_gate vbn
+
 # every cell is drawn afresh, since load would read an old copy from this folder
 foreach old [glob -nocomplain *.mag] {file delete $old}
 
@@ -34,16 +37,16 @@ proc vwire {layer x y1 y2 {width 0.5}} {
 proc via {x y from to} {
     set pads {m1 0.36 m2 0.5 m3 0.56 m4 0.56}
     set cuts {m1 {via1 0.26} m2 {via2 0.28} m3 {via3 0.32}}
-    set order {m1 m2 m3 m4}
-    set first [lsearch $order $from]
-    set last [lsearch $order $to]
+    set metals {m1 m2 m3 m4}
+    set first [lsearch $metals $from]
+    set last [lsearch $metals $to]
     for {set level $first} {$level <= $last} {incr level} {
-        set metal [lindex $order $level]
+        set metal [lindex $metals $level]
         set half [expr {[dict get $pads $metal] / 2.0}]
         rect $metal [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
     for {set level $first} {$level < $last} {incr level} {
-        lassign [dict get $cuts [lindex $order $level]] cut size
+        lassign [dict get $cuts [lindex $metals $level]] cut size
         set half [expr {$size / 2.0}]
         rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
@@ -221,7 +224,8 @@ set order {avdd avss vbp vbn vinj vob core_en out_en inj_p inj_n c1p c1n c2p c2n
 proc pin {name layer x y} {
     box [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
     label $name c $layer
-    port make [expr {[lsearch $::order $name] + 1}]
+    set index [lsearch $::order $name]
+    port make [expr {$index < 0 ? [llength $::order] + 1 : $index + 1}]
 }
 
 # device cells
@@ -498,7 +502,7 @@ terminals out $x_mo1 $y_out out_s out_n out_g1
 terminals out $x_mo2 $y_out out_s out_p out_g2
 foreach unit [list $d1 $d2] {terminals out_dummy $unit $y_out avss "" ""}
 terminals out_switch $x_moe $y_out out_s out_x out_en
-terminals out_tail $x_mot $y_out "" out_x vbn
+terminals out_tail $x_mot $y_out "" out_x $out_tail_gate
 track out_s $y_out_s
 drop out_g1 [expr {$x_co1 + [dict get $out_cap stub]}] $y_co m4 0.5
 drop out_g2 [expr {$x_co2 + [dict get $out_cap stub]}] $y_co m4 0.5
@@ -530,7 +534,7 @@ track out_g1 $y_out_g1
 track out_g2 $y_out_g2
 track out_x $y_out_x
 track out_en $y_out_en
-track vbn $y_vbn
+track $out_tail_gate $y_vbn
 set y_avdd_high [expr {$y_res2 + [dict get $bias_res y2] + 0.8}]
 set avdd_high [track avdd $y_avdd_high {125.5} 0.8]
 set y_vob [expr {$y_avdd_high + 1.0}]
@@ -546,7 +550,7 @@ spine 125.5 [list $y_avdd_low $y_avdd_high]
 # ports
 pin avdd m3 2.5 $y_avdd_low
 pin avss m3 2.5 $y_pair_avss
-foreach net {vbp vbn vinj vob core_en out_en ct out_p out_n c1p c1n c2p c2n} {
+foreach net [list vbp $out_tail_gate vinj vob core_en out_en ct out_p out_n c1p c1n c2p c2n] {
     pin $net m3 {*}[dict get $ends $net]
 }
 
