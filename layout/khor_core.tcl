@@ -144,10 +144,9 @@ proc mos {name device w l nf {tie_source 0} {dummy 0} {short 0}} {
     rect m1 [expr {$column - 0.15}] $gate_low [expr {$column + 0.15}] $gate_high
     via $column 0 m1 m2
 
+    # one solid plate, since a ring of metal2 round a small hole breaks m2.7
     if {$dummy} {
-        rect m2 [lindex $s_bar 0] [lindex $s_bar 1] [expr {$column + 0.25}] [lindex $s_bar 3]
-        rect m2 [lindex $d_bar 0] [lindex $d_bar 1] [expr {$column + 0.25}] [lindex $d_bar 3]
-        rect m2 [expr {$column - 0.25}] [lindex $s_bar 1] [expr {$column + 0.25}] [lindex $d_bar 3]
+        rect m2 [lindex $s_bar 0] [lindex $s_bar 1] [expr {$column + 0.25}] [lindex $d_bar 3]
     }
     if {$short} {
         rect m2 [expr {$left - 0.4}] [lindex $s_bar 1] $left [lindex $d_bar 3]
@@ -348,13 +347,15 @@ lassign [row {tail switch inv_p inv_n} 3.0 $y_tail 2.0] x_mt x_ms x_mip x_min
 terminals tail $x_mt $y_tail avdd tail vbp
 terminals switch $x_ms $y_tail ct tail core_enb
 terminals inv_p $x_mip $y_tail avdd core_enb core_en
-terminals inv_n $x_min $y_tail "" core_enb core_en
+terminals inv_n $x_min $y_tail avss core_enb core_en
 drop avdd [expr {$x_ms + [dict get $cells switch x1] + 0.6}] [expr {$y_tail + [dict get $cells switch ring]}] m2 0.5
 via [expr {$x_ms + [dict get $cells switch x1] + 0.6}] [expr {$y_tail + [dict get $cells switch ring]}] m1 m2
 set y [bottom_of tail $y_tail]
 track ct [expr {$y - 0.8}]
 set y_avdd_low [expr {$y - 1.8}]
 set avdd_low [track avdd $y_avdd_low {2.0} 0.8]
+set y_avss_low [expr {$y - 2.8}]
+track avss $y_avss_low {124.0}
 set y [top_of tail $y_tail]
 track tail [expr {$y + 0.8}]
 track core_enb [expr {$y + 1.8}]
@@ -430,7 +431,7 @@ set y_inj_s [expr {$y_ci_top + 1.5}]
 set y_inj [expr {$y_inj_s + 0.85 - [dict get $inj y1]}]
 lassign [row {inj_dummy inj inj_twin inj_dummy} 8.0 $y_inj] d1 x_mi x_mid d2
 terminals inj $x_mi $y_inj inj_s inj_d inj_g
-terminals inj_twin $x_mid $y_inj "" "" dum_g
+terminals inj_twin $x_mid $y_inj avss "" dum_g
 foreach unit [list $d1 $d2] {terminals inj_dummy $unit $y_inj avss "" ""}
 drop inj_d [expr {$x_ci1 + [dict get $coupling stub]}] $y_ci m4 0.5
 drop inj_s [expr {$x_ci2 + [dict get $coupling stub]}] $y_ci m4 0.5
@@ -495,15 +496,17 @@ vwire m4 $x_p2 $y_pos $top_co 0.8
 vwire m4 [dict get $straps c2n] $y_neg $top_co 0.8
 
 set out [dict get $cells out]
-set y_out_s [expr {$y_co + [dict get $out_cap y2] + 1.5}]
+set y_out_avss [expr {$y_co + [dict get $out_cap y2] + 1.5}]
+set y_out_s [expr {$y_out_avss + 1.0}]
 set y_out [expr {$y_out_s + 0.85 - [dict get $out y1]}]
 lassign [row {out_dummy out out out_dummy out_switch out_tail} 78.0 $y_out] d1 x_mo1 x_mo2 d2 x_moe x_mot
 terminals out $x_mo1 $y_out out_s out_n out_g1
 terminals out $x_mo2 $y_out out_s out_p out_g2
 foreach unit [list $d1 $d2] {terminals out_dummy $unit $y_out avss "" ""}
 terminals out_switch $x_moe $y_out out_s out_x out_en
-terminals out_tail $x_mot $y_out "" out_x $out_tail_gate
+terminals out_tail $x_mot $y_out avss out_x $out_tail_gate
 track out_s $y_out_s
+track avss $y_out_avss {124.0}
 drop out_g1 [expr {$x_co1 + [dict get $out_cap stub]}] $y_co m4 0.5
 drop out_g2 [expr {$x_co2 + [dict get $out_cap stub]}] $y_co m4 0.5
 
@@ -543,7 +546,7 @@ track vob $y_vob
 # supply spines
 spine 2.0 [list $y_pair_avss $y_gap $y_top_avss]
 spine 63.5 [list $y_pair_avss $y_gap $y_top_avss]
-spine 124.0 [list $y_pair_avss]
+spine 124.0 [list $y_avss_low $y_pair_avss $y_out_avss]
 hwire m3 [lindex $avdd_low 1] 125.5 $y_avdd_low 0.8
 spine 125.5 [list $y_avdd_low $y_avdd_high]
 
