@@ -75,7 +75,8 @@ proc mag_rects {name} {
 # One transistor cell from the kit's generator, centred on the origin, with its own guard ring.
 # Even diffusion strips join on a source bar and odd ones on a drain bar (metal2), and the
 # alternating gate contacts join through a metal1 column on the right. The source bar also
-# drops to the ring when tie_source is set, and a dummy has every terminal on that bar.
+# drops to the ring when tie_source is set, short joins the two bars, and a dummy has every
+# terminal on one plate.
 proc mos {name device w l nf {tie_source 0} {dummy 0} {short 0}} {
     load $name -silent
     box 0 0 0 0
@@ -162,7 +163,7 @@ proc mos {name device w l nf {tie_source 0} {dummy 0} {short 0}} {
         s $s_bar d $d_bar gate $column ring $ring_y]
 }
 
-# MIM from the kit's generator: the top plate is the large metal4, the bottom plate the metal3
+# MIM from the kit's generator, its bottom plate reached through the metal4 stub on its right
 proc mim {name w l} {
     load $name -silent
     box 0 0 0 0
@@ -210,11 +211,6 @@ proc place {cell x y} {
 proc shift {rect x y} {
     lassign $rect x1 y1 x2 y2
     return [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
-}
-
-proc centre {rect} {
-    lassign $rect x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 # ports in the schematic's order
@@ -370,10 +366,12 @@ set y_pair_avss [expr {$y_vbp + 1.4}]
 set y_pair [expr {$y_pair_avss + 0.8 - [dict get $cells pair y1]}]
 set half_width [expr {(2 * ([dict get $cells pair_dummy x2] - [dict get $cells pair_dummy x1]) \
     + 4 * ([dict get $cells pair x2] - [dict get $cells pair x1]) + 5 * 0.8) / 2.0}]
+# The straps keep their pitch whatever the tank capacitor's size, which fits CT1 and CT2 from 8.2 um
+# up and CM1 and CM2 up to 5.9 um.
 set tank [dict get $cells tank_cap]
-set tank_offset 3.0
+set strap_pitch 8.92
 foreach {x_p pos neg} [list $x_p1 c1p c1n $x_p2 c2p c2n] {
-    set x_n [expr {$x_p + $tank_offset + [dict get $tank stub]}]
+    set x_n [expr {$x_p + $strap_pitch}]
     set x [expr {($x_p + $x_n) / 2.0 - $half_width}]
     lassign [row {pair_dummy pair pair pair pair pair_dummy} $x $y_pair] d1 a1 b1 b2 a2 d2
     foreach unit [list $a1 $a2] {terminals pair $unit $y_pair avss $pos $neg}
@@ -398,7 +396,7 @@ via [dict get $straps c2n] $y_neg m3 m4
 # tank capacitors
 set y_tank [expr {$y_neg + 1.85 - [dict get $tank y1]}]
 foreach x_p [list $x_p1 $x_p2] {
-    place khor_tank_cap [expr {$x_p + $tank_offset}] $y_tank
+    place khor_tank_cap [expr {$x_p + $strap_pitch - [dict get $tank stub]}] $y_tank
 }
 set y_gap [expr {$y_tank + [dict get $tank y2] + 1.5}]
 
