@@ -41,9 +41,12 @@ planned to come after lock. en low powers everything down at once, with no clock
 
 This is the first cut. Every analog block is transistors on the kit's models, from schematics, and the sequencer
 runs in the whole-circuit transient through d_cosim. At the three corners every row of the specification that
-has a bench is met on the schematic, and `signoff run` ends SIGNOFF OPEN. Not built yet: the drawn and
-extracted core (so the two lock rows that bind on the extracted core are met on the schematic only), the
-Verilog-A model, the sequencer's own bench and OpenROAD flow, the planted faults and the datasheet. The lock
+has a bench is met on the schematic, and `signoff run` ends SIGNOFF OPEN. The core is now drawn
+(layout/khor_core.tcl, `make layout`) and passes DRC, LVS and its own start-up row in signoff/khor_core.toml.
+signoff/khor.toml simulates its extracted netlist, but the whole-circuit run has not been repeated on it: only
+one lock case at tt (4.8 GHz, 0 dBm, locked), in which the drawn core runs about 4% lower in frequency than the
+schematic (doc/cells/khor_core.rst). Not built yet: the Verilog-A model, the sequencer's own bench and OpenROAD
+flow, the circuit and logic faults and the datasheet. The lock
 range at typical is 18.6%, under the 22% stretch figure. signoff/pending lists every open item.
 
 ### Ports
@@ -65,7 +68,8 @@ AC-coupled, so a ground-referenced source can drive them directly.
 
 ## Results
 
-From `signoff run signoff/khor.toml` (what `make check` runs), on the schematic of every leaf cell, at tt (1.8 V,
+From `signoff run signoff/khor.toml` (what `make check` runs), made before the core had its layout, on the
+schematic of every leaf cell with estimated wire loads, at tt (1.8 V,
 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and cap low, 1.89 V, 85 C). signoff
 writes the same figures to build/signoff/khor/spec/table.md.
 
@@ -73,8 +77,8 @@ writes the same figures to build/signoff/khor/spec/table.md.
 |---|---|---|---|---|---|
 | divide_tt: divides 4.8 GHz at 0 dBm | locked | locked | tt | schematic | divide |
 | divide: the same at every corner | locked | locked | all three | schematic | divide |
-| lock_band: 4.5 to 5.0 GHz, 0 dBm, after trim | locked | locked in all 18 cases | all | schematic (extracted: not built) | lock |
-| lock_sens: 4.8 GHz, -10 dBm, after trim | locked | locked | all three | schematic (extracted: not built) | lock |
+| lock_band: 4.5 to 5.0 GHz, 0 dBm, after trim | locked | locked in all 18 cases | all | schematic (extracted: 4.8 GHz at tt only) | lock |
+| lock_sens: 4.8 GHz, -10 dBm, after trim | locked | locked | all three | schematic (extracted: not run) | lock |
 | swing: differential peak into the latch | at least 300 mV | 730 mV | ff_hot, 5.0 GHz | schematic | lock |
 | duty: 20 mismatch samples | 47 to 53% | 49.59 to 50.18% | tt | schematic | duty |
 | wake_lock: lock after en | at most 60 ns | 34.2 ns | ss_cold, 4.5 GHz | schematic | lock |
@@ -99,12 +103,13 @@ edge outside that band. The band trim picks the code whose free-running 2 f0 lie
 | What | Where |
 |---|---|
 | Leaf cells (xschem) | xschem/khor_core.sch, khor_band.sch, khor_inbuf.sch, khor_bias.sch |
+| Core layout (Magic Tcl) | layout/khor_core.tcl (`make layout`), doc/khor_core_layout.png (`make layout-picture`) |
 | Parent and transformer model (SPICE) | spice/khor_analog.spice, spice/khor_xfmr.spice |
 | Sequencer (SystemVerilog) | rtl/khor_seq.sv |
 | Whole circuit with the sequencer in d_cosim | benches/khor_whole.spice |
 | Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl (Tcl commands), benches/parts.spice |
 | Lock measurement (Tcl package) | tcl/khor_lock/, tests in tests/lock.test |
-| Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/pending |
+| Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/khor_core.toml (the drawn core alone), signoff/pending |
 | Cell notes | doc/cells/ |
 | Design review and failures | doc/design_review.rst, doc/failures.rst |
 
@@ -115,6 +120,7 @@ Netgen, tclsh) with SKY130 under `$PDK_ROOT`, and the sign-off command `signoff`
 packages that it needs (tcl, tcllib, make, rsync, gnuplot-nox).
 
 ```
+make layout  # draws khor_core in Magic: build/layout/khor_core.mag and .gds
 make demo    # whole-circuit wake-up at typical, 4.8 GHz at 0 dBm: lock time, ready time, swing, build/demo_wakeup.png
 make check   # lock measurement tests, signoff run on every configuration, then signoff/pending
 ```
