@@ -155,11 +155,207 @@ coil:
 Coil 2 takes the coil 1 figure. The maximum time step must divide the 50 ps sample time, or trrandom stops after
 its first sample.
 
+Layout
+------
+
+The core is drawn by ``layout/khor_core.tcl``, which ``make layout`` runs in Magic and which writes
+build/layout/khor_core.mag and .gds with one subcell per device kind. Every device comes from the kit's own
+generator with its own guard ring, a p-tap ring for each nfet and an n-tap ring in the nwell of each pfet. In
+each device cell the even diffusion strips join on a metal2 bar along the bottom of the active area (the source
+side) and the odd strips on a bar along the top (the drain side), and the alternating gate contacts meet on a
+metal1 column on the right. Where the source is a supply or a dummy's terminal, the cell also straps it to its
+ring. The top cell only places these cells and wires each terminal with a straight metal2 drop to a metal3 track
+of its net, or for a MIM plate a metal4 drop, so the script contains no router. The picture below comes from
+``make layout-picture``. The cell is 131.1 x 118.5 um (15,534 um2, the khor_core.area_um2 figure of the
+sign-off run).
+
+.. image:: ../khor_core_layout.png
+
+Floorplan, from the bottom up:
+
+- The tail row holds MT (40 fingers of 10/0.5), MS (36 fingers of 10/0.35) and the switch-gate inverter, with
+  the ct and avdd tracks below it and the tail, core_enb, core_en and vbp tracks above.
+- A full-width avss track runs under the two pair rows. Pair A is on the left and pair B, drawn exactly alike,
+  64 um to the right. Each pair is one row of six cells, dummy, A, B, B, A, dummy, where A and B are halves
+  (24/0.15, four 6 um fingers) of the device whose drain is the positive and the negative node. The two halves
+  of each device sit symmetrically about the row's centre, so both devices share a centroid.
+- Above each pair run its two tank tracks, the positive node first, and from them two metal4 straps rise
+  8.9 um apart. On coil 1 they pass through CT1 (top plate on c1p, bottom plate on c1n), then CM1 and CM2,
+  then CI1 and CI2. On coil 2 they pass through CT2, then CO1 and CO2. Every tank capacitor sits on the
+  straps themselves, with no wire of its own.
+- Above CI1 and CI2, MI and MID sit side by side between two dummies (12 fingers of 2/0.15 each), with the
+  inj_s track below and the inj_d, inj_g and dum_g tracks above. RI2 stands beside the row, RI1, RG1 and RG2
+  above it, and CG1 and CG2 at the top with the inj_p and inj_n pins on their top plates.
+- Above CO1 and CO2, MO1 and MO2 sit side by side between two dummies, followed by MOE and MOT, with the out_s
+  track below and the out_n, out_p, out_g1, out_g2, out_x, out_en and vbn tracks above. RL1, RL2, RO1 and RO2
+  stand to the right, under the avdd and vob tracks.
+- The avss tracks are joined by metal4 spines at both edges and in the middle, and the two avdd tracks by a
+  spine on the right edge.
+
+Every port is a label on metal in the top cell. The sizes that may still move are variables at the head of the
+script (the MIM sizes of CT1, CT2, CM1 and CM2), and every position is computed from the cells' bounding boxes,
+so a new size needs no other edit. The tank straps keep an 8.92 um pitch, which fits CT1 and CT2 from 8.2 um
+up and CM1 and CM2 up to 5.9 um. We drew the corners of that range (CT 8.2 with CM 5.9, CT 9 with CM 1.5, CT 14
+with CM 4) and Magic's DRC found no error in any of them; KLayout's DRC and LVS were run only at the present
+sizes. MOT's gate has its own drop, track and pin, named by ``out_tail_gate``, so moving it from vbn to a new
+port vbr is a one-line change (and vbr then goes after vob in the schematic's port list). The layout fault,
+tests/faults/pair_gate_on_own_drain.patch, ties the gates of MA2 and MB2 to their own drains, and the sign-off
+run reports it caught by LVS.
+
+Sign-off of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/khor_core.toml judges the core alone, with DRC in Magic and KLayout, LVS in Netgen, capacitance-only
+extraction and one row of its own, drawn_start: the tank's differential peak 100 ns after core_en must be at
+least 200 mV, as core_start asks of the whole circuit. signoff holds a row only where every cell of its bench
+is drawn, so the row's bench (benches/core_alone.sp) runs the extracted core by itself with the transformer
+model, the seeded start-up noise and no LO. Its bias comes from the replicas of khor_bias at their design
+currents, fed by ideal sources, and the output stage is off. With no band bank on the coils, its 2 f0 lies above
+every band code. A second bench with no row (benches/core_free.sp) runs the extracted core among the schematic
+bias, band and input cells at band 01, to give 2 f0 at the default code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted core)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - drawn_start: tank peak 100 ns after core_en, core alone (mV, at least 200)
+     - 347.4
+     - 291.3
+     - 388.1
+     - core_alone
+   * - 2 f0, core alone, no band bank (GHz)
+     - 4.890
+     - 4.634
+     - 5.116
+     - core_alone
+   * - Tank peak 100 ns after core_en, band 01, schematic bias, band and input cells (mV)
+     - 361.8
+     - 295.0
+     - 408.0
+     - core_free
+   * - 2 f0 at band 01, same run (GHz)
+     - 4.614
+     - 4.395
+     - 4.821
+     - core_free
+
+The core_alone figures come from ``signoff run signoff/khor_core.toml -j 1``, which ends SIGNOFF PASS with
+DRC, LVS, extraction, the row at every corner and the layout fault caught. The core_free figures come from
+``signoff sim signoff/khor_core.toml core_free --corner CORNER -j 1``, one run for each corner. Against the
+startup bench on the schematic with estimates (344, 276 and 393 mV), the drawn core starts with a little more
+swing, and its 2 f0 at band 01 lies 4.0 to 4.9 % below the trim lines of the earlier sign-off run (4.82, 4.58
+and 5.07 GHz), although the two benches time the period over different windows.
+
+Extracted loads
+~~~~~~~~~~~~~~~
+
+``signoff extract signoff/khor_core.toml khor_core`` gives the capacitance below (Magic, parasitics "c"). The
+total is the sum over every coupling capacitor on the net, and the share to avss is given apart. The schematic's
+estimated wire loads, which went when the layout key came in, are given for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted total (fF)
+     - To avss (fF)
+     - Schematic estimate (fF)
+   * - c1p, c1n
+     - 104.0, 105.9
+     - 23.1, 23.9
+     - 5, 5
+   * - c2p, c2n
+     - 42.5, 45.8
+     - 17.3, 20.0
+     - 5, 5
+   * - inj_d, inj_s
+     - 96.9, 93.7
+     - 18.3, 18.7
+     - 3, 3
+   * - inj_g
+     - 37.7
+     - 11.3
+     - 2
+   * - out_p, out_n
+     - 13.7, 12.1
+     - 2.6, 3.6
+     - 5, 5
+
+The largest couplings are the fringe of the MIMs between their own plates: 65 fF from c1p to inj_d across CI1
+(and the same from c1n to inj_s across CI2), 15.5 fF from c1p to c1n across CT1 (and from c2p to c2n across
+CT2), and 18 fF from inj_p to inj_g across CG1. They add to the capacitors rather than load a node to ground.
+The tank therefore sees about 15.5 fF more across each coil and 12 to 19 fF more to avss on each node than
+the schematic assumed. The totals on coil 1 include the 65 fF across CI1 or CI2. c2n carries 2.7 fF more to
+avss than c2p. CO1 and CO2 are not mirror images about the straps, and we have not traced the difference
+further.
+
+Whole circuit on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/khor.toml gives khor_core its layout, so every bench of the whole circuit simulates the extracted core.
+One lock case has been run on it at tt, ``signoff sim signoff/khor.toml lock --corner tt --at lo_ghz=4.8
+--at lo_dbm=0 -j 1``, and the same with ``--schematic``. Since the estimated wire loads are gone, the schematic
+run now has no wiring capacitance at all. The last column repeats the earlier sign-off run on the schematic
+with those estimates (the Results table below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, 4.8 GHz, 0 dBm)
+     - Extracted core
+     - Schematic, no wire loads
+     - Shift
+     - Schematic with 5 fF estimates
+   * - 2 f0 at codes 00, 01, 10, 11 (GHz)
+     - 4.815, 4.630, 4.465, 4.317
+     - 5.054, 4.838, 4.649, 4.480
+     - -4.7, -4.3, -4.0, -3.6 %
+     - 5.03, 4.82, 4.63, 4.47
+   * - Code picked by the trim
+     - 00
+     - 01
+     -
+     - 01
+   * - Locked, lock time after en
+     - locked, 27.2 ns
+     - locked, 25.5 ns
+     -
+     -
+   * - Differential output swing
+     - 858 mV
+     - 883 mV
+     -
+     -
+   * - ready less lock time
+     - 35.7 ns
+     - 37.3 ns
+     -
+     -
+   * - CPU time of the signoff sim command (user)
+     - 8 min 19 s
+     - 3 min 4 s
+     -
+     -
+
+The drawn core runs about 4 % lower than the schematic, so the trim moves from code 01 to code 00 at tt. The
+schematic's band codes only just covered the corners, and one case at the slow corner shows what is left:
+``signoff sim signoff/khor.toml lock --corner ss_cold --at lo_ghz=5.0 --at lo_dbm=0 -j 1 --out
+build/signoff/lock_ss_ext`` gives 2 f0 of 4.652, 4.459, 4.291 and 4.138 GHz at codes 00 to 11 (the schematic
+with estimates gave 4.80, 4.58, 4.40 and 4.23), picks code 00 and still locks (30.7 ns, 832 mV of swing). Code
+00 now falls short of the 4.75 GHz target at ss_cold, so CT1 and CT2 should shrink. Their size is a variable at
+the head of the layout script. The extracted run takes about 2.7 times the CPU time, because Magic extracts
+every finger of the multi-finger devices as a transistor of its own (170 against the schematic's 25), with 100
+coupling capacitors.
+
 Results
 -------
 
-The figures below come from the sign-off run, ``signoff run signoff/khor.toml`` (``make check``), on the
-schematic of every leaf cell, with the real bias and input stage, the sequencer in d_cosim where the bench has
+The figures below come from the sign-off run, ``signoff run signoff/khor.toml`` (``make check``), made before
+the core had its layout key, on the schematic of every leaf cell with the estimated wire loads, with the real bias and input stage, the sequencer in d_cosim where the bench has
 it, a ground-referenced 100 Ohm LO source and the CML latch load. The band trim measures 2 f0 with the core
 free-running, out_en high and the LO off, over the last 10 ns of a 50 ns run.
 
