@@ -67,3 +67,12 @@ MIM spacing to the next bottom plate
    The kit's MIM draws capm 0.2 um beyond its top-plate contact, not the 0.04 um that the top plate suggests,
    so CO2 sat 1.26 um from CO1's metal3 and the matching capacitors 1.2 um from their avss track (capm.11, at
    least 1.34 um). Both were moved out by 0.35 um.
+
+Devices tied to avss only through the substrate
+   MIN, MID, MOT and the output stage's dummies had their sources strapped to their own p-tap rings and to
+   nothing else, so signoff's LVS refused them as reaching avss only through the substrate. Each now has a
+   metal drop to an avss track, with new avss tracks under the tail row and under the output row.
+
+Metal2 hole inside the 2 um dummies
+   The injection dummies' bars, gate column and source drop enclosed a 0.1 um2 gap of metal2, under the 0.14 um2
+   that m2.7 allows (KLayout's deck). A dummy's metal2 is now one solid plate.

@@ -439,8 +439,12 @@ Open items
   its limit.
 - The output common mode at ss_cold (1.10 V in the design-time runs, under the 1.2 V floor of the port table)
   has not been measured again.
-- The band codes only just cover the corners: at ss_cold code 00 gives 4.80 GHz and at ff_hot code 11 gives
-  4.72 GHz.
+- The band codes only just cover the corners: at ss_cold code 00 gives 4.80 GHz on the schematic with estimates
+  and 4.652 GHz on the extracted core, under the 4.75 GHz trim target, and at ff_hot code 11 gives 4.72 GHz on
+  the schematic. CT1 and CT2 should shrink to recentre the drawn core.
+- The whole circuit has been run on the extracted core in two lock cases only (4.8 GHz at tt, 5.0 GHz at
+  ss_cold, both 0 dBm and locked). The full lock_band and lock_sens sweep on it has not been run.
+- The sign-off does not run the antenna rules on the drawn core.
 - The vob replica in khor_bias is still a 3 um finger, not the 5 um finger of MO1 and MO2.
 - The load-matching check of CM1 and CM2 against the output stage and the AC run of the transformer with the
   new values have not been run.
