@@ -321,7 +321,7 @@ with those estimates (the Results table below).
      -
      - 01
    * - Locked, lock time after en
-     - locked, 27.2 ns
+     - locked, 25.8 ns
      - locked, 25.5 ns
      -
      -
@@ -331,12 +331,12 @@ with those estimates (the Results table below).
      -
      -
    * - ready less lock time
-     - 35.7 ns
+     - 37.1 ns
      - 37.3 ns
      -
      -
    * - CPU time of the signoff sim command (user)
-     - 8 min 19 s
+     - 9 min 9 s
      - 3 min 4 s
      -
      -
@@ -347,7 +347,7 @@ schematic's band codes only just covered the corners, and one case at the slow c
 build/signoff/lock_ss_ext`` gives 2 f0 of 4.652, 4.459, 4.291 and 4.138 GHz at codes 00 to 11 (the schematic
 with estimates gave 4.80, 4.58, 4.40 and 4.23), picks code 00 and still locks (30.7 ns, 832 mV of swing). Code
 00 now falls short of the 4.75 GHz target at ss_cold, so CT1 and CT2 should shrink. Their size is a variable at
-the head of the layout script. The extracted run takes about 2.7 times the CPU time, because Magic extracts
+the head of the layout script. The extracted run takes about 3 times the CPU time, because Magic extracts
 every finger of the multi-finger devices as a transistor of its own (170 against the schematic's 25), with 100
 coupling capacitors.
 
