@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout layout-picture demo check test signoff pending clean
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
