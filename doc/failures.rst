@@ -96,3 +96,27 @@ vcmi slow from above
    bias_en (biasstart), where it used to land within the boost. Fewer boost sources made it undershoot and
    recover as slowly, and a wider tail replica moved the settled value by 0.11 V and was no faster. The boost
    is unchanged, and lock and ready still hold.
+
+Generator drew over an old copy of its cell
+   Magic's load reads a cell of that name from the working folder when one exists, so a second run of the
+   layout script drew every device a second time over the saved one, with its straps, and DRC found 1,295
+   errors. The script now deletes the .mag files in build/layout before it draws.
+
+Metal2 too close on the 1 um inverter device
+   A drop from a source or drain bar is extended by half its width at its ends, so a 0.5 um drop from the
+   0.35 um bars of the 1 um nfet came within 0.125 um of the other bar (met2.2). Drops are now at most as wide
+   as their bar less 0.04 um.
+
+MIM spacing to the next bottom plate
+   The kit's MIM draws capm 0.2 um beyond its top-plate contact, not the 0.04 um that the top plate suggests,
+   so CO2 sat 1.26 um from CO1's metal3 and the matching capacitors 1.2 um from their avss track (capm.11, at
+   least 1.34 um). Both were moved out by 0.35 um.
+
+Devices tied to avss only through the substrate
+   MIN, MID, MOT and the output stage's dummies had their sources strapped to their own p-tap rings and to
+   nothing else, so signoff's LVS refused them as reaching avss only through the substrate. Each now has a
+   metal drop to an avss track, with new avss tracks under the tail row and under the output row.
+
+Metal2 hole inside the 2 um dummies
+   The injection dummies' bars, gate column and source drop enclosed a 0.1 um2 gap of metal2, under the 0.14 um2
+   that m2.7 allows (KLayout's deck). A dummy's metal2 is now one solid plate.

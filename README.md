@@ -116,12 +116,13 @@ than below it.
 | What | Where |
 |---|---|
 | Leaf cells (xschem) | xschem/khor_core.sch, khor_band.sch, khor_inbuf.sch, khor_bias.sch |
+| Core layout (Magic Tcl) | layout/khor_core.tcl (`make layout`), doc/khor_core_layout.png (`make layout-picture`) |
 | Parent and transformer model (SPICE) | spice/khor_analog.spice, spice/khor_xfmr.spice |
 | Sequencer (SystemVerilog) | rtl/khor_seq.sv |
 | Whole circuit with the sequencer in d_cosim | benches/khor_whole.spice |
 | Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl (Tcl commands), benches/parts.spice |
 | Lock measurement (Tcl package) | tcl/khor_lock/, tests in tests/lock.test |
-| Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/pending |
+| Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/khor_core.toml (the drawn core alone), signoff/pending |
 | Planted circuit fault (a deliberate bug, applied to a copy by signoff) | tests/faults/ref_switch_phase.patch |
 | Cell notes | doc/cells/ |
 | Design review and failures | doc/design_review.rst, doc/failures.rst |
@@ -136,6 +137,7 @@ Makefile's `deps` target. `make demo` and `make check` run it first, and it inst
 missing, which needs root only on a machine that lacks a package.
 
 ```
+make layout  # draws khor_core in Magic: build/layout/khor_core.mag and .gds
 make demo    # whole-circuit wake-up at typical, 4.8 GHz at 0 dBm: lock time, ready time, swing, build/demo_wakeup.png
 make check   # lock measurement tests, signoff run on every configuration, then signoff/pending
 ```
