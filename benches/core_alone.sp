@@ -13,8 +13,8 @@ vavdd avdd 0 {vdd}
 ibp vbp 0 200u
 xmbp1 vbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmbp2 vbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-ibn avdd vbn 200u
-xmbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+ibr avdd vbr 200u
+xmbr vbr vbr 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 iinj avdd vinj 400u
 xminj1 vinj vinj 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xminj2 vinj vinj 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -31,7 +31,7 @@ vcore core_drive 0 pwl(0 0 2n 0 2.1n {vdd})
 rcore core_drive core_en 1k
 vout_en out_en 0 0
 
-xdut avdd 0 vbp vbn vinj vob core_en out_en inj_p inj_n c1p c1n c2p c2n ct out_p out_n khor_core
+xdut avdd 0 vbp vinj vob vbr core_en out_en inj_p inj_n c1p c1n c2p c2n ct out_p out_n khor_core
 xxfmr c1p c1n ct c2p c2n ct 0 khor_xfmr
 rout_p avdd out_p 10k
 rout_n avdd out_n 10k

@@ -1,13 +1,13 @@
 # khor_core layout, run by make layout in build/layout
 
 # sizes still moving
-set tank_cap_w 10.5
-set tank_cap_l 10.5
+set tank_cap_w 8.15
+set tank_cap_l 8.15
 set match_cap_w 4.0
 set match_cap_l 4.0
 
 # MOT's gate has its own track and pin
-set out_tail_gate vbn
+set out_tail_gate vbr
 
 # every cell is drawn afresh, since load would read an old copy from this folder
 foreach old [glob -nocomplain *.mag] {file delete $old}

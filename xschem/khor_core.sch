@@ -7,7 +7,6 @@ E {}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p1 lab=avdd}
 C {devices/iopin.sym} -400 -1160 0 0 {name=p2 lab=avss}
 C {devices/ipin.sym} -400 -1120 0 0 {name=p3 lab=vbp}
-C {devices/ipin.sym} -400 -1080 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} -400 -1040 0 0 {name=p5 lab=vinj}
 C {devices/ipin.sym} -400 -1000 0 0 {name=p6 lab=vob}
 C {devices/ipin.sym} -400 -980 0 0 {name=p18 lab=vbr}

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide khor::lock 1.0
 
 namespace eval ::khor::lock {
-    namespace export read_wave crossings judge range_pct edges
+    namespace export read_wave crossings judge range_pct edges edge
 
     # limits of a locked record
     variable band_deg 10.0
@@ -273,19 +273,25 @@ proc ::khor::lock::edges {locked centre one other resolution} {
     }
     set result [dict create]
     foreach {side outer} [list lower $low upper $high] {
-        set inside $centre
-        set beyond $outer
-        while {abs($beyond - $inside) > $resolution} {
-            set middle [expr {($inside + $beyond) / 2.0}]
-            if {[{*}$locked $middle]} {
-                set inside $middle
-            } else {
-                set beyond $middle
-            }
-        }
-        dict set result $side $inside
-        dict set result ${side}_at_bound [expr {abs($outer - $inside) <= $resolution}]
+        lassign [edge $locked $centre $outer $resolution] found at_bound
+        dict set result $side $found
+        dict set result ${side}_at_bound $at_bound
     }
     dict set result range_pct [range_pct [dict get $result lower] [dict get $result upper]]
     return $result
+}
+
+# One edge, bisected between a locked frequency and an outer bound. Returns the
+# last locked frequency and whether it lies within the resolution of the bound.
+proc ::khor::lock::edge {locked inside outer resolution} {
+    set beyond $outer
+    while {abs($beyond - $inside) > $resolution} {
+        set middle [expr {($inside + $beyond) / 2.0}]
+        if {[{*}$locked $middle]} {
+            set inside $middle
+        } else {
+            set beyond $middle
+        }
+    }
+    return [list $inside [expr {abs($outer - $inside) <= $resolution}]]
 }
