@@ -110,18 +110,21 @@ case, and the plan carries its fix. No limit was eased for any of them.
        0.9 pF to substrate, which acts as 100 to 155 fF at each end in the wanted mode. With 130 fF per end at
        ss_cold, band 00 falls from 4.80 to 4.51 GHz and the trim has no code left. 4.8 GHz at -10 dBm and
        5.0 GHz at 0 dBm still locked, but the lock time grew from 34 to 44 ns.
-     - khor_xfmr takes its coil capacitance, turn-to-turn capacitance included, from a stated coil geometry
-       that its note records. The same capacitance comes out of CT1 and CT2, and the band is recentred on
-       the 2-bit code.
-     - The lock bench at every corner with the new transformer model; the edges bench at tt, ss_cold and
-       ff_hot (``make edges``, outside CI, recorded in doc/runs/edges.rst).
+     - khor_xfmr takes its capacitance from a stated interleaved geometry (4 turns a coil, 16 um track, 2 um
+       spacing, 440 um across): 0.85 pF to substrate a coil and 0.52 pF between the coils, lumped at the
+       ends, the taps and between the coils (khor_xfmr note). CT1 and CT2 went from 10.5 to 8.15 um square,
+       which puts one code within 0.9% of the 4.70 GHz trim target at each corner on the schematic and
+       within 0.7% on the extracted core.
+     - The lock bench at every corner on the extracted core; the edges bench at tt, ss_cold and ff_hot
+       (``make edges``, outside CI, recorded in doc/runs/edges.rst).
    * - T2
      - major
      - The output common mode is avdd less half the output tail current times R_L. R_L (res_high_po_2p85,
        L = 2.7 um) runs from 371 Ohm (res low, -40 C) to 545 Ohm (res high, 85 C) while the tail follows
        iref, so the common mode is 1.50 V at ff_hot and 1.21 V at ss_cold, and 1.55 V and 1.16 V at the two
        crossings of passives against transistors, outside the 1.2 to 1.5 V of the port table.
-     - The output stage's tail tracks 1/R_L of its loads through a res_high_po reference leg in khor_bias.
+     - The output tail copies a res_high_po reference leg in khor_bias (net vbr, a new input of khor_core),
+       so it scales as 1 / R_L of its loads. The vob replica is fed from the same leg.
      - The project's own row out_cm (lock bench, out_cm_v, 1.2 to 1.5 V at every corner); the lock case of
        the crossing runs (``make crossings``, outside CI, recorded in doc/runs/crossings.rst).
    * - T3
@@ -130,9 +133,11 @@ case, and the plan carries its fix. No limit was eased for any of them.
        LO still reaches the gates through the coupling MIMs, so the pair's V_DG peaks at 2.01 V at tt and
        2.08 V at ff_hot, above the 1.95 V that 1.8 V devices allow, in every sleep period while the shared
        LO runs.
-     - In power-down vcmi is pulled to avdd through a pfet with L of at least 0.35 um. The tail is off, so
-       the pull-up draws no current.
+     - In power-down MPPU17 (pfet 2/0.35) pulls vcmi to avdd. The tail is off, so the pull-up draws no
+       current.
      - The project's own row inpair_vdg (powerdown bench, inpair_vdg_v at most 1.95 V at every corner).
+       vcmi now takes 30 to 37 ns to settle after bias_en (biasstart prints vcmi_settle_ns), with lock and
+       ready still met.
    * - T4
      - minor
      - The lock measurement folds both lock phases together, so an output whose phase jumps by 180 output
@@ -159,7 +164,8 @@ case, and the plan carries its fix. No limit was eased for any of them.
        The trim aims 2 f0 at 4.75 GHz, so the 4.5 GHz end keeps only 0.7% at tt, 1.7% at ss_cold and 1.2% at
        ff_hot, while the 5.0 GHz end keeps 3.5 to 8%. Capacitance added by extraction or by T1 without a
        matching recentre, or any loss of injection, breaks lock_band at 4.5 GHz first.
-     - The trim aims where 4.5 and 5.0 GHz at 0 dBm and 4.8 GHz at -10 dBm all keep margin on one code.
+     - The trim aims 2 f0 at 4.70 GHz, under the band centre, where 4.5 and 5.0 GHz at 0 dBm and 4.8 GHz at
+       -10 dBm all keep margin on one code, and the band places a code near it at every corner.
      - The edges bench at tt, ss_cold and ff_hot (``make edges``, outside CI, recorded in
        doc/runs/edges.rst), which prints the margin left at each band end (lower_margin_pct,
        upper_margin_pct).
@@ -167,55 +173,9 @@ case, and the plan carries its fix. No limit was eased for any of them.
 The first review also noted that k = 0.6 places the odd mode of the transformer near the LO frequency. Symmetric
 injection couples 2f only in common mode, and the odd mode's parallel resistance is about a quarter of the wanted
 mode's, so the odd mode stays quiet as long as the injection and layout stay symmetric. The design has since
-moved to k = 0.75 with 6 nH coils and a 4 mA core tail (khor_xfmr and khor_core notes), which puts the odd mode
-near 6.3 GHz by hand calculation. The review of the first cut as built covers that move. It found the mode
-structure sound, with the odd mode near 6.6 GHz and about twice the loss of the wanted mode, and its faults
-between the parts are T1 to T6. Off pfets with
+moved to k = 0.75 with 6 nH coils and a 4 mA core tail (khor_xfmr and khor_core notes). The review of the first
+cut as built covers that move. It found the mode structure sound, with the odd mode near 6.6 GHz and about
+twice the loss of the wanted mode, and its faults between the parts are T1 to T6. With the capacitance between
+the coils that T1 added, an AC run of the transformer model with ideal capacitors (design-time, khor_xfmr note)
+puts the odd mode at 5.68 GHz, still above the 5.0 GHz top of the LO band. Off pfets with
 L = 0.15 um leak about 36 nA/um at ff_hot, so pfets that are off in power-down use L of 0.35 um or more.
-
-Review of the first cut as built
---------------------------------
-
-A later reading of the first cut against the specification, the plan and the netlists found the faults below
-between its parts. None was a row failing as then simulated. T4 and T5 (the lock measurement's handling of a
-180-degree phase jump, and what ready means with the LO absent) are not covered here and stay open.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 10 40 34 30
-
-   * - ID
-     - Severity
-     - Failing case
-     - Fix
-     - Covered by
-   * - T1
-     - major
-     - khor_xfmr gave each coil end 20 fF, a fraction of what a 6 nH metal5 coil with Q = 10 has. With the
-       real capacitance the band fell by about 10% and the trim ran out of codes at ss_cold.
-     - A stated interleaved geometry (4 turns a coil, 16 um track, 440 um across) and its capacitance from the
-       kit's metal5 figures, lumped at the ends, the taps and between the coils (khor_xfmr note). CT1 and CT2
-       went from 10.5 to 8.15 um square.
-     - The lock bench at every corner (trim codes 10, 01 and 11 within 0.9% of the 4.70 GHz target); the edges
-       bench at every corner.
-   * - T2
-     - major
-     - The output common mode followed R_L against an iref-scaled tail, 1.21 V at ss_cold and 1.50 V at ff_hot,
-       and outside 1.2 to 1.5 V at the crossings.
-     - The output tail copies a res_high_po reference leg in khor_bias (new net vbr), so it scales as 1 / R_L.
-       The vob replica is fed from the same leg.
-     - The project's own row out_cm (lock bench, 1.2 to 1.5 V): 1.296 to 1.422 V over the cases run. Crossings
-       only as an operating point (khor_core note).
-   * - T3
-     - major
-     - vcmi at avss in power-down with the LO running put 2.0 to 2.1 V drain to gate on the input pair.
-     - MPPU17 (2/0.35) pulls vcmi to avdd in power-down.
-     - The project's own row inpair_vdg (powerdown bench, at most 1.95 V): 0.21 V at worst. vcmi now takes 30
-       to 37 ns to settle after bias_en (biasstart), with lock and ready still met.
-   * - T6
-     - major
-     - The trim aimed 2 f0 at 4.75 GHz while the lock range reaches further above 2 f0 than below, so 4.5 GHz
-       kept 0.7 to 1.7%.
-     - The trim aims at 4.70 GHz and the band places a code near it at every corner.
-     - The edges bench at every corner, which prints the margin beyond each band end: 2.3 to 5.9% at 4.5 GHz
-       and 3.5 to 7.2% at 5.0 GHz.

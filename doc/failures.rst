@@ -120,3 +120,9 @@ Devices tied to avss only through the substrate
 Metal2 hole inside the 2 um dummies
    The injection dummies' bars, gate column and source drop enclosed a 0.1 um2 gap of metal2, under the 0.14 um2
    that m2.7 allows (KLayout's deck). A dummy's metal2 is now one solid plate.
+
+Unused port left on the core
+   When the output tail's gate moved from vbn to vbr, vbn stayed in khor_core's port list with nothing inside
+   the cell on it. The drawn core had no vbn label, so ``signoff extract`` refused the match ("the port vbn has
+   no label on a drawn shape of the top cell"). vbn is no longer a port of khor_core, and khor_analog feeds it to
+   the input stage alone.

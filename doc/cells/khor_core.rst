@@ -168,7 +168,8 @@ The lock range sits above the free-running 2 f0 rather than around it. After tri
 -10 dBm the range is about 4.5% below and 6% above at tt, and 3% below and 4% above at ff_hot (design-time
 edge searches at -10 dBm, below). The trim therefore aims 2 f0 at 4.70 GHz, under the band centre, where the 4.5 GHz
 and 5.0 GHz ends at 0 dBm and 4.8 GHz at -10 dBm all keep margin at every corner. CT1 and CT2 then place one
-code within 0.9% of 4.70 GHz at each corner (10 at tt, 01 at ss_cold, 11 at ff_hot). That matters most at
+code within 0.9% of 4.70 GHz at each corner on the schematic (10 at tt, 01 at ss_cold, 11 at ff_hot), and
+within 0.7% on the extracted core, which runs about 4% lower (01 at tt, 00 at ss_cold, 10 at ff_hot). That matters most at
 ff_hot, where 2 f0 must lie between about 4.62 and 4.81 GHz for both band ends at 0 dBm and for 4.8 GHz at
 -10 dBm. The trim still picks one code for the whole band, the one whose free-running 2 f0 lies nearest the
 target.
@@ -178,65 +179,6 @@ with 1 mA for 200 ps at 0.2 ns, so the tank reaches full swing within a few ns. 
 is timed over the last 10 ns. Started from power-down instead, 2 f0 falls by about 7% over the first 40 ns
 while vinj and the tank common mode settle, which is why the first cut ran 50 ns per code. The comparison run
 continued the trim deck to 150 ns at tt, code 10 (design-time run, schematic):
-
-Layout
-------
-
-The core is drawn by ``layout/khor_core.tcl``, which ``make layout`` runs in Magic and which writes
-build/layout/khor_core.mag and .gds with one subcell per device kind. Every device comes from the kit's own
-generator with its own guard ring, a p-tap ring for each nfet and an n-tap ring in the nwell of each pfet. In
-each device cell the even diffusion strips join on a metal2 bar along the bottom of the active area (the source
-side) and the odd strips on a bar along the top (the drain side), and the alternating gate contacts meet on a
-metal1 column on the right. Where the source is a supply or a dummy's terminal, the cell also straps it to its
-ring. The top cell only places these cells and wires each terminal with a straight metal2 drop to a metal3 track
-of its net, or for a MIM plate a metal4 drop, so the script contains no router. The picture below comes from
-``make layout-picture``. The cell is 131.1 x 118.5 um (15,534 um2, the khor_core.area_um2 figure of the
-sign-off run).
-
-.. image:: ../khor_core_layout.png
-
-Floorplan, from the bottom up:
-
-- The tail row holds MT (40 fingers of 10/0.5), MS (36 fingers of 10/0.35) and the switch-gate inverter, with
-  the ct and avdd tracks below it and the tail, core_enb, core_en and vbp tracks above.
-- A full-width avss track runs under the two pair rows. Pair A is on the left and pair B, drawn exactly alike,
-  64 um to the right. Each pair is one row of six cells, dummy, A, B, B, A, dummy, where A and B are halves
-  (24/0.15, four 6 um fingers) of the device whose drain is the positive and the negative node. The two halves
-  of each device sit symmetrically about the row's centre, so both devices share a centroid.
-- Above each pair run its two tank tracks, the positive node first, and from them two metal4 straps rise
-  8.9 um apart. On coil 1 they pass through CT1 (top plate on c1p, bottom plate on c1n), then CM1 and CM2,
-  then CI1 and CI2. On coil 2 they pass through CT2, then CO1 and CO2. Every tank capacitor sits on the
-  straps themselves, with no wire of its own.
-- Above CI1 and CI2, MI and MID sit side by side between two dummies (12 fingers of 2/0.15 each), with the
-  inj_s track below and the inj_d, inj_g and dum_g tracks above. RI2 stands beside the row, RI1, RG1 and RG2
-  above it, and CG1 and CG2 at the top with the inj_p and inj_n pins on their top plates.
-- Above CO1 and CO2, MO1 and MO2 sit side by side between two dummies, followed by MOE and MOT, with the out_s
-  track below and the out_n, out_p, out_g1, out_g2, out_x, out_en and vbn tracks above. RL1, RL2, RO1 and RO2
-  stand to the right, under the avdd and vob tracks.
-- The avss tracks are joined by metal4 spines at both edges and in the middle, and the two avdd tracks by a
-  spine on the right edge.
-
-Every port is a label on metal in the top cell. The sizes that may still move are variables at the head of the
-script (the MIM sizes of CT1, CT2, CM1 and CM2), and every position is computed from the cells' bounding boxes,
-so a new size needs no other edit. The tank straps keep an 8.92 um pitch, which fits CT1 and CT2 from 8.2 um
-up and CM1 and CM2 up to 5.9 um. We drew the corners of that range (CT 8.2 with CM 5.9, CT 9 with CM 1.5, CT 14
-with CM 4) and Magic's DRC found no error in any of them; KLayout's DRC and LVS were run only at the present
-sizes. MOT's gate has its own drop, track and pin, named by ``out_tail_gate``, so moving it from vbn to a new
-port vbr is a one-line change (and vbr then goes after vob in the schematic's port list). The layout fault,
-tests/faults/pair_gate_on_own_drain.patch, ties the gates of MA2 and MB2 to their own drains, and the sign-off
-run reports it caught by LVS.
-
-Sign-off of the drawn core
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-signoff/khor_core.toml judges the core alone, with DRC in Magic and KLayout, LVS in Netgen, capacitance-only
-extraction and one row of its own, drawn_start: the tank's differential peak 100 ns after core_en must be at
-least 200 mV, as core_start asks of the whole circuit. signoff holds a row only where every cell of its bench
-is drawn, so the row's bench (benches/core_alone.sp) runs the extracted core by itself with the transformer
-model, the seeded start-up noise and no LO. Its bias comes from the replicas of khor_bias at their design
-currents, fed by ideal sources, and the output stage is off. With no band bank on the coils, its 2 f0 lies above
-every band code. A second bench with no row (benches/core_free.sp) runs the extracted core among the schematic
-bias, band and input cells at band 01, to give 2 f0 at the default code.
 
 .. list-table::
    :header-rows: 1
@@ -258,38 +200,80 @@ One lock case (``signoff sim signoff/khor.toml lock --corner tt --at lo_ghz=4.8 
 with ``time``) took 198 s of CPU (user and system) with the first cut's trim and 147 s with this one. The
 whole-circuit run of 115 ns is unchanged and is now most of the cost.
 
-   * - Figure (extracted core)
+Layout
+------
+
+The core is drawn by ``layout/khor_core.tcl``, which ``make layout`` runs in Magic and which writes
+build/layout/khor_core.mag and .gds with one subcell per device kind. Every device comes from the kit's own
+generator with its own guard ring, a p-tap ring for each nfet and an n-tap ring in the nwell of each pfet. In
+each device cell the even diffusion strips join on a metal2 bar along the bottom of the active area (the source
+side) and the odd strips on a bar along the top (the drain side), and the alternating gate contacts meet on a
+metal1 column on the right. Where the source is a supply or a dummy's terminal, the cell also straps it to its
+ring. The top cell only places these cells and wires each terminal with a straight metal2 drop to a metal3 track
+of its net, or for a MIM plate a metal4 drop, so the script contains no router. The picture comes from
+``make layout-picture``. The cell covers 15,225 um2 (the khor_core.area_um2 figure of ``signoff run
+signoff/khor_core.toml``).
+
+.. image:: ../khor_core_layout.png
+
+Floorplan, from the bottom up:
+
+- The tail row holds MT (40 fingers of 10/0.5), MS (36 fingers of 10/0.35) and the switch-gate inverter, with
+  the ct and avdd tracks below it and the tail, core_enb, core_en and vbp tracks above.
+- A full-width avss track runs under the two pair rows. Pair A is on the left and pair B, drawn exactly alike,
+  64 um to the right. Each pair is one row of six cells, dummy, A, B, B, A, dummy, where A and B are halves
+  (24/0.15, four 6 um fingers) of the device whose drain is the positive and the negative node. The two halves
+  of each device sit symmetrically about the row's centre, so both devices share a centroid.
+- Above each pair run its two tank tracks, the positive node first, and from them two metal4 straps rise
+  8.92 um apart. On coil 1 they pass through CT1 (top plate on c1p, bottom plate on c1n), then CM1 and CM2,
+  then CI1 and CI2. On coil 2 they pass through CT2, then CO1 and CO2. Every tank capacitor sits on the
+  straps themselves, with no wire of its own.
+- Above CI1 and CI2, MI and MID sit side by side between two dummies (12 fingers of 2/0.15 each), with the
+  inj_s track below and the inj_d, inj_g and dum_g tracks above. RI2 stands beside the row, RI1, RG1 and RG2
+  above it, and CG1 and CG2 at the top with the inj_p and inj_n pins on their top plates.
+- Above CO1 and CO2, MO1 and MO2 sit side by side between two dummies, followed by MOE and MOT, with the out_s
+  track below and the out_n, out_p, out_g1, out_g2, out_x, out_en and vbr tracks above. RL1, RL2, RO1 and RO2
+  stand to the right, under the avdd and vob tracks.
+- The avss tracks are joined by metal4 spines at both edges and in the middle, and the two avdd tracks by a
+  spine on the right edge.
+
+Every port is a label on metal in the top cell. The MIM sizes of CT1, CT2, CM1 and CM2 are variables at the
+head of the script, and every position is computed from the cells' bounding boxes. CT1 and CT2 are drawn at
+8.15 um, where Magic's and KLayout's DRC and the LVS pass (the sign-off run below). MOT's gate net is named
+once, by ``out_tail_gate``. The layout fault, tests/faults/pair_gate_on_own_drain.patch, ties the gates of MA2
+and MB2 to their own drains, and the sign-off run reports it caught by LVS.
+
+Sign-off of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/khor_core.toml judges the core alone, with DRC in Magic and KLayout, LVS in Netgen, capacitance-only
+extraction and one row of its own, drawn_start: the tank's differential peak 100 ns after core_en must be at
+least 200 mV, as core_start asks of the whole circuit. signoff holds a row only where every cell of its bench
+is drawn, so the row's bench (benches/core_alone.sp) runs the extracted core by itself with the transformer
+model, the seeded start-up noise and no LO. Its bias comes from diode replicas of khor_bias at their design
+currents, fed by the bench's current sources, and the output stage is off. With no band bank on the coils, its
+2 f0 lies above every band code. A second bench with no row (benches/core_free.sp) runs the extracted core
+among the schematic bias, band and input cells at band 01, to give 2 f0 at the default code; it is run only
+by ``signoff sim``.
+
+``signoff run signoff/khor_core.toml -j 2`` ends SIGNOFF PASS (DRC, LVS, extraction, the row at every corner,
+the layout fault caught, 4.2 CPU minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted core, core_alone bench)
      - tt
      - ss_cold
      - ff_hot
-     - Bench
-   * - drawn_start: tank peak 100 ns after core_en, core alone (mV, at least 200)
-     - 347.4
-     - 291.3
-     - 388.1
-     - core_alone
-   * - 2 f0, core alone, no band bank (GHz)
-     - 4.890
-     - 4.634
-     - 5.116
-     - core_alone
-   * - Tank peak 100 ns after core_en, band 01, schematic bias, band and input cells (mV)
-     - 361.8
-     - 295.0
-     - 408.0
-     - core_free
-   * - 2 f0 at band 01, same run (GHz)
-     - 4.614
-     - 4.395
-     - 4.821
-     - core_free
-
-The core_alone figures come from ``signoff run signoff/khor_core.toml -j 1``, which ends SIGNOFF PASS with
-DRC, LVS, extraction, the row at every corner and the layout fault caught. The core_free figures come from
-``signoff sim signoff/khor_core.toml core_free --corner CORNER -j 1``, one run for each corner. Against the
-startup bench on the schematic with estimates (344, 276 and 393 mV), the drawn core starts with a little more
-swing, and its 2 f0 at band 01 lies 4.0 to 4.9 % below the trim lines of the earlier sign-off run (4.82, 4.58
-and 5.07 GHz), although the two benches time the period over different windows.
+   * - drawn_start: tank peak 100 ns after core_en (mV, at least 200)
+     - 436.1
+     - 369.5
+     - 474.2
+   * - 2 f0 with no band bank (GHz)
+     - 4.975
+     - 4.809
+     - 5.114
 
 Extracted loads
 ~~~~~~~~~~~~~~~
@@ -304,14 +288,14 @@ estimated wire loads, which went when the layout key came in, are given for comp
    * - Net
      - Extracted total (fF)
      - To avss (fF)
-     - Schematic estimate (fF)
+     - Former schematic estimate (fF)
    * - c1p, c1n
-     - 104.0, 105.9
-     - 23.1, 23.9
+     - 99.9, 100.8
+     - 23.0, 22.8
      - 5, 5
    * - c2p, c2n
-     - 42.5, 45.8
-     - 17.3, 20.0
+     - 38.3, 40.7
+     - 17.3, 19.0
      - 5, 5
    * - inj_d, inj_s
      - 96.9, 93.7
@@ -327,77 +311,58 @@ estimated wire loads, which went when the layout key came in, are given for comp
      - 5, 5
 
 The largest couplings are the fringe of the MIMs between their own plates: 65 fF from c1p to inj_d across CI1
-(and the same from c1n to inj_s across CI2), 15.5 fF from c1p to c1n across CT1 (and from c2p to c2n across
+(and the same from c1n to inj_s across CI2), 11.4 fF from c1p to c1n across CT1 (and from c2p to c2n across
 CT2), and 18 fF from inj_p to inj_g across CG1. They add to the capacitors rather than load a node to ground.
-The tank therefore sees about 15.5 fF more across each coil and 12 to 19 fF more to avss on each node than
-the schematic assumed. The totals on coil 1 include the 65 fF across CI1 or CI2. c2n carries 2.7 fF more to
-avss than c2p. CO1 and CO2 are not mirror images about the straps, and we have not traced the difference
-further.
+The tank therefore sees 11.4 fF more across each coil and 17 to 23 fF more to avss on each node than the
+schematic assumed. The totals on coil 1 include the 65 fF across CI1 or CI2. c2n carries 1.7 fF more to avss
+than c2p, since CO1 and CO2 are not mirror images about the straps.
 
 Whole circuit on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-signoff/khor.toml gives khor_core its layout, so every bench of the whole circuit simulates the extracted core.
-One lock case has been run on it at tt, ``signoff sim signoff/khor.toml lock --corner tt --at lo_ghz=4.8
---at lo_dbm=0 -j 1``, and the same with ``--schematic``. Since the estimated wire loads are gone, the schematic
-run now has no wiring capacitance at all. The last column repeats the earlier sign-off run on the schematic
-with those estimates (the Results table below).
+signoff/khor.toml gives khor_core its layout, so every bench of the whole circuit simulates the extracted core
+with the other cells from their schematics. The trim lines of the lock bench show the shift of 2 f0
+(``signoff sim signoff/khor.toml lock --corner tt,ss_cold,ff_hot --at lo_ghz=4.5 --at lo_dbm=0 -j 3``, against
+the schematic figures of the next section):
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (tt, 4.8 GHz, 0 dBm)
-     - Extracted core
-     - Schematic, no wire loads
-     - Shift
-     - Schematic with 5 fF estimates
    * - 2 f0 at codes 00, 01, 10, 11 (GHz)
-     - 4.815, 4.630, 4.465, 4.317
-     - 5.054, 4.838, 4.649, 4.480
-     - -4.7, -4.3, -4.0, -3.6 %
-     - 5.03, 4.82, 4.63, 4.47
-   * - Code picked by the trim
-     - 00
-     - 01
-     -
-     - 01
-   * - Locked, lock time after en
-     - locked, 25.8 ns
-     - locked, 25.5 ns
-     -
-     -
-   * - Differential output swing
-     - 858 mV
-     - 883 mV
-     -
-     -
-   * - ready less lock time
-     - 37.1 ns
-     - 37.3 ns
-     -
-     -
-   * - CPU time of the signoff sim command (user)
-     - 9 min 9 s
-     - 3 min 4 s
-     -
-     -
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Extracted core
+     - 4.852, 4.669, 4.505, 4.358
+     - 4.703, 4.508, 4.341, 4.188
+     - 4.984, 4.813, 4.657, 4.517
+   * - Schematic
+     - 5.074, 4.862, 4.678, 4.512
+     - 4.878, 4.658, 4.472, 4.303
+     - 5.240, 5.041, 4.861, 4.702
+   * - Shift
+     - -4.4 to -3.4%
+     - -3.6 to -2.7%
+     - -4.9 to -3.9%
+   * - Code picked (2 f0 from the 4.70 GHz target)
+     - 01 (-0.7%)
+     - 00 (+0.1%)
+     - 10 (-0.9%)
 
-The drawn core runs about 4 % lower than the schematic, so the trim moves from code 01 to code 00 at tt. The
-schematic's band codes only just covered the corners, and one case at the slow corner shows what is left:
-``signoff sim signoff/khor.toml lock --corner ss_cold --at lo_ghz=5.0 --at lo_dbm=0 -j 1 --out
-build/signoff/lock_ss_ext`` gives 2 f0 of 4.652, 4.459, 4.291 and 4.138 GHz at codes 00 to 11 (the schematic
-with estimates gave 4.80, 4.58, 4.40 and 4.23), picks code 00 and still locks (30.7 ns, 832 mV of swing). Code
-00 now falls short of the 4.75 GHz target at ss_cold, so CT1 and CT2 should shrink. Their size is a variable at
-the head of the layout script. The extracted run takes about 3 times the CPU time, because Magic extracts
-every finger of the multi-finger devices as a transistor of its own (170 against the schematic's 25), with 100
-coupling capacitors.
+The band has room for this shift, so CT1 and CT2 stay at 8.15 um. At ss_cold the trim now uses the top code,
+so any further loss of frequency there (for example the coil's own capacitance at the kit's high corner) has
+no code left above it. An extracted lock case takes about 6.2 CPU minutes against about 2.1 on the schematic,
+because Magic extracts every finger of the multi-finger devices as a transistor of its own (188 devices
+against the schematic's 25) with 100 coupling capacitors.
 
-Results
--------
+Schematic results
+-----------------
 
-Every figure is from the schematic of every leaf cell, with the real bias and input stage, the sequencer in
-d_cosim where the bench has it, a ground-referenced 100 Ohm LO source and the CML latch load. The commands are
-``signoff sim signoff/khor.toml BENCH --corner tt,ss_cold,ff_hot`` with the lock cases given by ``--at``.
+These figures come from the schematic of every leaf cell, before the core had its layout key, with the real
+bias and input stage, the sequencer in d_cosim where the bench has it, a ground-referenced 100 Ohm LO source
+and the CML latch load. They set the band and the trim target. The commands were ``signoff sim
+signoff/khor.toml BENCH --corner tt,ss_cold,ff_hot`` with the lock cases given by ``--at``. The figures of the
+whole circuit on the extracted core are in the README's Results table, from the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -534,26 +499,13 @@ a 1.71 V supply. The first cut's common mode was 1.21 V at ss_cold and 1.50 V at
 Open items
 ----------
 
-- The lock range at 0 dBm is 16.2% at ff_hot and 19.9% at tt, under the 22% stretch figure.
-- ff_hot keeps the least margin, 2.3% beyond 4.5 GHz at 0 dBm and 1.7% at 4.8 GHz, -10 dBm. The core
-  was not widened, since its devices are frozen for the layout apart from CT1, CT2, CM1 and CM2.
-- The tank common mode at ss_cold is 0.858 V, above the plan's 0.85 V.
-- The lock bench has run at two crossings only, the edges bench at none, and the -10 dBm edges at ss_cold have
-  not been searched again with the final CT1 and CT2.
-- The lock range at 0 dBm is 18.6 % at tt, under the 22 % stretch figure and the plan's 19 % at every corner.
-  The edges at ss_cold and ff_hot have not been searched.
+- The lock range at 0 dBm is under the 22% stretch figure (doc/runs/edges.rst and the README). The core was
+  not widened, since its devices were frozen for the layout apart from CT1, CT2, CM1 and CM2.
 - The tank common mode at ss_cold is 0.858 V, above the plan's 0.85 V, since the tail went to 4 mA. Wider pairs
   would lower it at the cost of some capacitance.
-- The free-running tank swing was under 0.5 V in the design-time runs. Locked, the output swing is well above
-  its limit.
-- The output common mode at ss_cold (1.10 V in the design-time runs, under the 1.2 V floor of the port table)
-  has not been measured again.
-- The band codes only just cover the corners: at ss_cold code 00 gives 4.80 GHz on the schematic with estimates
-  and 4.652 GHz on the extracted core, under the 4.75 GHz trim target, and at ff_hot code 11 gives 4.72 GHz on
-  the schematic. CT1 and CT2 should shrink to recentre the drawn core.
-- The whole circuit has been run on the extracted core in two lock cases only (4.8 GHz at tt, 5.0 GHz at
-  ss_cold, both 0 dBm and locked). The full lock_band and lock_sens sweep on it has not been run.
+- At ss_cold the extracted core trims to the top code, 00, so the band has no code above it there.
+- The coil capacitance is the nominal metal5 figure at every corner; the kit's capacitance corners would move
+  it, and no run covers that (signoff/pending, xfmr_corners).
 - The sign-off does not run the antenna rules on the drawn core.
-- The vob replica in khor_bias is still a 3 um finger, not the 5 um finger of MO1 and MO2.
-- The load-matching check of CM1 and CM2 against the output stage and the AC run of the transformer with the
-  new capacitance have not been run.
+- The load-matching check of CM1 and CM2 against the output stage, now that extraction puts about 4 fF more to
+  avss on each node of coil 1 than of coil 2, has not been run.
