@@ -126,3 +126,9 @@ Unused port left on the core
    the cell on it. The drawn core had no vbn label, so ``signoff extract`` refused the match ("the port vbn has
    no label on a drawn shape of the top cell"). vbn is no longer a port of khor_core, and khor_analog feeds it to
    the input stage alone.
+
+Injection overdrive unreadable on the extracted core
+   The injop bench read MI's V_GS and threshold from the device itself (@m.xdut.xcore.xmi...). Once the core
+   was simulated from its layout, signoff renumbered the extracted devices and the row gave no value at any
+   corner (``make crossings``). The bench now holds a one-finger monitor of the same lvt device at MI's node
+   voltages and reads the overdrive from it: 134 mV at ss_cold on the schematic and on the extracted core alike.
