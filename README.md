@@ -39,16 +39,19 @@ planned to come after lock. en low powers everything down at once, with no clock
 
 ### Status
 
-This is the first cut, repaired after its review: the transformer model carries the capacitance of its metal5
-winding, the output tail scales as 1 / R_L, vcmi is parked at avdd in power-down, and the trim is shorter and
-aimed under the band centre. Every analog block is transistors on the kit's models, from schematics, and the
-sequencer runs in the whole-circuit transient through d_cosim. At the three corners every row of the
-specification that was run after the repairs is met on the schematic (Results). The first cut's `signoff run`
-ended SIGNOFF OPEN, and it has not been run again. Not built yet: the drawn and extracted core (so the two lock
-rows that bind on the extracted core are met on the schematic only), the Verilog-A model, the sequencer's own
-bench and OpenROAD flow, the second circuit fault, the layout and logic faults, and the datasheet. The lock
-range at 0 dBm is 16.2% at ff_hot and 19.9% at tt, under the 22% stretch figure. signoff/pending lists every
-open item.
+The core is drawn (layout/khor_core.tcl) and is clean in Magic's and KLayout's DRC and matches its schematic in
+Netgen. Its own configuration, signoff/khor_core.toml, ends SIGNOFF PASS with its start-up row met at every
+corner and the layout fault caught. signoff/khor.toml simulates the whole circuit with the core extracted from
+its layout and the other leaf cells from their schematics, and the sequencer runs in the same transient through
+d_cosim. The review of the first cut found the schematic optimistic, and it now carries the capacitance of the
+metal5 coils, an output tail that scales as 1 / R_L, vcmi parked at avdd in power-down and a shorter trim aimed
+under the band centre (doc/design_review.rst).
+
+At tt, ss_cold and ff_hot every row of the specification that has a bench is met, the lock rows on the
+extracted core, and `signoff run` ends SIGNOFF OPEN (Results). What stays open is on signoff/pending: the
+Verilog-A model, the sequencer's own bench and OpenROAD flow, the second circuit fault and the logic fault, the
+datasheet, and the coil capacitance at the kit's capacitance corners. The lock range at 0 dBm misses the 22%
+stretch figure: 19.4% at tt, and 15.2% at ff_hot, where it is narrowest (doc/runs/edges.rst).
 
 ### Ports
 
@@ -123,7 +126,7 @@ than below it.
 | Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl (Tcl commands), benches/parts.spice |
 | Lock measurement (Tcl package) | tcl/khor_lock/, tests in tests/lock.test |
 | Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/khor_core.toml (the drawn core alone), signoff/pending |
-| Planted circuit fault (a deliberate bug, applied to a copy by signoff) | tests/faults/ref_switch_phase.patch |
+| Planted faults (deliberate bugs, each applied to a copy by signoff) | tests/faults/ref_switch_phase.patch (circuit, caught by powerdown), tests/faults/pair_gate_on_own_drain.patch (layout, caught by LVS) |
 | Cell notes | doc/cells/ |
 | Design review and failures | doc/design_review.rst, doc/failures.rst |
 | Runs outside CI (Tcl) and their results | runs/edges.tcl, crossings.tcl, mismatch.tcl with runs/crossings.toml and runs/mismatch.toml; doc/runs/ |
@@ -143,7 +146,7 @@ make check   # lock measurement tests, signoff run on every configuration, then 
 ```
 
 `make demo` builds the netlists and the sequencer, trims the band and runs the whole circuit from en at tt
-through `signoff sim` (2 to 3 CPU minutes), prints the lock time, the ready time and the swing, and plots the
+through `signoff sim` (about 6 CPU minutes, since the core is simulated from its extracted layout), prints the lock time, the ready time and the swing, and plots the
 output, en and ready. `make check` runs tests/all.tcl and then `signoff run` on each configuration in signoff/,
 which is what CI runs, and takes far longer.
 
@@ -157,7 +160,9 @@ make mismatch    # lock at 4.8 GHz and -10 dBm over 20 mismatch samples at tt
 ```
 
 The crossings are extra corners in runs/crossings.toml, and the mismatch rows are in runs/mismatch.toml. Both
-files include signoff/khor.toml and sit outside signoff/, so `make check` never runs them.
+files include signoff/khor.toml and sit outside signoff/, so `make check` never runs them. Like the sign-off
+run, they simulate khor_core from its extracted layout. signoff names in each record only the cells that it
+simulated from their schematics.
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on signoff/pending, which `make check` prints.
