@@ -114,7 +114,7 @@ case, and the plan carries its fix. No limit was eased for any of them.
        spacing, 440 um across): 0.85 pF to substrate a coil and 0.52 pF between the coils, lumped at the
        ends, the taps and between the coils (khor_xfmr note). CT1 and CT2 went from 10.5 to 8.15 um square,
        which puts one code within 0.9% of the 4.70 GHz trim target at each corner on the schematic and
-       within 0.7% on the extracted core.
+       within 0.9% on the extracted core.
      - The lock bench at every corner on the extracted core; the edges bench at tt, ss_cold and ff_hot
        (``make edges``, outside CI, recorded in doc/runs/edges.rst).
    * - T2

@@ -169,7 +169,7 @@ The lock range sits above the free-running 2 f0 rather than around it. After tri
 edge searches at -10 dBm, below). The trim therefore aims 2 f0 at 4.70 GHz, under the band centre, where the 4.5 GHz
 and 5.0 GHz ends at 0 dBm and 4.8 GHz at -10 dBm all keep margin at every corner. CT1 and CT2 then place one
 code within 0.9% of 4.70 GHz at each corner on the schematic (10 at tt, 01 at ss_cold, 11 at ff_hot), and
-within 0.7% on the extracted core, which runs about 4% lower (01 at tt, 00 at ss_cold, 10 at ff_hot). That matters most at
+within 0.9% on the extracted core, which runs about 4% lower (01 at tt, 00 at ss_cold, 10 at ff_hot). That matters most at
 ff_hot, where 2 f0 must lie between about 4.62 and 4.81 GHz for both band ends at 0 dBm and for 4.8 GHz at
 -10 dBm. The trim still picks one code for the whole band, the one whose free-running 2 f0 lies nearest the
 target.

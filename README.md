@@ -72,33 +72,48 @@ AC-coupled, so a ground-referenced source can drive them directly.
 
 ## Results
 
-From `signoff sim signoff/khor.toml BENCH --corner tt,ss_cold,ff_hot`, one bench at a time, on the schematic of
-every leaf cell, at tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and cap
-low, 1.89 V, 85 C). The lock bench ran at 4.5 and 5.0 GHz at 0 dBm and 4.8 GHz at -10 dBm at each corner, and at
-4.8 GHz, 0 dBm at tt. The whole `signoff run` has not been repeated since the transformer capacitance, the
-output tail reference and the new trim went in.
+From `signoff run signoff/khor.toml` as `.ci/run` runs it (`make check`), in a fresh clone on commit 887aabb,
+at tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and cap low, 1.89 V,
+85 C). Every bench holds the whole khor_analog, so every figure below comes from the core extracted from its
+layout (Magic, capacitance only) with khor_bias, khor_inbuf and khor_band from their schematics. signoff calls
+such a mixed view "schematic" in its table (build/signoff/khor/spec/table.md). The run ended SIGNOFF OPEN,
+with only the model, logic and flow rows failing, each on signoff/pending.
 
-| Row | Limit | Value | Worst corner | View | Run |
+| Row | Limit | Value | Worst case | View | Run |
 |---|---|---|---|---|---|
-| divide_tt: divides 4.8 GHz at 0 dBm | locked | locked | tt | schematic | divide |
-| divide: the same at every corner | locked | locked | all three | schematic | divide |
-| lock_band: 4.5 to 5.0 GHz, 0 dBm, after trim | locked | locked in the 7 cases run | all | schematic (extracted: not built) | lock |
-| lock_sens: 4.8 GHz, -10 dBm, after trim | locked | locked | all three | schematic (extracted: not built) | lock |
-| swing: differential peak into the latch | at least 300 mV | 827 mV | ff_hot, 4.8 GHz, -10 dBm | schematic | lock |
-| duty: 20 mismatch samples | 47 to 53% | 49.72 to 50.30% | tt | schematic | duty |
-| wake_lock: lock after en | at most 60 ns | 37.0 ns | ss_cold, 4.8 GHz, -10 dBm | schematic | lock |
-| wake_ready: ready less lock time | at least 0 ns | 25.9 ns | ss_cold, 4.8 GHz, -10 dBm | schematic | lock |
-| active_current | at most 14 mA | 10.23 mA | tt | schematic | divide |
-| powerdown | at most 10 µA | 0.016 µA | ff_hot | schematic | powerdown |
-| core_start: tank peak 100 ns after release | at least 200 mV | 346 mV | ss_cold | schematic | startup |
-| bias_start: within 2% of settled | at most 20 ns | 17.8 ns | ff_hot | schematic | biasstart |
-| lock_range (stretch) | at least 22% | 16.2% (4.398 to 5.175 GHz) | ff_hot | schematic | edges |
+| divide_tt: divides 4.8 GHz at 0 dBm | locked | locked | tt | extracted core | divide |
+| divide: the same at every corner | locked | locked | all three | extracted core | divide |
+| lock_band: 4.5 to 5.0 GHz, 0 dBm, after trim | locked | locked in all 18 cases | all | extracted core | lock |
+| lock_sens: 4.8 GHz, -10 dBm, after trim | locked | locked | all three | extracted core | lock |
+| swing: differential peak into the latch | at least 300 mV | 842 mV | ff_hot, 5.0 GHz | extracted core | lock |
+| duty: 20 mismatch samples | 47 to 53% | 49.85 to 50.50% | tt | extracted core | duty |
+| wake_lock: lock after en | at most 60 ns | 29.3 ns | ss_cold, 4.6 GHz | extracted core | lock |
+| wake_ready: ready less lock time | at least 0 ns | 33.6 ns | ss_cold, 4.6 GHz | extracted core | lock |
+| active_current | at most 14 mA | 10.31 mA | tt | extracted core | divide |
+| powerdown | at most 10 µA | 0.016 µA | ff_hot | extracted core | powerdown |
+| core_start: tank peak 100 ns after release | at least 200 mV | 364 mV | ss_cold | extracted core | startup |
+| bias_start: within 2% of settled | at most 20 ns | 17.8 ns | ff_hot | extracted core | biasstart |
+| lock_range (stretch) | at least 22% | 19.4% (4.305 to 5.228 GHz) | tt | extracted core | edges |
 | model_agreement, model_sensitivity (stretch) | 3%, -15 dBm | not built | | model | |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | |
-| inj_overdrive (the project's own, R1) | at least 100 mV | 141 mV | ss_cold | schematic | injop |
-| lo_dc (the project's own, LO pins at 0 V and avdd) | at most 1 µA | 3e-11 µA, numerically zero | ff_hot | schematic | lodc |
-| out_cm (the project's own, output common mode) | 1.2 to 1.5 V | 1.296 to 1.422 V | ss_cold and ff_hot | schematic | lock |
-| inpair_vdg (the project's own, input pair in power-down) | at most 1.95 V | 0.211 V | ss_cold | schematic | powerdown |
+| inj_overdrive (the project's own, R1) | at least 100 mV | 134 mV | ss_cold | extracted core | injop |
+| lo_dc (the project's own, LO pins at 0 V and avdd) | at most 1 µA | 3e-11 µA, numerically zero | ff_hot | extracted core | lodc |
+| out_cm (the project's own, T2) | 1.2 to 1.5 V | 1.292 to 1.410 V | ss_cold and ff_hot | extracted core | lock |
+| inpair_vdg (the project's own, T3) | at most 1.95 V | 0.210 V | ss_cold | extracted core | powerdown |
+
+The same run's `signoff run signoff/khor_core.toml` ended SIGNOFF PASS: DRC (Magic and KLayout), LVS
+(Netgen), extraction, the row drawn_start (tank peak 100 ns after release, core alone, at least 200 mV: 369 mV
+at ss_cold, extracted) and the layout fault caught by LVS. The circuit fault was caught by the powerdown row. The
+whole `.ci/run` took 2598 s of wall time on 8 cores, of which the first 17 minutes shared two cores with a
+`make crossings` run.
+
+Outside CI, on the same extracted core (doc/runs):
+
+| Run | Result |
+|---|---|
+| `make edges` | lock edges at 0 dBm: tt 4.305 to 5.228 GHz, ss_cold 4.258 to 5.361 GHz, ff_hot 4.375 to 5.095 GHz. The least margin beyond the band is at ff_hot, 2.8% below 4.5 GHz and 1.9% above 5.0 GHz |
+| `make crossings` | startup, biasstart, powerdown, injop and lock at 4.8 GHz, 0 dBm met every row at six crossings of process, passives, supply and temperature; output common mode 1.268 to 1.413 V |
+| `make mismatch` | lock at 4.8 GHz, -10 dBm, tt: every one of 20 mismatch samples locked, lock time 35.6 to 37.6 ns |
 
 The lock measurement (tcl/khor_lock) judges each record: the output period must be twice the LO's, the phase
 must stay within 10 degrees of its final value from the lock time to the end, over at least 100 output cycles,
