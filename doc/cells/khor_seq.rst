@@ -39,8 +39,8 @@ Cycle  Action                         After en (200 MHz)
 ready is a fixed count, not a lock detector. Nothing in the sequencer watches the output, so ready rises at
 cycle 11 whether or not the core has locked. The count is chosen so that ready follows lock whenever the LO is
 inside its frequency and power range (4.5 to 5.0 GHz, -10 to 0 dBm). With the LO absent the core free-runs
-and ready still rises on time. In the whole-circuit run of ``make demo`` (tt, 4.8 GHz at 0 dBm, schematic)
-ready rose 62.86 ns after en and the output locked 26.15 ns after en.
+and ready still rises on time. In the whole-circuit run of ``make demo`` (tt, 4.8 GHz at 0 dBm, the core extracted from its layout)
+ready rose 62.86 ns after en and the output locked 25.13 ns after en.
 
 The counter saturates at 11, so the outputs hold until en falls. en low clears the synchroniser, the counter
 and every output at once through the flops' asynchronous reset, so power-down needs no clock and any low pulse
