@@ -105,7 +105,9 @@ The same run's `signoff run signoff/khor_core.toml` ended SIGNOFF PASS: DRC (Mag
 (Netgen), extraction, the row drawn_start (tank peak 100 ns after release, core alone, at least 200 mV: 369 mV
 at ss_cold, extracted) and the layout fault caught by LVS. The circuit fault was caught by the powerdown row. The
 whole `.ci/run` took 2598 s of wall time on 8 cores, of which the first 17 minutes shared two cores with a
-`make crossings` run.
+`make crossings` run. A second `.ci/run` on commit 2303ae0, which differs only in documents and the order of the
+benches in signoff/khor.toml, gave the same figures in 2083 s, which is over the 30-minute aim (signoff/pending,
+ci_time).
 
 Outside CI, on the same extracted core (doc/runs):
 
