@@ -82,9 +82,10 @@ case, and the plan carries its fix. No limit was eased for any of them.
      - major
      - lock_band and lock_sens bind on the extracted core, but the plan judged them only with schematic leaf
        cells. A layout that detunes coil 1 or weakens the injection would pass.
-     - Once khor_core has its layout key in the models configuration, the lock bench simulates the
-       extracted core in every lock case. Until then both rows stay on signoff/pending.
-     - Not built yet: the drawn core is on signoff/pending.
+     - khor_core has its layout key in signoff/khor.toml, so every bench of the whole circuit simulates the
+       core extracted from its layout.
+     - lock_band and lock_sens at every corner in the sign-off run, on the extracted core; the edges,
+       crossings and mismatch records in doc/runs, on the same netlist.
    * - S2
      - major
      - The LO pins' DC level was undefined. A ground-referenced 50 Ohm source would pull vcmi down, and series
