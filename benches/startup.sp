@@ -42,7 +42,8 @@ inoise2 xdut.c2p xdut.c2n dc 0 trrandom(2 50p 0 {noise_sigma})
 
 * osc_mv is taken over the 2 ns ending 100 ns after core_en rises (7.05 ns). The free-running period is
 * timed over 20 cycles with the output stage on, then again once it has been off for 12 ns. A tank at noise
-* level crosses zero far faster than 3.5 GHz, so f2_shift_pct is printed only for 1.5 to 3.5 GHz.
+* level crosses zero far faster than 3.5 GHz, so f2_shift_pct and f2_ghz (2 f0 at band 01, output stage on) are
+* printed only for 1.5 to 3.5 GHz.
 .control
 set num_threads=1
 save xdut.c1p xdut.c1n
@@ -59,9 +60,10 @@ let on_ghz = 20e-9 / (on_last - on_first)
 let off_ghz = 20e-9 / (off_last - off_first)
 if on_ghz gt 1.5 and on_ghz lt 3.5 and off_ghz gt 1.5 and off_ghz lt 3.5
   let f2_shift_pct = 100 * (off_ghz / on_ghz - 1)
-  print f2_shift_pct
+  let f2_ghz = 2 * on_ghz
+  print f2_shift_pct f2_ghz
 else
-  echo "startup: the tank is not oscillating, so no f2_shift_pct"
+  echo "startup: the tank is not oscillating, so no f2_shift_pct or f2_ghz"
 end
 .endc
 

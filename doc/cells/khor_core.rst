@@ -252,9 +252,9 @@ least 200 mV, as core_start asks of the whole circuit. signoff holds a row only 
 is drawn, so the row's bench (benches/core_alone.sp) runs the extracted core by itself with the transformer
 model, the seeded start-up noise and no LO. Its bias comes from diode replicas of khor_bias at their design
 currents, fed by the bench's current sources, and the output stage is off. With no band bank on the coils, its
-2 f0 lies above every band code. A second bench with no row (benches/core_free.sp) runs the extracted core
-among the schematic bias, band and input cells at band 01, to give 2 f0 at the default code; it is run only
-by ``signoff sim``.
+2 f0 lies above every band code. 2 f0 at the default code comes from the whole circuit's startup bench, which
+prints f2_ghz at band 01 with the output stage on, on the extracted core: 4.678, 4.526 and 4.816 GHz at tt,
+ss_cold and ff_hot (``signoff sim signoff/khor.toml startup --corner tt,ss_cold,ff_hot``).
 
 ``signoff run signoff/khor_core.toml -j 2`` ends SIGNOFF PASS (DRC, LVS, extraction, the row at every corner,
 the layout fault caught, 4.2 CPU minutes):
