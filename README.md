@@ -106,8 +106,8 @@ The same run's `signoff run signoff/khor_core.toml` ended SIGNOFF PASS: DRC (Mag
 at ss_cold, extracted) and the layout fault caught by LVS. The circuit fault was caught by the powerdown row. The
 whole `.ci/run` took 2598 s of wall time on 8 cores, of which the first 17 minutes shared two cores with a
 `make crossings` run. A second `.ci/run` on commit 2303ae0, which differs only in documents and the order of the
-benches in signoff/khor.toml, gave the same figures in 2083 s, which is over the 30-minute aim (signoff/pending,
-ci_time).
+benches in signoff/khor.toml, gave the same figures in 2083 s, and so did the last run, on commit a191dfc, in 2150 s. Both are over the
+30-minute aim (signoff/pending, ci_time).
 
 Outside CI, on the same extracted core (doc/runs):
 
