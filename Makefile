@@ -35,12 +35,18 @@ include benches/rtl.mk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the script draws in its own folder, so every subcell lands beside khor_core.mag
-layout: build/layout/khor_core.gds
+layout: build/layout/khor_core.gds build/pex/khor_core.spice
 
 build/layout/khor_core.gds: layout/khor_core.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/khor_core.tcl </dev/null >magic.log 2>&1
 	@test -s $@ && test -s build/layout/khor_core.mag
+
+# the netlist that the benches simulate, parallel fingers merged
+build/pex/khor_core.spice: build/layout/khor_core.gds layout/extract.tcl
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null >extract.log 2>&1
+	@grep -q '^.subckt khor_core ' $@ || { echo "extract: no netlist, see build/layout/extract.log"; exit 1; }
 
 # Magic writes no PNG, so KLayout draws the picture
 layout-picture: build/layout/khor_core.gds

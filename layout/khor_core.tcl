@@ -214,7 +214,7 @@ proc shift {rect x y} {
 }
 
 # ports in the schematic's order
-set order {avdd avss vbp vbn vinj vob core_en out_en inj_p inj_n c1p c1n c2p c2n ct out_p out_n}
+set order {avdd avss vbp vinj vob vbr core_en out_en inj_p inj_n c1p c1n c2p c2n ct out_p out_n}
 
 proc pin {name layer x y} {
     box [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
@@ -553,6 +553,14 @@ pin avdd m3 2.5 $y_avdd_low
 pin avss m3 2.5 $y_pair_avss
 foreach net [list vbp $out_tail_gate vinj vob core_en out_en ct out_p out_n c1p c1n c2p c2n] {
     pin $net m3 {*}[dict get $ends $net]
+}
+
+# Inner nets that benches probe are labelled, not made ports, so that the merged extraction of make layout
+# keeps their names.
+foreach net {inj_d inj_g inj_s tail} {
+    lassign [dict get $ends $net] x y
+    box [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
+    label $net c m3
 }
 
 select top cell

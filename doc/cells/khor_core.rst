@@ -351,9 +351,20 @@ the schematic figures of the next section):
 
 The band has room for this shift, so CT1 and CT2 stay at 8.15 um. At ss_cold the trim now uses the top code,
 so any further loss of frequency there (for example the coil's own capacitance at the kit's high corner) has
-no code left above it. An extracted lock case takes about 6.2 CPU minutes against about 2.1 on the schematic,
-because Magic extracts every finger of the multi-finger devices as a transistor of its own (188 devices
-against the schematic's 25) with 100 coupling capacitors.
+no code left above it.
+
+Magic extracts every finger of a multi-finger device as a transistor of its own, 188 devices against the
+schematic's 25, and with them an extracted lock case took about 6.2 CPU minutes. The benches therefore
+simulate a second Magic extraction of the same layout (layout/extract.tcl, run by ``make layout``), flattened,
+capacitance only, with the identical parallel fingers merged into 34 devices. Each merged device gets m= for
+ngspice and the kit's mult= for its mismatch, which scales as 1/sqrt(l w mult), so a merged device draws the
+mismatch of its whole width. The benches find MI's terminals by the labels inj_d, inj_g and inj_s, which the
+layout places on their metal3 tracks, since the merged netlist keeps Magic's names for the other inner nets.
+signoff's pex check matches this netlist against the schematic (``signoff run signoff/khor_core.toml``, SIGNOFF
+PASS). On a 40 ns lock probe at tt the two netlists gave output edges within 0.1 ps and peaks within 0.6%, in
+30 s of CPU against 65 s, and the lock case at 4.8 GHz and 0 dBm at tt (``signoff sim signoff/khor.toml lock
+--corner tt --at lo_ghz=4.8 --at lo_dbm=0 -j 1``) took 2.1 CPU minutes, with the same trim frequencies to
+0.1 MHz, lock at 25.34 ns and 949 mV of swing.
 
 Schematic results
 -----------------
