@@ -7,6 +7,10 @@
 *
 * Capacitance of the metal5 winding: csub to substrate and cturn between the two
 * coils, each per coil and from the kit's nominal metal5 figures (khor_xfmr note).
+* The kit's extraction rules put metal5 12% lower at their minimum and 23% higher
+* at their maximum. The model has no corner of its own, so it reads the cap corner
+* from sw_fox_cap, the kit's field-oxide factor, which the cap_low, cap_nom and
+* cap_high parameter files set to 0.81, 1 and 1.19.
 * The voltage along each half coil rises linearly from the tap, so csub / 6 at each
 * end stores the wanted mode's energy and the other 2 csub / 3 sits at the tap.
 * Half of cturn faces the other coil at the same point of its length and carries
@@ -15,15 +19,16 @@
 * cturn / 32 across each coil.
 .subckt khor_xfmr c1p c1n ct1 c2p c2n ct2 sub lcoil=6n k=0.75 q=10 fq=2.4g
 + csub=850f cturn=520f turns=4
+.param cscale={sw_fox_cap > 1.1 ? 1.23 : (sw_fox_cap < 0.9 ? 0.88 : 1)}
 .param kh=0.5
 .param lhalf={lcoil/(2*(1+kh))}
 .param rhalf={6.283185*fq*lcoil/q/2}
 .param ks={(1+kh)*k/1.8}
 .param kx={0.8*ks}
-.param cend={csub/6}
-.param ctap={2*csub/3}
-.param clike={cturn/6}
-.param cacross={cturn/(2*turns*turns)}
+.param cend={cscale*csub/6}
+.param ctap={cscale*2*csub/3}
+.param clike={cscale*cturn/6}
+.param cacross={cscale*cturn/(2*turns*turns)}
 
 * coil 1
 L1a c1p m1a {lhalf}
