@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists layout layout-picture demo check test signoff pending edges crossings mismatch clean
+.PHONY: all deps netlists layout layout-picture demo wakeup-picture datasheet check test signoff pending edges crossings mismatch clean
 all: netlists rtl layout
 
 # Debian packages that the tests, the benches, the demo's plot and CI need
@@ -64,6 +64,16 @@ check: test signoff pending
 
 demo: deps all
 	tclsh benches/demo.tcl
+
+# the committed wake-up plot, from the run that make demo left
+wakeup-picture: deps
+	tclsh benches/demo.tcl --plot-only --picture doc/wakeup.png
+
+# The datasheet's table from a sign-off run. VALUES is its spec/values.csv (several files are
+# read as one) and RUN the command and commit that made it.
+VALUES ?= build/signoff/khor/spec/values.csv
+datasheet:
+	tclsh runs/datasheet.tcl --values "$(VALUES)" --run "$(RUN)"
 
 # Runs outside CI, each recorded in doc/runs. JOBS sets the cores; CORNERS, BENCHES and
 # SAMPLES narrow a run while trying it out, and the results file then shows the narrower command.

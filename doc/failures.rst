@@ -132,3 +132,8 @@ Injection overdrive unreadable on the extracted core
    was simulated from its layout, signoff renumbered the extracted devices and the row gave no value at any
    corner (``make crossings``). The bench now holds a one-finger monitor of the same lvt device at MI's node
    voltages and reads the overdrive from it: 134 mV at ss_cold on the schematic and on the extracted core alike.
+
+Noise bench read no carrier
+   The outnoise bench gave the carrier swing as a .param and used it in the control block, where ngspice 45
+   does not see .param values, so every line that used it failed (``signoff sim signoff/khor.toml outnoise
+   --corner tt``). It is now a .csparam.
