@@ -70,10 +70,11 @@ wakeup-picture: deps
 	tclsh benches/demo.tcl --plot-only --picture doc/wakeup.png
 
 # The datasheet's table from a sign-off run. VALUES is its spec/values.csv (several files are
-# read as one) and RUN the command and commit that made it.
+# read as one) and RUN the command and commit that made it. BENCHES narrows the table to the
+# rows of some benches, for a run that holds only those.
 VALUES ?= build/signoff/khor/spec/values.csv
 datasheet:
-	tclsh runs/datasheet.tcl --values "$(VALUES)" --run "$(RUN)"
+	tclsh runs/datasheet.tcl --values "$(VALUES)" --run "$(RUN)"$(if $(BENCHES), --benches $(BENCHES))
 
 # Runs outside CI, each recorded in doc/runs. JOBS sets the cores; CORNERS, BENCHES and
 # SAMPLES narrow a run while trying it out, and the results file then shows the narrower command.

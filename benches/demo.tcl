@@ -78,15 +78,16 @@ set terminal pngcairo size 800,480 font ",10"
 set output "@plot"
 set multiplot layout 2,1
 set xrange [-@shift:*]
+set autoscale xfixmax
 set xlabel "time after en rises (ns)"
-set ylabel "out_p - out_n (V)"
+set ylabel "out_p - out_n (V)" noenhanced
 set key off
 @marks
 plot "@wave" using ($3*1e9-@shift):4 with lines lw 1 lc rgb "navy"
 unset label
 unset arrow
 set ylabel "volts"
-set key top left
+set key bottom right
 set yrange [-0.1:2.0]
 plot "@wave" using ($7*1e9-@shift):8 with lines title "en", "@wave" using ($5*1e9-@shift):6 with lines title "ready"
 unset multiplot

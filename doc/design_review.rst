@@ -156,8 +156,8 @@ case, and the plan carries its fix. No limit was eased for any of them.
        port table said that ready means the output is locked.
      - ready is documented as a fixed count of 11 clock cycles after the synchronised en, timed to follow
        lock whenever the LO is inside its frequency and power range, and not a lock detector.
-     - The port table in README.md and the khor_seq note; the datasheet (not written yet, on
-       signoff/pending).
+     - The port table in README.md, the khor_seq note and the datasheet (doc/datasheet.rst, section
+       ready).
    * - T6
      - major
      - At 0 dBm after trim the lock edges are 4.469 to 5.388 GHz at tt, 4.422 to 5.414 GHz at ss_cold and
