@@ -264,7 +264,7 @@ proc ::datasheet::span {values unit} {
     return "[number [lindex $values 0]] to [number [lindex $values end]] $unit"
 }
 
-# a condition such as lo_ghz=4.5 in words (LO 4.5 GHz)
+# a condition such as lo_ghz=4.5 as a label and its value in words (LO, 4.5 GHz)
 proc ::datasheet::words {name values} {
     variable units
     set unit ""
@@ -273,23 +273,39 @@ proc ::datasheet::words {name values} {
         set unit [dict get $units $suffix]
         set label [expr {[string length $stem] <= 3 ? [string toupper $stem] : $stem}]
     }
-    set text "$label [span $values $unit]"
+    set text [string trim [span $values $unit]]
     if {[llength [lsort -unique -real $values]] > 2} {
         append text " ([llength [lsort -unique -real $values]] cases)"
     }
-    return [string trim $text]
+    return [list $label $text]
+}
+
+# conditions in words, those of one signal joined (LO 4.8 GHz at 0 dBm)
+proc ::datasheet::joined {pairs} {
+    set parts {}
+    set last ""
+    foreach {label text} $pairs {
+        if {$label eq $last} {
+            lset parts end "[lindex $parts end] at $text"
+        } else {
+            lappend parts "$label $text"
+        }
+        set last $label
+    }
+    return $parts
 }
 
 proc ::datasheet::case_words {row case} {
-    set parts [list [dict get $case corner]]
     set changes [dict get $case changes]
     set names [expr {[dict exists $row at] ? [dict keys [dict get $row at]] : {}}]
+    set pairs {}
     foreach name [concat $names [dict keys $changes]] {
         if {[dict exists $changes $name]} {
-            lappend parts [words $name [list [dict get $changes $name]]]
+            lappend pairs {*}[words $name [list [dict get $changes $name]]]
             dict unset changes $name
         }
     }
+    set parts [list [dict get $case corner] {*}[joined $pairs]]
     if {[dict get $case sample] ne ""} {
         lappend parts "sample [dict get $case sample]"
     }
@@ -313,14 +329,16 @@ proc ::datasheet::condition {row cases corners} {
             }
         }
     }
+    set pairs {}
     foreach name $names {
         set values [lmap case $cases {
             expr {[dict exists $case changes $name] ? [dict get $case changes $name] : [continue]}
         }]
         if {[llength $values]} {
-            lappend parts [words $name $values]
+            lappend pairs {*}[words $name $values]
         }
     }
+    lappend parts {*}[joined $pairs]
     set samples [lsort -unique [lmap case $cases {expr {[dict get $case sample] eq "" ? [continue] : [dict get $case sample]}}]]
     if {[llength $samples]} {
         lappend parts "[llength $samples] mismatch samples"
