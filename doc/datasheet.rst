@@ -10,7 +10,8 @@ each corner, and a small sequencer on a 200 MHz clock wakes the divider in a fix
 Features
 --------
 
-- Divides 4.5 to 5.0 GHz by two at -10 to 0 dBm available LO power, from a 100 Ohm differential source.
+- Divides 4.5 to 5.0 GHz by two at 0 dBm available LO power from a 100 Ohm differential source, and 4.8 GHz
+  down to -10 dBm.
 - No varactor. Two coupled 6 nH coils (k = 0.75), each with its own nfet_01v8 cross-coupled pair, keep the
   capacitance that the injection must pull small.
 - 2-bit switched MIM band code on a static pin, about 4% of frequency a step.
@@ -119,7 +120,8 @@ Operating conditions
      -
      - 0
      - dBm
-     - available from a 100 Ohm differential source
+     - available from a 100 Ohm differential source. Below 0 dBm the lock range is narrower (see the note
+       after this table)
    * - iref
      -
      - 50
@@ -141,6 +143,11 @@ Operating conditions
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and cap
 low, 1.89 V, 85 C).
+
+The lock rows hold the whole band at 0 dBm, and 4.8 GHz at -10 dBm. At -10 dBm the lock range after trim does
+not reach the band ends. Design-time edge searches on the schematic, not kept as benches, put it at 4.469 to
+4.963 GHz at tt and 4.563 to 4.883 GHz at ff_hot (khor_core note). An LO near either band end therefore needs
+more than -10 dBm, and no run has searched the least power that locks there.
 
 Electrical characteristics
 --------------------------
