@@ -16,9 +16,9 @@ vavdd avdd 0 {vdd}
 vlatch latch_vdd 0 {vdd}
 xiref avdd iref iref_source
 
-* band 01; bias and output stage on, core tail off
+* band 01, bias and output stage on, core tail off
 * With core_en high the linearised tank has a negative conductance and .noise has no meaning, so the tank is
-* left passive. Its own noise then reaches the output through the output stage as it would in a locked part.
+* left passive, and its own noise reaches the output through the output stage.
 vband0 band0 0 {vdd}
 vband1 band1 0 0
 vbias_en bias_en 0 {vdd}

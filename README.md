@@ -51,8 +51,8 @@ At tt, ss_cold and ff_hot every row of the specification that has a bench is met
 extracted core, and `signoff run` ends SIGNOFF OPEN (Results). What stays open is on signoff/pending: the
 Verilog-A model, the sequencer's own bench and OpenROAD flow, the second circuit fault and the logic fault, the
 datasheet's table from the final sign-off run, and the coil capacitance at the kit's capacitance corners. The
-datasheet is doc/datasheet.rst. The lock range at 0 dBm misses the 22%
-stretch figure: 19.4% at tt, and 15.2% at ff_hot, where it is narrowest (doc/runs/edges.rst).
+datasheet is doc/datasheet.rst. The lock range at 0 dBm misses the 22% stretch figure: 19.4% at tt, and 15.2%
+at ff_hot, where it is narrowest (doc/runs/edges.rst).
 
 ### Ports
 
