@@ -132,3 +132,11 @@ Injection overdrive unreadable on the extracted core
    was simulated from its layout, signoff renumbered the extracted devices and the row gave no value at any
    corner (``make crossings``). The bench now holds a one-finger monitor of the same lvt device at MI's node
    voltages and reads the overdrive from it: 134 mV at ss_cold on the schematic and on the extracted core alike.
+
+Sequencer counter too slow at the slowest Liberty
+   The first sequencer stepped a 4-bit counter and decoded each output from its next state. Through the stock
+   flow and OpenSTA as benches/flow.tcl runs them, its longest path, from a counter flop through six gates to
+   the fast_charge flop, missed 200 MHz by 6.2 ns at the kit's slowest sky130_fd_sc_hd Liberty (ss, 1.28 V,
+   -40 C), where dfrtp_1 alone takes about 2.4 ns from clock to output and 1.5 ns of setup. The counter is now a
+   chain of flops that fills with ones. Each output is a flop of the chain, with one gate ahead of fast_charge
+   only, and the edges are the same as before.

@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
-// Power-up sequencer for the divider. en is synchronised to clk by two flops, then a saturating counter steps
-// the analog controls on in order: bias and fast charge, the core a cycle later, fast charge off, the output
-// stage, and ready at cycle 11. en low clears every flop at once, so power-down needs no clock and a short low
-// pulse on en restarts the whole sequence.
+// Power-up sequencer for the divider. en is synchronised to clk by two flops, then a chain of flops that fills
+// with ones steps the analog controls on in order: bias and fast charge, the core a cycle later, fast charge off,
+// the output stage, and ready at cycle 11. en low clears every flop at once, so power-down needs no clock and a
+// short low pulse on en restarts the whole sequence.
 
 module khor_seq (
     input  logic clk,
@@ -20,32 +20,25 @@ module khor_seq (
   localparam int OUT_CYCLE = 3;
   localparam int READY_CYCLE = 11;
 
-  logic [1:0] sync;
-  logic [3:0] count;
-  logic [3:0] next_count;
+  // Stage k rises at the edge of cycle k - 1, counted as in the cell note, so stage 0 and stage 1 are the
+  // synchroniser. A chain replaces a counter because every output must then be a flop with at most one gate
+  // ahead of it, which meets 200 MHz at the kit's slowest Liberty (1.28 V).
+  logic [READY_CYCLE+1:0] stage;
 
-  // counter holds at zero until the synchroniser is through
-  assign next_count = (sync[1] && count != 4'(READY_CYCLE)) ? count + 4'd1 : count;
-
-  // Outputs are flops decoded from the next state, so the analog control nets never see a decoder glitch.
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      sync        <= '0;
-      count       <= '0;
-      bias_en     <= 1'b0;
+      stage       <= '0;
       fast_charge <= 1'b0;
-      core_en     <= 1'b0;
-      out_en      <= 1'b0;
-      ready       <= 1'b0;
     end else begin
-      sync        <= {sync[0], 1'b1};
-      count       <= next_count;
-      bias_en     <= sync[0];
-      fast_charge <= sync[0] && next_count < 4'(CHARGE_END_CYCLE);
-      core_en     <= sync[0] && next_count >= 4'(CORE_CYCLE);
-      out_en      <= next_count >= 4'(OUT_CYCLE);
-      ready       <= next_count == 4'(READY_CYCLE);
+      stage       <= {stage[READY_CYCLE:0], 1'b1};
+      fast_charge <= stage[0] && !stage[CHARGE_END_CYCLE];
     end
   end
+
+  // taps, each a flop of the chain
+  assign bias_en = stage[1];
+  assign core_en = stage[CORE_CYCLE+1];
+  assign out_en  = stage[OUT_CYCLE+1];
+  assign ready   = stage[READY_CYCLE+1];
 
 endmodule
