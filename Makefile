@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists layout layout-picture demo check test signoff pending edges crossings mismatch clean
+.PHONY: all deps netlists layout layout-picture demo check test signoff pending logic flow edges crossings mismatch clean
 all: netlists rtl layout
 
 # Debian packages that the tests, the benches, the demo's plot and CI need
@@ -64,6 +64,13 @@ check: test signoff pending
 
 demo: deps all
 	tclsh benches/demo.tcl
+
+# the sequencer's Icarus benches and its OpenROAD flow, each alone, writing to build/logic and build/flow
+logic: deps
+	tclsh benches/logic.tcl
+
+flow: deps
+	tclsh benches/flow.tcl
 
 # Runs outside CI, each recorded in doc/runs. JOBS sets the cores; CORNERS, BENCHES and
 # SAMPLES narrow a run while trying it out, and the results file then shows the narrower command.

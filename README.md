@@ -49,8 +49,9 @@ under the band centre (doc/design_review.rst).
 
 At tt, ss_cold and ff_hot every row of the specification that has a bench is met, the lock rows on the
 extracted core, and `signoff run` ends SIGNOFF OPEN (Results). What stays open is on signoff/pending: the
-Verilog-A model, the sequencer's own bench and OpenROAD flow, the second circuit fault and the logic fault, the
-datasheet, and the coil capacitance at the kit's capacitance corners. The lock range at 0 dBm misses the 22%
+Verilog-A model, the second circuit fault, the datasheet, and the coil capacitance at the kit's capacitance
+corners. The sequencer's bench, reset test, OpenROAD flow and logic fault have been run alone (Results), not
+yet in a whole `signoff run`. The lock range at 0 dBm misses the 22%
 stretch figure: 19.4% at tt, and 15.2% at ff_hot, where it is narrowest (doc/runs/edges.rst).
 
 ### Ports
@@ -95,11 +96,19 @@ with only the model, logic and flow rows failing, each on signoff/pending.
 | bias_start: within 2% of settled | at most 20 ns | 17.8 ns | ff_hot | extracted core | biasstart |
 | lock_range (stretch) | at least 22% | 19.4% (4.305 to 5.228 GHz) | tt | extracted core | edges |
 | model_agreement, model_sensitivity (stretch) | 3%, -15 dBm | not built | | model | |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | |
+| logic_bench: self-checking bench failures | 0 | 0 | | RTL, Icarus | logic, alone |
+| logic_reset: unknown outputs after reset | 0 | 0 | | RTL, Icarus | logic, alone |
+| flow_setup: setup slack, 5% derate | at least 0 ns | 0.2314 ns | slow Liberty (ss, 1.28 V, -40 C) | routed by the flow | flow, alone |
+| flow_hold: hold slack, 5% derate | at least 0 ns | 0.1985 ns | fast Liberty (ff, 1.95 V, -40 C) | routed by the flow | flow, alone |
+| flow_violations: routing DRC and antenna | 0 | 0 | | routed by the flow | flow, alone |
 | inj_overdrive (the project's own, R1) | at least 100 mV | 134 mV | ss_cold | extracted core | injop |
 | lo_dc (the project's own, LO pins at 0 V and avdd) | at most 1 µA | 3e-11 µA, numerically zero | ff_hot | extracted core | lodc |
 | out_cm (the project's own, T2) | 1.2 to 1.5 V | 1.292 to 1.410 V | ss_cold and ff_hot | extracted core | lock |
 | inpair_vdg (the project's own, T3) | at most 1.95 V | 0.210 V | ss_cold | extracted core | powerdown |
+
+The logic and flow rows come from `signoff sim signoff/khor.toml logic` and `signoff sim signoff/khor.toml flow`,
+each run alone on a later commit, and not from that run. The sequencer in them is a chain of flops where that
+run had a counter, with the same edges (doc/cells/khor_seq.rst).
 
 The same run's `signoff run signoff/khor_core.toml` ended SIGNOFF PASS: DRC (Magic and KLayout), LVS
 (Netgen), extraction, the row drawn_start (tank peak 100 ns after release, core alone, at least 200 mV: 369 mV
@@ -139,11 +148,13 @@ than below it.
 | Core layout (Magic Tcl) | layout/khor_core.tcl (`make layout`), doc/khor_core_layout.png (`make layout-picture`) |
 | Parent and transformer model (SPICE) | spice/khor_analog.spice, spice/khor_xfmr.spice |
 | Sequencer (SystemVerilog) | rtl/khor_seq.sv |
+| Sequencer bench and reset test (Icarus) | tests/logic/, run by benches/logic.tcl (`make logic`) |
+| Sequencer through the stock OpenROAD flow | flow/config.mk, flow/khor_seq.sdc, run and timed by benches/flow.tcl (`make flow`) |
 | Whole circuit with the sequencer in d_cosim | benches/khor_whole.spice |
 | Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl (Tcl commands), benches/parts.spice |
 | Lock measurement (Tcl package) | tcl/khor_lock/, tests in tests/lock.test |
 | Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/khor_core.toml (the drawn core alone), signoff/pending |
-| Planted faults (deliberate bugs, each applied to a copy by signoff) | tests/faults/ref_switch_phase.patch (circuit, caught by powerdown), tests/faults/pair_gate_on_own_drain.patch (layout, caught by LVS) |
+| Planted faults (deliberate bugs, each applied to a copy by signoff) | tests/faults/ref_switch_phase.patch (circuit, caught by powerdown), tests/faults/pair_gate_on_own_drain.patch (layout, caught by LVS), tests/faults/chain_sync_clear.patch (logic, caught by logic_bench) |
 | Cell notes | doc/cells/ |
 | Design review and failures | doc/design_review.rst, doc/failures.rst |
 | Runs outside CI (Tcl) and their results | runs/edges.tcl, crossings.tcl, mismatch.tcl with runs/crossings.toml and runs/mismatch.toml; doc/runs/ |
@@ -160,6 +171,8 @@ missing, which needs root only on a machine that lacks a package.
 make layout  # draws khor_core in Magic: build/layout/khor_core.mag and .gds
 make demo    # whole-circuit wake-up at typical, 4.8 GHz at 0 dBm: lock time, ready time, swing, build/demo_wakeup.png
 make check   # lock measurement tests, signoff run on every configuration, then signoff/pending
+make logic   # the sequencer's self-checking bench and reset test in Icarus, in build/logic
+make flow    # the sequencer through the stock ORFS flow on sky130hd, then OpenSTA at slow and fast, in build/flow
 ```
 
 `make demo` builds the netlists and the sequencer, trims the band and runs the whole circuit from en at tt
