@@ -96,8 +96,8 @@ flow_violations    flow.violations       0         the same run
 =================  ====================  ========  ==========================================
 
 The logic rows come from the RTL in Icarus, and the flow rows from the layout that the flow routed, timed with
-its own extracted parasitics. Neither is part of a whole ``signoff run`` yet. The logic run takes about 2 s and
-the flow run 2.1 minutes of wall time (2.3 CPU minutes, the flow on two threads).
+its own extracted parasitics. Neither is part of a whole ``signoff run`` yet. The logic run takes about 2 s. The
+flow run took 2.1 and 2.3 minutes of wall time in two runs (2.3 and 2.5 CPU minutes, the flow on two threads).
 
 Logic bench
 ~~~~~~~~~~~
