@@ -42,10 +42,10 @@ case, and the plan carries its fix. No limit was eased for any of them.
      - major
      - ready at cycle 9 came exactly at the planned worst start-and-lock time. A short low pulse on en after
        ready cleared only the outputs, so ready came back with the tank dead.
-     - en low clears the synchroniser, the counter and the outputs. ready comes at cycle 11, 60 to 65 ns
-       after en.
-     - wake_ready; the logic bench's cases for a short pulse on en, en falling at each cycle and a stopped
-       clock (not built yet, on signoff/pending).
+     - en low clears every flop of the sequencer, the synchroniser and the outputs included. ready comes at
+       cycle 11, 60 to 65 ns after en.
+     - wake_ready; logic_bench, whose cases include a short pulse on en, en falling at each cycle and a
+       stopped clock, and the logic fault (the chain on a synchronous clear).
    * - R5
      - major
      - A 20-cycle judgement read a 1 MHz beat, and an input 1 to 2% outside the lock range, as locked on 44 to
