@@ -108,7 +108,8 @@ with only the model, logic and flow rows failing, each on signoff/pending.
 
 The logic and flow rows come from `signoff sim signoff/khor.toml logic` and `signoff sim signoff/khor.toml flow`,
 each run alone on a later commit, and not from that run. The sequencer in them is a chain of flops where that
-run had a counter, with the same edges (doc/cells/khor_seq.rst).
+run had a counter. The chain gives the same edges, and `signoff sim signoff/khor.toml divide --corner tt` with
+it gave the same lock and ready times as before (doc/cells/khor_seq.rst).
 
 The same run's `signoff run signoff/khor_core.toml` ended SIGNOFF PASS: DRC (Magic and KLayout), LVS
 (Netgen), extraction, the row drawn_start (tank peak 100 ns after release, core alone, at least 200 mV: 369 mV
