@@ -129,7 +129,8 @@ clock stopped, then with it running, after a whole wake-up with the clock runnin
 clock stopped, and with the clock stopped part-way through a wake-up. Every output that reads x or z counts in
 ``reset_unknowns``. Icarus starts every flop at x, which stands for the unknown state of real flops at power-up.
 The testbench leaves en undriven for the first nanosecond and then drives it low, and Icarus applies the clear
-on that edge. The real flops are cleared for as long as en is low, which Icarus does not model.
+on that edge. The real flops are cleared for as long as en is low, which Icarus models only at an edge of en or
+of the clock.
 
 Power-up with en already high is forbidden by the port table. A second copy of khor_seq runs it in the same
 testbench, and the log prints its outputs on lines marked "not gating, forbidden case". They are x until the
@@ -154,10 +155,10 @@ output delay, because they drive static analog controls with no clocked receiver
 
 The flow repairs at two corners. Slow is sky130_fd_sc_hd__ss_n40C_1v28 and fast is
 sky130_fd_sc_hd__ff_n40C_1v95, the slowest and the fastest Liberty that the kit ships for the library. Neither
-lies on the supply range of 1.71 to 1.89 V at -40 to 85 C. The slow one is 0.43 V under its lowest supply, so
+lies on the supply range of 1.71 to 1.89 V at -40 to 85 C. The slow one is 0.43 V under the lowest supply, so
 it is far harsher than the range's slow end, which falls between ss_n40C_1v60 and ss_n40C_1v76. The fast one is
-60 mV above its highest supply at its coldest temperature, which in this kit is faster than 100 C at 1.95 V,
-so it bounds the fast end for hold. The first entry of dfrtp_1's rising clock-to-output table gives the
+60 mV above the highest supply, at -40 C, which in this kit is faster than 100 C at 1.95 V, so it bounds the
+fast end for hold. The first entry of dfrtp_1's rising clock-to-output table gives the
 spread: 1.79 ns in the slow Liberty, 0.29 ns at tt and 0.18 ns in the fast one.
 
 After the flow, OpenSTA (``sta``) loads one corner at a time with the routed netlist, the project's SDC with
@@ -168,7 +169,6 @@ The script exits non-zero if a step fails or a figure is missing from its report
 
 At the slow corner the worst setup path runs from stage 2 to stage 3 through a buffer that the flow added,
 because stage 2 also drives core_en's output buffer and the fast_charge gate. The worst hold path, at the fast
-corner, runs between two neighbouring stages. The SPEF comes from
-the platform's one set of extraction rules, so both corners use the same wire parasitics. The flow's GDS was
-not run through Magic's or KLayout's DRC, nor through LVS, and the routed block is not placed in the macro,
-whose simulations run the RTL through d_cosim.
+corner, runs between two neighbouring stages. The SPEF comes from the platform's one set of extraction rules,
+so both corners use the same wire parasitics. The flow's GDS was not run through Magic's or KLayout's DRC, nor
+through LVS, and the routed block is not placed in the macro, whose simulations run the RTL through d_cosim.
