@@ -137,3 +137,11 @@ Noise bench read no carrier
    The outnoise bench gave the carrier swing as a .param and used it in the control block, where ngspice 45
    does not see .param values, so every line that used it failed (``signoff sim signoff/khor.toml outnoise
    --corner tt``). It is now a .csparam.
+
+Sequencer counter too slow at the slowest Liberty
+   The first sequencer stepped a 4-bit counter and decoded each output from its next state. Through the stock
+   flow and OpenSTA as benches/flow.tcl runs them, its longest path, from a counter flop through six gates to
+   the fast_charge flop, missed 200 MHz by 6.2 ns at the kit's slowest sky130_fd_sc_hd Liberty (ss, 1.28 V,
+   -40 C), where dfrtp_1 alone takes about 2.4 ns from clock to output and 1.5 ns of setup. The counter is now a
+   chain of flops that fills with ones. Each output is a flop of the chain, with one gate ahead of fast_charge
+   only, and the edges are the same as before.
