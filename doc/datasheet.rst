@@ -237,8 +237,8 @@ with en high and the LO off. The core then free-runs, and the trim picks the cod
 frequency) lies nearest 4.70 GHz. A part can be trimmed the same way at power-up, by counting the output with
 the LO off at each code, for example with the synthesizer's own frequency counter after the next divider.
 
-The free-running 2 f0 at each code, from the trim of the lock bench on the extracted core (``signoff sim
-signoff/khor.toml lock --corner tt,ss_cold,ff_hot --at lo_ghz=4.5 --at lo_dbm=0 -j 3``, khor_core note):
+The free-running 2 f0 at each code, from the trim of the edges bench on the extracted core, with the coil
+capacitance at each corner's cap setting (``make edges``, doc/runs/edges.rst):
 
 .. list-table::
    :header-rows: 1
@@ -249,20 +249,20 @@ signoff/khor.toml lock --corner tt,ss_cold,ff_hot --at lo_ghz=4.5 --at lo_dbm=0 
      - ff_hot (GHz)
    * - 00
      - 4.852
-     - 4.703
-     - 4.984
+     - 4.563
+     - 5.076
    * - 01
      - 4.669
-     - 4.508
-     - 4.813
+     - 4.384
+     - 4.895
    * - 10
-     - 4.505
-     - 4.341
-     - 4.657
+     - 4.506
+     - 4.231
+     - 4.730
    * - 11
-     - 4.358
-     - 4.188
-     - 4.517
+     - 4.359
+     - 4.089
+     - 4.584
    * - Code picked
      - 01
      - 00
@@ -330,10 +330,11 @@ Limits not met
 --------------
 
 - Lock range (stretch). The specification's stretch figure is 22% at tt. The edges bench gives 19.4% at tt
-  (4.305 to 5.228 GHz at 0 dBm) and 15.2% at ff_hot, where the range is narrowest (``make edges``,
+  (4.305 to 5.228 GHz at 0 dBm) and 15.7% at ff_hot, where the range is narrowest (``make edges``,
   doc/runs/edges.rst, extracted core). Every binding lock row is met.
 - CI time. ``.ci/run`` took 2083 to 2150 s on 8 cores in its last runs, over the 30-minute aim
   (signoff/pending, ci_time).
-- Coil capacitance at the kit's capacitance corners. khor_xfmr uses the nominal metal5 capacitance at every
-  corner, while the kit's corners move it by -12% to +23%. No run covers that spread, and at ss_cold the trim
-  has no code left above the one it uses (signoff/pending, xfmr_corners).
+- Band code at ss_cold. With the coil capacitance at the kit's cap high, the top code, 00, gives 2 f0 of
+  4.563 GHz at ss_cold, 2.9% under the 4.70 GHz target, and no code is left above it. Every lock row still
+  holds there, and the lock edges at 0 dBm are 4.164 and 5.202 GHz (doc/runs/edges.rst).
+- Antenna rules. signoff runs no antenna check on the drawn core, and no other check has been run on it.
