@@ -96,27 +96,47 @@ foreach corner {slow fast} {
     puts $channel "read_spef [file join $results 6_final.spef]"
     puts $channel "set_timing_derate -early 0.95"
     puts $channel "set_timing_derate -late 1.05"
+    puts $channel "puts {check_setup begin}"
+    puts $channel "check_setup -verbose -unconstrained_endpoints -no_clock -multiple_clock -loops -generated_clocks"
+    puts $channel "puts {check_setup end}"
     puts $channel "report_checks -path_delay max -format full_clock_expanded -digits 3"
     puts $channel "report_checks -path_delay min -format full_clock_expanded -digits 3"
+    puts $channel "puts {check_types begin}"
     puts $channel "report_check_types -max_slew -max_capacitance -max_fanout -violators"
+    puts $channel "puts {check_types end}"
     puts $channel "report_worst_slack -max -digits 4"
     puts $channel "report_worst_slack -min -digits 4"
     close $channel
     set log [file join $out sta_$corner.log]
     run $log sta -no_splash -exit $script
     set text [exec cat $log]
-    if {[regexp -line {^(Error|\[ERROR).*$} $text line]} {
+    # A misnamed port or clock leaves STA with warnings and paths untimed, so a warning is a failure.
+    if {[regexp -line {^(Error|\[ERROR|Warning|\[WARNING).*$} $text line]} {
         fail "$line ($log)"
     }
+    if {![regexp {check_setup begin\n(.*?)check_setup end} $text -> found] || [string trim $found] ne ""} {
+        fail "check_setup found unconstrained or unclocked paths ($log)"
+    }
+    if {![regexp {check_types begin\n(.*?)check_types end} $text -> found]} {
+        fail "no slew, capacitance and fanout report in $log"
+    }
+    set limits($corner) [regexp -all -line {VIOLATED} $found]
+    if {[string trim $found] ne "" && $limits($corner) == 0} {
+        fail "slew, capacitance and fanout report not understood ($log)"
+    }
     if {![regexp -line {^worst slack max (\S+)$} $text -> setup($corner)]
-            || ![regexp -line {^worst slack min (\S+)$} $text -> hold($corner)]
-            || ![string is double -strict $setup($corner)] || ![string is double -strict $hold($corner)]} {
+            || ![regexp -line {^worst slack min (\S+)$} $text -> hold($corner)]} {
         fail "no worst slack in $log"
+    }
+    foreach slack [list $setup($corner) $hold($corner)] {
+        if {![string is double -strict $slack] || [catch {expr {abs($slack) < 1e6}} finite] || !$finite} {
+            fail "worst slack $slack is not a finite number ($log)"
+        }
     }
     puts "flow: $corner corner, [join [lmap file $liberty($corner) {file tail $file}] {, }]: setup slack $setup($corner) ns, hold slack $hold($corner) ns"
 }
 
-puts "flow: detailed route DRC $drc, antenna $antenna"
+puts "flow: detailed route DRC $drc, antenna $antenna, slew, capacitance and fanout $limits(slow) slow and $limits(fast) fast"
 puts "setup_slack_ns = [expr {min($setup(slow), $setup(fast))}]"
 puts "hold_slack_ns = [expr {min($hold(slow), $hold(fast))}]"
-puts "violations = [expr {$drc + $antenna}]"
+puts "violations = [expr {$drc + $antenna + $limits(slow) + $limits(fast)}]"

@@ -217,7 +217,8 @@ When en rises, the sequencer synchronises it on clk and then steps through the s
      - ready raised
      - 60 to 65 ns
 
-Any low pulse on en, however short, powers everything down and restarts the sequence from cycle 0.
+A low pulse on en of at least one clock period (5 ns) powers everything down and restarts the sequence from
+cycle 0. A much shorter pulse can clear some of the sequencer's flops and miss others.
 
 ready
 ~~~~~

@@ -4,7 +4,9 @@ Design review
 The plan was read against the specification alone, by reviewers who had no part in it, in four passes:
 ordinary operation, limits and mode changes, the budgets, and one pass across all three. A second reading of
 the revised plan added S1 to S3. The first cut as built was then read against the specification, the plan and
-the netlists and checked with short runs, which added T1 to T6. Each finding below was worked as a concrete
+the netlists and checked with short runs, which added T1 to T6. A fourth reading covered three later changes,
+the sequencer's chain of flops with its bench and flow, the merged extraction of the drawn core and the coil
+capacitance at the kit's cap corners, and added U1 to U7. Each finding below was worked as a concrete
 case, and the plan carries its fix. No limit was eased for any of them.
 
 .. list-table::
@@ -101,9 +103,9 @@ case, and the plan carries its fix. No limit was eased for any of them.
      - With en tied high the sequencer is never reset at power-up and may start with ready high and the bias
        off.
      - en must be held low until avdd and dvdd are valid. The port table in README.md says so.
-     - A design-time Icarus run, not kept as a test, with en high from time zero left core_en, out_en and
-       ready unknown after 100 ns, and a 1 ns low pulse then ran the whole sequence. The logic bench's
-       power-up case (not built yet, on signoff/pending) keeps it.
+     - The reset bench (benches/logic.tcl) runs power-up with en high and prints what the outputs do, on
+       lines marked as not gating. Each output stays unknown until its stage of the chain fills, and en
+       falling clears them all.
    * - T1
      - major
      - khor_xfmr gives each coil end 20 fF to substrate. A 6 nH metal5 coil with Q = 10 at 2.4 GHz needs about
@@ -170,6 +172,56 @@ case, and the plan carries its fix. No limit was eased for any of them.
      - The edges bench at tt, ss_cold and ff_hot (``make edges``, outside CI, recorded in
        doc/runs/edges.rst), which prints the margin left at each band end (lower_margin_pct,
        upper_margin_pct).
+   * - U1
+     - major
+     - With the clock port misnamed in flow/khor_seq.sdc, OpenSTA only warns, times the en path alone and
+       reports hold as INF. The flow bench printed setup 2.19 ns, hold INF and 0 violations and exited 0, so
+       flow_setup and flow_violations read met. Slew, capacitance and fanout violators were printed and never
+       counted.
+     - The bench fails on any STA warning, on any finding of check_setup (unconstrained endpoints, unclocked
+       flops, loops), on a slack that is not a finite number, and counts slew, capacitance and fanout
+       violators into violations.
+     - flow_setup, flow_hold and flow_violations (flow bench).
+   * - U2
+     - minor
+     - fast_charge samples synchroniser stage 0 through one gate, beside stage 1, which takes about 0.2 ns
+       from stage 0's time to resolve (slack 3.97 against 4.15 ns at ss_n40C_1v76).
+     - Kept. The failure rate of a 5 ns synchroniser stays negligible. The khor_seq note gives the figures.
+     - The khor_seq note.
+   * - U3
+     - minor
+     - A low pulse on en shorter than the reset pin's minimum width (dfrtp_1: 0.18 ns at tt, 1.39 ns at the
+       slowest Liberty), behind the delay buffer that the flow puts on en, can clear some flops and not others,
+       leaving ready high with core_en low.
+     - en must stay low for at least one clock period (5 ns), in the port table, the khor_seq note and the
+       datasheet.
+     - The port table. The RTL bench can't show pulse widths.
+   * - U4
+     - minor
+     - The khor_seq note said en falls after edges 0 to 14 in the bench, where it falls after edges 1 to 15,
+       and S3 still called the power-up case not built.
+     - Both texts corrected.
+     - This table and the khor_seq note.
+   * - U5
+     - minor
+     - The merged extraction gives each merged device one finger's junction areas times m: 13% less junction
+       perimeter on inj_s and 5% less on ct than the unmerged extraction, and up to 1.3 fF a pair of wiring
+       capacitance moved. core_alone at tt moved 0.24 mV and 0.02% in 2 f0.
+     - Kept, since the effect is far below every margin. The khor_core note gives the differences.
+     - drawn_start (signoff/khor_core.toml) and every row of signoff/khor.toml run on the merged netlist; the
+       khor_core note records the comparison.
+   * - U6
+     - minor
+     - khor_xfmr reads the cap corner from sw_fox_cap, which the kit's process Monte Carlo scatters, so about
+       3.5% of such samples would jump to a whole cap corner.
+     - No run uses process Monte Carlo, and the khor_xfmr note says the model does not support it.
+     - The khor_xfmr note.
+   * - U7
+     - minor
+     - The datasheet and the khor_core note still called the coil capacitance nominal at every corner, and the
+       README's figures came from a run before these changes.
+     - Documents corrected, and the README's figures taken from the final sign-off run.
+     - README, Results.
 
 The first review also noted that k = 0.6 places the odd mode of the transformer near the LO frequency. Symmetric
 injection couples 2f only in common mode, and the odd mode's parallel resistance is about a quarter of the wanted

@@ -366,6 +366,14 @@ PASS). On a 40 ns lock probe at tt the two netlists gave output edges within 0.1
 --corner tt --at lo_ghz=4.8 --at lo_dbm=0 -j 1``) took 2.1 CPU minutes, with the same trim frequencies to
 0.1 MHz, lock at 25.34 ns and 949 mV of swing.
 
+The merge is not exact in two ways. Magic gives a merged device m copies of one finger's source and drain
+areas, so the extra diffusion of the end fingers is lost: the junction perimeter on inj_s comes out 13% low
+(27.96 against 32.54 um) and on ct 5% low. Dummies of 5 and 6 um merge into one device of w = 5 and m = 13.6,
+which is harmless because all their terminals are on avss. Wiring capacitance between nets differs by up to
+1.3 fF a pair, 789.80 against 790.15 fF in all. The core_alone bench at tt gave 435.78 mV and 2 f0 of
+4.97563 GHz on the merged netlist against 436.02 mV and 4.97466 GHz on the unmerged one (``signoff sim
+signoff/khor_core.toml core_alone --corner tt`` on each, 17 s of CPU against 84 s).
+
 Schematic results
 -----------------
 
@@ -514,9 +522,9 @@ Open items
   not widened, since its devices were frozen for the layout apart from CT1, CT2, CM1 and CM2.
 - The tank common mode at ss_cold is 0.858 V, above the plan's 0.85 V, since the tail went to 4 mA. Wider pairs
   would lower it at the cost of some capacitance.
-- At ss_cold the extracted core trims to the top code, 00, so the band has no code above it there.
-- The coil capacitance is the nominal metal5 figure at every corner; the kit's capacitance corners would move
-  it, and no run covers that (signoff/pending, xfmr_corners).
+- At ss_cold the extracted core trims to the top code, 00, so the band has no code above it there. With the
+  coil capacitance at the kit's cap high (khor_xfmr note) that code gives 2 f0 of 4.563 GHz, 2.9% under the
+  trim target, and every lock row still holds.
 - The sign-off does not run the antenna rules on the drawn core.
 - The load-matching check of CM1 and CM2 against the output stage, now that extraction puts about 4 fF more to
   avss on each node of coil 1 than of coil 2, has not been run.

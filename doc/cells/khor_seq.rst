@@ -48,7 +48,10 @@ below. With the chain, ``signoff sim signoff/khor.toml divide --corner tt`` on t
 Stage k of the chain rises at cycle k - 1, so bias_en is stage 1, core_en stage 2, out_en stage 4 and ready
 stage 12, while fast_charge is set by stage 0 and cleared by stage 2. Once the chain is full the outputs hold
 until en falls. en low clears every flop at once through its asynchronous reset, so power-down needs no clock
-and any low pulse on en, however short, restarts the whole sequence from cycle 0.
+and a low pulse on en restarts the whole sequence from cycle 0. The pulse must last at least one clock period
+(5 ns). The kit's dfrtp_1 needs RESET_B low for 0.18 ns at tt and 1.39 ns at its slowest Liberty, and the
+flow puts a delay buffer on en, so a much shorter pulse can clear some flops and miss others, which could
+leave ready high with core_en low.
 
 The first cut stepped a 4-bit counter and decoded the outputs from its next state. Its six-gate path could
 not meet 200 MHz at the kit's slowest Liberty, while a chain has at most one gate between two flops (Design
@@ -56,8 +59,10 @@ failures, "Sequencer counter too slow at the slowest Liberty"). The chain costs 
 same edges. The self-checking bench below passes on both versions.
 
 When en rises, the clear is released at a random point in the clock cycle. Every flop except stage 0 holds 0 on
-its D input at that moment, so only stage 0 can go metastable, and stage 1 and the fast_charge flop give it a
-full cycle to settle.
+its D input at that moment, so only stage 0 can go metastable. Stage 1 samples it a full cycle later, and the
+fast_charge flop samples it through one gate. In OpenSTA on the routed netlist at the kit's ss_n40C_1v76
+Liberty (a run by hand, not kept as a bench) that path has 3.97 ns of slack against 4.15 ns for stage 1, so
+the gate costs stage 0 about 0.2 ns of its time to resolve, and the failure rate stays negligible.
 
 There is no power-on reset. en must be held low until avdd and dvdd are both valid, because the clear is the
 only thing that sets the flops.
@@ -116,7 +121,7 @@ cycle n - 2. It also fails ready if it rises before the modelled lock. The bench
 
 - three normal wake-ups,
 - a short low pulse on en after each of edges 1 to 15, which must restart the sequence from cycle 0,
-- en falling after each of edges 0 to 14, with every output checked 5 ps later, before any clock edge,
+- en falling after each of edges 1 to 15, with every output checked 5 ps later, before any clock edge,
 - the clock stopped for 200 ns with en high after each of edges 0 to 14, outputs held, then restarted,
 - the clock stopped, then en low (every output 0 at once), en high again with the clock still stopped (nothing
   moves), and the clock restarted (the sequence runs from cycle 0).

@@ -69,7 +69,7 @@ The metal5 figures are the nominal ones of the kit's Magic technology file (extr
 
 In the wanted mode the centre taps are at AC ground and the voltage along each half coil rises linearly to the end. Distributed capacitance C along a half coil then stores the energy of C / 3 at its end, so each end gets csub / 6 (142 fF) and the tap the remaining 2 csub / 3 (567 fF), which keeps the total common-mode capacitance right. The gaps between the coils are of two kinds, in equal parts. One faces the other coil at the same point of its length, which in the wanted mode is at the same voltage, so it is lumped between like ends (cturn / 6, 87 fF from c1p to c2p and from c1n to c2n) and acts in the odd mode only. The other faces the other coil one turn further on, a quarter of the coil voltage away, which stores the energy of cturn / 32 (16 fF) across each coil. In the wanted mode each coil therefore sees about 87 fF more across it than with the first cut's 20 fF per end, about 20% of its tank capacitance.
 
-The kit's extraction rules move the metal5 figures by -12% and +23% at their minimum and maximum (5.56 and 7.76 aF/um^2). The model follows that spread with the kit's cap corner: it scales csub and cturn by 0.88 at cap low, 1 at nominal and 1.23 at cap high. SPICE gives the model no corner name, so it reads the corner from sw_fox_cap, the kit's field-oxide factor, which the three parameter files set to 0.81, 1 and 1.19. The sign-off corners pair cap high with ss_cold and cap low with ff_hot, the two ends that move 2 f0 furthest.
+The kit's extraction rules move the metal5 figures by -12% and +23% at their minimum and maximum (5.56 and 7.76 aF/um^2). The model follows that spread with the kit's cap corner: it scales csub and cturn by 0.88 at cap low, 1 at nominal and 1.23 at cap high. SPICE gives the model no corner name, so it reads the corner from sw_fox_cap, the kit's field-oxide factor, which the three parameter files set to 0.81, 1 and 1.19. The sign-off corners pair cap high with ss_cold and cap low with ff_hot, the two ends that move 2 f0 furthest. The kit's process Monte Carlo (MC_PR_SWITCH = 1) would scatter sw_fox_cap and make about 3.5% of samples jump to a whole cap corner, so the model does not support it. No run of the project sets that switch, since signoff's mismatch samples set only MC_MM_SWITCH. A deck without the kit's parameters stops with an undefined-parameter error.
 
 At ss_cold the extra capacitance lowers 2 f0 at the top code from 4.703 to 4.563 GHz, and at ff_hot the code picked, 10, rises from 4.657 to 4.730 GHz (``signoff sim signoff/khor.toml lock --corner ss_cold,ff_hot --at lo_ghz=4.5,5.0 --at lo_dbm=0``, extracted core, one run each). All four cases locked, and at ss_cold so did 4.8 GHz at -10 dBm (lock 39.9 ns after en, ready 22.9 ns later). The sign-off run holds every lock row at these capacitances (README, Results).
 

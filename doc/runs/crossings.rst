@@ -6,9 +6,9 @@ which CI's three corners (tt, ss_cold, ff_hot) leave out. The rows are those of 
 each crossing as at a corner. The lock case is 4.8 GHz at 0 dBm after band trim. Because --at sets the LO case
 of every row, the lock bench's rows are all judged on that one case, lock_sens among them.
 
-This file was written by runs/crossings.tcl (``make crossings``) at 2026-12-20 22:52 UTC from what signoff
+This file was written by runs/crossings.tcl (``make crossings``) at 2026-12-21 02:46 UTC from what signoff
 printed, with these commands. The views simulated, in signoff's words: Schematic of khor_band, khor_bias,
-khor_inbuf. The runs took 57.6 CPU minutes and 32.0 minutes of wall time.
+khor_inbuf. The runs took 25.0 CPU minutes and 13.4 minutes of wall time.
 
 ::
 
@@ -76,22 +76,22 @@ powerdown bench:
      - iavdd_ua
      - inpair_vdg_v
    * - ss_cold_1v89
-     - 0.0028513
+     - 0.0028499
      - 0.21032
    * - ff_hot_1v71
-     - 0.016061
-     - 0.1873
+     - 0.015975
+     - 0.18731
    * - ss_rclow_cold_1v71
-     - 0.0010566
+     - 0.0010288
      - 0.18531
    * - ss_rclow_cold_1v89
-     - 0.0011503
+     - 0.0011498
      - 0.18547
    * - ff_rchigh_hot_1v71
-     - 0.031524
-     - 0.21132
+     - 0.031559
+     - 0.21133
    * - ff_rchigh_hot_1v89
-     - 0.032313
+     - 0.032363
      - 0.21146
 
 startup bench:
@@ -107,54 +107,61 @@ startup bench:
      - off_last
      - osc_mv
      - f2_shift_pct
+     - f2_ghz
    * - ss_cold_1v89
-     - 820.58
-     - 9.7158e-8
-     - 1.0601e-7
-     - 1.2011e-7
-     - 1.2893e-7
-     - 410.29
-     - 0.42692
+     - 840.45
+     - 9.733e-8
+     - 1.0643e-7
+     - 1.2004e-7
+     - 1.2911e-7
+     - 420.23
+     - 0.40992
+     - 4.3933
    * - ff_hot_1v71
-     - 924.55
-     - 9.7354e-8
-     - 1.0564e-7
-     - 1.2009e-7
-     - 1.2834e-7
-     - 462.27
-     - 0.36204
+     - 912.89
+     - 9.7391e-8
+     - 1.0554e-7
+     - 1.2015e-7
+     - 1.2827e-7
+     - 456.44
+     - 0.37153
+     - 4.9109
    * - ss_rclow_cold_1v71
-     - 828.32
-     - 9.7149e-8
-     - 1.0555e-7
-     - 1.2021e-7
-     - 1.2859e-7
-     - 414.16
-     - 0.38965
+     - 813.68
+     - 9.7035e-8
+     - 1.0529e-7
+     - 1.2011e-7
+     - 1.2833e-7
+     - 406.84
+     - 0.39282
+     - 4.8441
    * - ss_rclow_cold_1v89
-     - 933.4
-     - 9.7361e-8
-     - 1.0578e-7
-     - 1.2005e-7
-     - 1.2844e-7
-     - 466.7
-     - 0.39594
+     - 914.56
+     - 9.729e-8
+     - 1.0556e-7
+     - 1.204e-7
+     - 1.2864e-7
+     - 457.28
+     - 0.4031
+     - 4.8357
    * - ff_rchigh_hot_1v71
-     - 825.96
-     - 9.7355e-8
-     - 1.0608e-7
-     - 1.2e-7
-     - 1.287e-7
-     - 412.98
-     - 0.38922
+     - 836.77
+     - 9.734e-8
+     - 1.063e-7
+     - 1.2015e-7
+     - 1.2909e-7
+     - 418.38
+     - 0.36602
+     - 4.4624
    * - ff_rchigh_hot_1v89
-     - 874.36
-     - 9.7149e-8
-     - 1.059e-7
-     - 1.2028e-7
-     - 1.29e-7
-     - 437.18
-     - 0.40271
+     - 887.61
+     - 9.7144e-8
+     - 1.0613e-7
+     - 1.2002e-7
+     - 1.2897e-7
+     - 443.81
+     - 0.3921
+     - 4.4509
 
 biasstart bench:
 
@@ -170,39 +177,39 @@ biasstart bench:
    * - ss_cold_1v89
      - 0.00018376
      - 0.00010033
-     - 17.075
+     - 16.955
      - 1.4348
-     - 48.719
+     - 48.47
    * - ff_hot_1v71
      - 0.00019
      - 0.00010136
-     - 17.164
+     - 17.16
      - 1.2954
-     - 26.307
+     - 26.339
    * - ss_rclow_cold_1v71
      - 0.00016654
      - 9.364e-5
-     - 15.372
+     - 15.311
      - 1.371
-     - 25.733
+     - 25.758
    * - ss_rclow_cold_1v89
      - 0.00017607
      - 9.8628e-5
-     - 16.118
+     - 16.155
      - 1.4296
-     - 44.084
+     - 44.286
    * - ff_rchigh_hot_1v71
      - 0.00020799
      - 0.00010366
-     - 13.435
+     - 13.424
      - 1.3007
-     - 24.88
+     - 24.906
    * - ff_rchigh_hot_1v89
      - 0.00022029
      - 0.00010795
-     - 17.051
+     - 16.692
      - 1.3289
-     - 31.683
+     - 31.56
 
 injop bench:
 
@@ -247,51 +254,51 @@ lock bench:
    * - ss_cold_1v89 lo_dbm=0.0 lo_ghz=4.8
      - 0
      - 1
-     - 1074.1
-     - 1.3696
-     - 26.59
+     - 1070.3
+     - 1.3705
+     - 26.6
      - 62.858
-     - 36.267
+     - 36.258
    * - ff_hot_1v71 lo_dbm=0.0 lo_ghz=4.8
      - 2
      - 1
-     - 770.72
-     - 1.322
-     - 24.713
+     - 776.06
+     - 1.3211
+     - 25.123
      - 62.858
-     - 38.144
+     - 37.734
    * - ss_rclow_cold_1v71 lo_dbm=0.0 lo_ghz=4.8
+     - 2
      - 1
-     - 1
-     - 783.58
-     - 1.3401
-     - 23.871
+     - 779.37
+     - 1.3415
+     - 23.667
      - 62.858
-     - 38.987
+     - 39.19
    * - ss_rclow_cold_1v89 lo_dbm=0.0 lo_ghz=4.8
+     - 2
      - 1
-     - 1
-     - 983.52
+     - 976.6
      - 1.4128
-     - 23.247
+     - 23.043
      - 62.858
-     - 39.61
+     - 39.815
    * - ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8
      - 0
      - 1
-     - 896.95
-     - 1.2684
-     - 27.42
+     - 892.67
+     - 1.2686
+     - 27.013
      - 62.858
-     - 35.438
+     - 35.845
    * - ff_rchigh_hot_1v89 lo_dbm=0.0 lo_ghz=4.8
      - 0
      - 1
-     - 1052.3
-     - 1.3531
-     - 25.128
+     - 1049.1
+     - 1.3538
+     - 25.971
      - 62.858
-     - 37.729
+     - 36.887
 
 Rows
 ----
@@ -304,19 +311,19 @@ Rows
      - Figure
    * - powerdown
      - met on the schematic
-     - 0.03231281 uA (at most 10) at ff_rchigh_hot_1v89; 6 values from 0.0010566 to 0.032313
+     - 0.03236255 uA (at most 10) at ff_rchigh_hot_1v89; 6 values from 0.0010288 to 0.032363
    * - core_start
      - met on the schematic
-     - 410.2887 mV (at least 200) at ss_cold_1v89; 6 values from 410.29 to 466.7
+     - 406.841 mV (at least 200) at ss_rclow_cold_1v71; 6 values from 406.84 to 457.28
    * - bias_start
      - met on the schematic
-     - 17.16443 ns (at most 20) at ff_hot_1v71; 6 values from 13.435 to 17.164
+     - 17.16013 ns (at most 20) at ff_hot_1v71; 6 values from 13.424 to 17.16
    * - inj_overdrive
      - met on the schematic
      - 132.2019 mV (at least 100) at ss_rclow_cold_1v71; 6 values from 132.2 to 220.12
    * - inpair_vdg
      - met on the schematic
-     - 0.2114575 V (at most 1.95) at ff_rchigh_hot_1v89; 6 values from 0.18531 to 0.21146
+     - 0.2114645 V (at most 1.95) at ff_rchigh_hot_1v89; 6 values from 0.18531 to 0.21146
    * - lock_band
      - met on the schematic
      - 1 (at least 1) at ss_cold_1v89 lo_dbm=0.0 lo_ghz=4.8; 6 values from 1 to 1
@@ -325,13 +332,13 @@ Rows
      - 1 (at least 1) at ss_cold_1v89 lo_dbm=0.0 lo_ghz=4.8; 6 values from 1 to 1
    * - swing
      - met on the schematic
-     - 770.72 mV (at least 300) at ff_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 770.72 to 1074.1
+     - 776.059 mV (at least 300) at ff_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 776.06 to 1070.3
    * - wake_lock
      - met on the schematic
-     - 27.4197 ns (at most 60) at ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 23.247 to 27.42
+     - 27.0126 ns (at most 60) at ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 23.043 to 27.013
    * - wake_ready
      - met on the schematic
-     - 35.4378 ns (at least 0) at ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 35.438 to 39.61
+     - 35.8449 ns (at least 0) at ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 35.845 to 39.815
    * - out_cm
      - met on the schematic
-     - 1.26837 V (at least 1.2, at most 1.5) at ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 1.2684 to 1.4128
+     - 1.26858 V (at least 1.2, at most 1.5) at ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 1.2686 to 1.4128

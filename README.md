@@ -62,7 +62,7 @@ at tt, and 15.2% at ff_hot, where it is narrowest (doc/runs/edges.rst).
 | dvdd, dvss | supply | 1.71 to 1.89 V | sequencer supply and ground |
 | lo_p, lo_n | in | 100 Ω differential, any DC level from 0 V to avdd | LO, 4.5 to 5.0 GHz, -10 to 0 dBm available |
 | out_p, out_n | out | CML, common mode 1.2 to 1.5 V | half-rate clock into the next CML latch |
-| en | in | CMOS, asynchronous | enable, active high; low is power-down. Hold en low until avdd and dvdd are valid, since there is no power-on reset |
+| en | in | CMOS, asynchronous | enable, active high; low is power-down. Hold en low until avdd and dvdd are valid, since there is no power-on reset, and for at least 5 ns at a time |
 | clk | in | CMOS, 200 MHz | sequencing clock; may stop while en is low |
 | band[1:0] | in | CMOS, static | tank band code; 00 is the highest frequency, 01 the default |
 | iref | in | 50 µA into the pin | bias reference |
