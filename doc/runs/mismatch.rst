@@ -6,13 +6,13 @@ once for each mismatch sample. Each sample is trimmed on its own, as a part woul
 lock_sens_mismatch and wake_lock_mismatch of runs/mismatch.toml judge every sample. Because --at sets the LO
 case of every row, signoff also judges the lock bench's rows of signoff/khor.toml on this one case.
 
-This file was written by runs/mismatch.tcl (``make mismatch``) at 2026-12-20 22:45 UTC from what signoff
+This file was written by runs/mismatch.tcl (``make mismatch``) at 2026-12-21 03:00 UTC from what signoff
 printed, with these commands. The views simulated, in signoff's words: Schematic of khor_band, khor_bias,
-khor_inbuf. The runs took 113.3 CPU minutes and 21.9 minutes of wall time.
+khor_inbuf. The runs took 45.5 CPU minutes and 16.8 minutes of wall time.
 
 ::
 
-    signoff sim runs/mismatch.toml lock --corner tt --samples 20 --at lo_ghz=4.8 --at lo_dbm=-10 -j 6
+    signoff sim runs/mismatch.toml lock --corner tt --samples 20 --at lo_ghz=4.8 --at lo_dbm=-10 -j 3
 
 Figures
 -------
@@ -36,19 +36,19 @@ lock bench:
    * - tt lo_dbm=-10.0 lo_ghz=4.8
      - 1
      - 1
-     - 872.01
-     - 1.3443
-     - 36.597
+     - 872.26
+     - 1.3447
+     - 36.806
      - 62.858
-     - 26.26
+     - 26.052
    * - tt lo_dbm=-10.0 lo_ghz=4.8 mismatch
      - 1
      - 1
-     - 845.42..910.61(sigma 16.3)
-     - 1.3301..1.3536(sigma 0.00698)
-     - 35.551..37.646(sigma 0.539)
+     - 850.13..898.97(sigma 14.3)
+     - 1.334..1.352(sigma 0.00451)
+     - 35.345..37.433(sigma 0.622)
      - 62.858
-     - 25.212..27.306(sigma 0.539)
+     - 25.424..27.512(sigma 0.622)
 
 Each sample, from its run folder (lock_ns is none where the sample did not lock):
 
@@ -63,103 +63,103 @@ Each sample, from its run folder (lock_ns is none where the sample did not lock)
    * - 1
      - 1
      - 1
-     - 36.1806
-     - 883.114
+     - 35.9714
+     - 876.106
    * - 2
      - 2
      - 1
-     - 37.646
-     - 845.421
+     - 37.2285
+     - 850.13
    * - 3
      - 3
      - 1
-     - 36.5982
-     - 856.479
+     - 35.9708
+     - 877.364
    * - 4
      - 4
      - 1
-     - 37.2245
-     - 884.298
+     - 37.2243
+     - 860.79
    * - 5
      - 5
      - 1
-     - 36.8061
-     - 882.076
+     - 36.5967
+     - 893.732
    * - 6
      - 6
      - 1
-     - 37.4323
-     - 879.403
+     - 37.2234
+     - 883.294
    * - 7
      - 7
      - 1
-     - 36.1775
-     - 886.905
+     - 35.3453
+     - 893.984
    * - 8
      - 8
      - 1
-     - 35.5511
-     - 857.857
+     - 35.97
+     - 870.057
    * - 9
      - 9
      - 1
-     - 36.1826
-     - 910.607
+     - 36.1825
+     - 890.227
    * - 10
      - 10
      - 1
-     - 36.5973
-     - 869.741
+     - 37.015
+     - 865.355
    * - 11
      - 11
      - 1
-     - 36.8065
-     - 880.344
+     - 37.0139
+     - 891.76
    * - 12
      - 12
      - 1
-     - 35.7616
-     - 884.695
+     - 35.7639
+     - 873.796
    * - 13
      - 13
      - 1
-     - 36.3886
-     - 889.821
+     - 36.8077
+     - 876.652
    * - 14
      - 14
      - 1
-     - 37.2259
-     - 849.194
+     - 36.1803
+     - 861.504
    * - 15
      - 15
      - 1
-     - 36.5963
-     - 862.039
+     - 37.0141
+     - 856.266
    * - 16
      - 16
      - 1
-     - 36.5974
-     - 881.018
+     - 36.8052
+     - 881.939
    * - 17
      - 17
      - 1
-     - 36.5994
-     - 875.756
+     - 37.4333
+     - 866.845
    * - 18
      - 18
      - 1
-     - 35.9702
-     - 851.147
+     - 35.5518
+     - 854.654
    * - 19
      - 19
      - 1
-     - 36.8052
-     - 886.189
+     - 36.8046
+     - 898.968
    * - 20
      - 20
      - 1
-     - 36.8052
-     - 876.491
+     - 36.3878
+     - 875.488
 
 Rows
 ----
@@ -178,19 +178,19 @@ Rows
      - 1 (at least 1) at tt lo_dbm=-10.0 lo_ghz=4.8
    * - swing
      - met on the schematic
-     - 872.012 mV (at least 300) at tt lo_dbm=-10.0 lo_ghz=4.8
+     - 872.261 mV (at least 300) at tt lo_dbm=-10.0 lo_ghz=4.8
    * - wake_lock
      - met on the schematic
-     - 36.5975 ns (at most 60) at tt lo_dbm=-10.0 lo_ghz=4.8
+     - 36.8057 ns (at most 60) at tt lo_dbm=-10.0 lo_ghz=4.8
    * - wake_ready
      - met on the schematic
-     - 26.26 ns (at least 0) at tt lo_dbm=-10.0 lo_ghz=4.8
+     - 26.0518 ns (at least 0) at tt lo_dbm=-10.0 lo_ghz=4.8
    * - out_cm
      - met on the schematic
-     - 1.34433 V (at least 1.2, at most 1.5) at tt lo_dbm=-10.0 lo_ghz=4.8
+     - 1.34471 V (at least 1.2, at most 1.5) at tt lo_dbm=-10.0 lo_ghz=4.8
    * - lock_sens_mismatch
      - met on the schematic
      - 1 (at least 1) at tt lo_dbm=-10.0 lo_ghz=4.8 sample 1; 20 values from 1 to 1
    * - wake_lock_mismatch
      - met on the schematic
-     - 37.646 ns (at most 60) at tt lo_dbm=-10.0 lo_ghz=4.8 sample 2; 20 values from 35.551 to 37.646
+     - 37.4333 ns (at most 60) at tt lo_dbm=-10.0 lo_ghz=4.8 sample 17; 20 values from 35.345 to 37.433
