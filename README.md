@@ -149,6 +149,7 @@ than below it.
 |---|---|
 | Leaf cells (xschem) | xschem/khor_core.sch, khor_band.sch, khor_inbuf.sch, khor_bias.sch |
 | Core layout (Magic Tcl) | layout/khor_core.tcl (`make layout`), doc/khor_core_layout.png (`make layout-picture`) |
+| Extracted core that the benches simulate (Magic Tcl) | layout/extract.tcl, run by `make layout`: build/pex/khor_core.spice, capacitance only, parallel fingers merged |
 | Parent and transformer model (SPICE) | spice/khor_analog.spice, spice/khor_xfmr.spice |
 | Sequencer (SystemVerilog) | rtl/khor_seq.sv |
 | Sequencer bench and reset test (Icarus) | tests/logic/, run by benches/logic.tcl (`make logic`) |
