@@ -5,8 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists layout layout-picture demo check test signoff pending edges crossings mismatch clean
-all: netlists rtl layout
+.PHONY: all deps netlists model layout layout-picture demo check test signoff pending edges crossings mismatch sensitivity clean
+all: netlists rtl layout model
 
 # Debian packages that the tests, the benches, the demo's plot and CI need
 PACKAGES := tcl tcllib make rsync gnuplot-nox patch
@@ -31,6 +31,13 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 include benches/rtl.mk
+
+# Verilog-A model of the core, compiled by OpenVAF for ngspice's pre_osdi
+model: build/model/khor_ilfd.osdi
+
+build/model/khor_ilfd.osdi: model/khor_ilfd.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -68,7 +75,7 @@ demo: deps all
 # Runs outside CI, each recorded in doc/runs. JOBS sets the cores; CORNERS, BENCHES and
 # SAMPLES narrow a run while trying it out, and the results file then shows the narrower command.
 JOBS ?= 4
-edges crossings mismatch: deps all
+edges crossings mismatch sensitivity: deps all
 	tclsh runs/$@.tcl -j $(JOBS)$(if $(CORNERS), --corners $(CORNERS))$(if $(BENCHES), --benches $(BENCHES))$(if $(SAMPLES), --samples $(SAMPLES))
 
 clean:

@@ -1,0 +1,500 @@
+# Block simulations, fit and lock runs of the Verilog-A model (model/khor_ilfd.va)
+
+source [file join [file dirname [file normalize [info script]]] khor_bench.tcl]
+
+namespace eval ::khor::model {
+    variable root $::khor::bench::root
+    variable osdi [file join $root build model khor_ilfd.osdi]
+
+    # model runs last as long as the transistor probes of the edge searches
+    variable probe_ns 90
+    variable free_ns 40.0
+    variable free_window_ns 15.0
+
+    # the injection gate's swing at 0 dBm, about the gain of the input stage times 0.45 V
+    variable gate_span 0.5
+}
+
+# The leaf cells joined as khor_analog joins them, every control on, at band CODE.
+# COILS is what sits on c1p, c1n, c2p, c2n and ct in place of the transformer.
+proc ::khor::model::leaf_deck {title code coils body control} {
+    variable root
+    return [string map [list @title $title @includes [::khor::bench::includes] @common [::khor::bench::common] \
+        @root $root @b0 [expr {$code & 1}] @b1 [expr {$code >> 1}] @coils $coils @body $body @control $control] {* @title
+@includes
+.include "@root/spice/khor_xfmr.spice"
+.param b0=@b0 b1=@b1
+@common
+
+* every control on
+vbias_en bias_en 0 {vdd}
+vfast_charge fast_charge 0 0
+vcore_en core_en 0 {vdd}
+vout_en out_en 0 {vdd}
+
+xbias avdd 0 iref bias_en fast_charge vbn vbp vinj vob vbr vcmi khor_bias
+xinbuf avdd 0 lo_p lo_n vcmi vbn inj_p inj_n khor_inbuf
+xcore avdd 0 vbp vinj vob vbr core_en out_en inj_p inj_n c1p c1n c2p c2n ct out_p out_n khor_core
+xband 0 band0 band1 c1p c1n c2p c2n khor_band
+@coils
+@body
+
+.control
+set num_threads=1
+@control
+.endc
+.end}]
+}
+
+# Numbers printed as "name = value" by ngspice
+proc ::khor::model::printed {output names} {
+    set values [dict create]
+    foreach name $names {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+            error "khor model: ngspice printed no number for $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc ::khor::model::columns {path count} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    set rows {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 * $count} {
+            error "khor model: $path has a line of [llength $words] fields"
+        }
+        set row {}
+        foreach {x y} $words {
+            if {![string is double -strict $y]} {
+                error "khor model: $path holds '$y'"
+            }
+            lappend row $y
+        }
+        lappend rows [linsert $row 0 [lindex $words 0]]
+    }
+    if {[llength $rows] < 2} {
+        error "khor model: $path holds no sweep"
+    }
+    return $rows
+}
+
+# Coils alone: L, k and series R from the open-circuit impedances, capacitance left out
+proc ::khor::model::coils {f0} {
+    variable root
+    set deck [string map [list @root $root @f $f0] {* coils alone, one copy driven on each coil
+.include "@root/spice/khor_xfmr.spice"
+xone a1p a1n 0 a2p a2n 0 0 khor_xfmr csub=1e-21 cturn=1e-21
+xtwo b1p b1n 0 b2p b2n 0 0 khor_xfmr csub=1e-21 cturn=1e-21
+ione a1n a1p dc 0 ac 1
+itwo b2n b2p dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 @f @f
+let w = 2 * pi * @f
+let z11 = v(a1p) - v(a1n)
+let z21 = v(a2p) - v(a2n)
+let z22 = v(b2p) - v(b2n)
+let l1 = imag(z11) / w
+let l2 = imag(z22) / w
+let r1 = real(z11)
+let r2 = real(z22)
+let k = imag(z21) / w / sqrt(l1 * l2)
+print l1 l2 r1 r2 k
+.endc
+.end}]
+    return [printed [::khor::bench::ngspice model_coils $deck] {l1 l2 r1 r2 k}]
+}
+
+# Tank admittance in the wanted mode at F0 (both coils driven alike), with the
+# transformer's own capacitance on a 1 H copy of it that is a short at DC. Then the
+# admittance of the injection branch (gate on vinj less gate off), the DC gate bias,
+# and the input stage from the LO pins to the injection gate over 4.0 to 5.6 GHz.
+proc ::khor::model::tank {code f0} {
+    set coils {xxfmr c1p c1n ct c2p c2n ct 0 khor_xfmr lcoil=1 q=1e12
+vac1 c1p c1n dc 0 ac 1
+vac2 c2p c2n dc 0 ac 1
+xload out_p out_n latch_vdd 0 cml_latch
+vlop src_p 0 dc 0 ac 0
+vlon src_n 0 dc 0 ac 0 180
+rlop src_p lo_p 50
+rlon src_n lo_n 50}
+    set body {* injection gate, free until the resistor is made small
+vgate gate_force 0 dc 0
+rgate gate_force xcore.inj_g 1e12}
+    set control [string map [list @f $f0] {op
+let vinj = v(xcore.inj_g)
+let tank_cm = v(ct)
+print vinj tank_cm
+set gate_bias = "$&vinj"
+ac lin 1 @f @f
+let y1_re = real(-i(vac1))
+let y1_im = imag(-i(vac1))
+let y2_re = real(-i(vac2))
+let y2_im = imag(-i(vac2))
+print y1_re y1_im y2_re y2_im
+alter rgate = 1m
+alter vgate dc = 0
+ac lin 1 @f @f
+let off_re = real(-i(vac1))
+let off_im = imag(-i(vac1))
+print off_re off_im
+alter vgate dc = $gate_bias
+ac lin 1 @f @f
+let on_re = real(-i(vac1))
+let on_im = imag(-i(vac1))
+print on_re on_im
+alter rgate = 1e12
+alter @vac1[acmag] = 0
+alter @vac2[acmag] = 0
+alter @vlop[acmag] = 0.5
+alter @vlon[acmag] = 0.5
+ac lin 17 4.0g 5.6g
+let pins = v(lo_p) - v(lo_n)
+let gain = mag(v(xcore.inj_g) / pins)
+let ratio = mag(pins)
+wrdata model_input.txt gain ratio}]
+    set output [::khor::bench::ngspice model_tank [leaf_deck "tank admittance and input stage" $code \
+        $coils $body $control]]
+    set values [printed $output {vinj tank_cm y1_re y1_im y2_re y2_im off_re off_im on_re on_im}]
+    dict set values yinj_re [expr {[dict get $values on_re] - [dict get $values off_re]}]
+    dict set values yinj_im [expr {[dict get $values on_im] - [dict get $values off_im]}]
+    dict set values input [columns [file join [::khor::bench::setting SIGNOFF_DIR] model_input.txt] 2]
+    return $values
+}
+
+# DC sweeps with the transformer taken out. Each coil is held at ct + v/2 and ct - v/2
+# with ct left to the tail, so the shared tail limits both pairs as it does in the
+# core. Then the injection device with its gate forced and +-5 mV across it.
+proc ::khor::model::sweeps {code} {
+    set coils {vsweep sweep 0 dc 0
+e1p f1p ct sweep 0 0.5
+e1n ct f1n sweep 0 0.5
+e2p f2p ct sweep 0 0.5
+e2n ct f2n sweep 0 0.5
+vm1p f1p c1p 0
+vm1n f1n c1n 0
+vm2p f2p c2p 0
+vm2n f2n c2n 0
+xload out_p out_n latch_vdd 0 cml_latch
+rlop lo_p 0 50
+rlon lo_n 0 50}
+    set body {* injection device held at its terminals
+vgate xcore.inj_g 0 dc 0.6
+vdrain xcore.inj_d 0 dc 5m
+vsource xcore.inj_s 0 dc -5m}
+    set control {dc vsweep -1.0 1.0 0.02
+let pair_a = (i(vm1p) - i(vm1n)) / 2
+let pair_b = (i(vm2p) - i(vm2n)) / 2
+wrdata model_pairs.txt pair_a pair_b
+dc vgate 0 1.8 0.02
+let channel = (i(vsource) - i(vdrain)) / 2 / 10m
+wrdata model_channel.txt channel}
+    ::khor::bench::ngspice model_sweeps [leaf_deck "pair and injection device sweeps" $code $coils $body $control]
+    set folder [::khor::bench::setting SIGNOFF_DIR]
+    return [dict create pairs [columns [file join $folder model_pairs.txt] 2] \
+        channel [columns [file join $folder model_channel.txt] 1]]
+}
+
+# i = -isat tanh(g0 v / isat): g0 from the slope within 40 mV of zero, then isat by
+# golden section on the squared error over the sweep
+proc ::khor::model::fit_pair {points} {
+    set num 0.0
+    set den 0.0
+    foreach {v i} $points {
+        if {abs($v) <= 0.041} {
+            set num [expr {$num + $v * $i}]
+            set den [expr {$den + $v * $v}]
+        }
+    }
+    if {$den == 0.0 || $num >= 0.0} {
+        error "khor model: the pair sweep shows no negative conductance"
+    }
+    set g0 [expr {-$num / $den}]
+    set error_of {{g0 points isat} {
+        set sum 0.0
+        foreach {v i} $points {
+            set sum [expr {$sum + ($i + $isat * tanh($g0 * $v / $isat)) ** 2}]
+        }
+        return $sum
+    }}
+    set low 1e-5
+    set high 0.05
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set step 0} {$step < 80} {incr step} {
+        set one [expr {$high - $ratio * ($high - $low)}]
+        set two [expr {$low + $ratio * ($high - $low)}]
+        if {[apply $error_of $g0 $points $one] < [apply $error_of $g0 $points $two]} {
+            set high $two
+        } else {
+            set low $one
+        }
+    }
+    return [list $g0 [expr {($low + $high) / 2.0}]]
+}
+
+# The channel's small-signal conductance, the slope of the model's forward current:
+# g = beta s ln(1 + exp(u)) / (1 + exp(-u)) with u = (vg - vt) / s, beta in closed form
+# for each vt and s on a grid, over the gate voltages that the LO reaches
+proc ::khor::model::fit_channel {points low high} {
+    set best {}
+    for {set s 0.01} {$s <= 0.1201} {set s [expr {$s + 0.005}]} {
+        for {set vt -0.2} {$vt <= 1.0} {set vt [expr {$vt + 0.005}]} {
+            set num 0.0
+            set den 0.0
+            set used {}
+            foreach {vg g} $points {
+                if {$vg < $low || $vg > $high} {
+                    continue
+                }
+                set u [expr {($vg - $vt) / $s}]
+                set shape [expr {$u > 40.0 ? $s * $u : $s * log(1.0 + exp($u)) / (1.0 + exp(-$u))}]
+                lappend used $g $shape
+                set num [expr {$num + $shape * $g}]
+                set den [expr {$den + $shape * $shape}]
+            }
+            set beta [expr {$num / $den}]
+            set sum 0.0
+            foreach {g shape} $used {
+                set sum [expr {$sum + ($g - $beta * $shape) ** 2}]
+            }
+            if {$best eq "" || $sum < [lindex $best 0]} {
+                set best [list $sum $beta $vt $s]
+            }
+        }
+    }
+    return [lrange $best 1 end]
+}
+
+# |A|^2 = A0^2 / (1 + (f / fp)^2), linear in f^2 for 1 / |A|^2
+proc ::khor::model::fit_input {rows} {
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    set ratios 0.0
+    foreach row $rows {
+        lassign $row f gain ratio
+        set x [expr {($f / 1e9) ** 2}]
+        set y [expr {1.0 / ($gain * $gain)}]
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+        set ratios [expr {$ratios + $ratio}]
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set offset [expr {($sy - $slope * $sx) / $n}]
+    if {$offset <= 0.0} {
+        error "khor model: the input stage gain fits no pole"
+    }
+    set gain [expr {1.0 / sqrt($offset)}]
+    # a gain that does not fall over the band takes a pole far above it
+    set fpole [expr {$slope > 0.0 ? 1e9 * sqrt($offset / $slope) : 1e12}]
+    set ratio [expr {$ratios / $n}]
+    set gterm [expr {(1.0 - $ratio) / (100.0 * $ratio)}]
+    return [list $gain $fpole $gterm]
+}
+
+# Every parameter at band CODE, whose free-running 2 f0 from the trim is TWICE_GHZ
+proc ::khor::model::fit {code twice_ghz} {
+    variable gate_span
+    set f0 [expr {$twice_ghz * 1e9 / 2.0}]
+    set w [expr {2.0 * acos(-1) * $f0}]
+
+    set coils [coils $f0]
+    set tank [tank $code $f0]
+    set sweeps [sweeps $code]
+
+    set pair_a {}
+    set pair_b {}
+    foreach row [dict get $sweeps pairs] {
+        lappend pair_a [lindex $row 0] [lindex $row 1]
+        lappend pair_b [lindex $row 0] [lindex $row 2]
+    }
+    lassign [fit_pair $pair_a] g0a isata
+    lassign [fit_pair $pair_b] g0b isatb
+
+    # the channel less its value with the gate at 0 V, which is the return resistors alone
+    set rows [dict get $sweeps channel]
+    set offset [lindex $rows 0 1]
+    set channel {}
+    foreach row $rows {
+        lappend channel [lindex $row 0] [expr {[lindex $row 1] - $offset}]
+    }
+    set vinj [dict get $tank vinj]
+    lassign [fit_channel $channel [expr {$vinj - $gate_span}] [expr {$vinj + $gate_span}]] beta vt slope
+
+    # injection branch: the channel in series with the coupling capacitance
+    set y_re [dict get $tank yinj_re]
+    set y_im [dict get $tank yinj_im]
+    set magnitude [expr {$y_re * $y_re + $y_im * $y_im}]
+    set z_re [expr {$y_re / $magnitude}]
+    set z_im [expr {-$y_im / $magnitude}]
+    if {$z_im >= 0.0} {
+        error "khor model: the injection branch shows no series capacitance"
+    }
+    set cc [expr {-1.0 / ($w * $z_im)}]
+
+    # each coil's capacitance and loss in the wanted mode, with the pair's own conductance
+    # and the injection branch taken out, since the model adds them back
+    set c1 [expr {([dict get $tank y1_im] - $y_im) / $w}]
+    set g1 [expr {[dict get $tank y1_re] + $g0a - $y_re}]
+    set c2 [expr {[dict get $tank y2_im] / $w}]
+    set g2 [expr {[dict get $tank y2_re] + $g0b}]
+
+    lassign [fit_input [dict get $tank input]] gain fpole gterm
+
+    set parameters [dict create l1 [dict get $coils l1] l2 [dict get $coils l2] k [dict get $coils k] \
+        r1 [dict get $coils r1] r2 [dict get $coils r2] c1 $c1 c2 $c2 g1 $g1 g2 $g2 \
+        g0a $g0a isata $isata g0b $g0b isatb $isatb cc $cc beta $beta vt $vt slope $slope vinj $vinj \
+        gterm $gterm gain $gain fpole $fpole]
+
+    # The core's 2 f0 in oscillation is lower than the small-signal tank gives, from the
+    # devices' large-signal capacitance, so both tank capacitances are scaled until the
+    # model's free-running 2 f0 is the trim's.
+    set scale 1.0
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set model_ghz [free $parameters]
+        set step [expr {($model_ghz / $twice_ghz) ** 2}]
+        set scale [expr {$scale * $step}]
+        dict set parameters c1 [expr {[dict get $parameters c1] * $step}]
+        dict set parameters c2 [expr {[dict get $parameters c2] * $step}]
+        if {abs($step - 1.0) < 2e-4} {
+            break
+        }
+    }
+    dict set parameters capacitance_scale $scale
+    dict set parameters small_signal_twice_ghz [expr {$twice_ghz * sqrt($scale)}]
+    return $parameters
+}
+
+# the model card for the parameters (the two figures kept only for the report are left out)
+proc ::khor::model::card {parameters} {
+    set words {}
+    dict for {name value} $parameters {
+        if {$name ni {capacitance_scale small_signal_twice_ghz}} {
+            lappend words "$name=[format %.6g $value]"
+        }
+    }
+    return ".model ilfd khor_ilfd [join $words { }]"
+}
+
+proc ::khor::model::deck {parameters title source control} {
+    variable root
+    variable osdi
+    if {![file isfile $osdi]} {
+        error "khor model: $osdi is not built; run make model"
+    }
+    return [string map [list @title $title @root $root @card [card $parameters] @source $source @osdi $osdi \
+        @control $control] {* @title
+.include "@root/benches/parts.spice"
+@card
+@source
+nmodel lo_p lo_n c1p 0 c2p 0 ilfd
+ikick 0 c1p pulse(0 1m 0.2n 20p 20p 200p 1)
+.control
+pre_osdi @osdi
+set num_threads=1
+@control
+.endc
+.end}]
+}
+
+# the model's free-running 2 f0 in GHz, LO off
+proc ::khor::model::free {parameters} {
+    variable free_ns
+    variable free_window_ns
+    set control "tran 2p ${free_ns}n 0 5p\nwrdata model_free.txt v(c2p)"
+    ::khor::bench::ngspice model_free [deck $parameters "model free-running" {rlop lo_p 0 50
+rlon lo_n 0 50} $control]
+    set record [khor::lock::read_wave [file join [::khor::bench::setting SIGNOFF_DIR] model_free.txt] {out}]
+    set edges {}
+    foreach edge [khor::lock::crossings [dict get $record time] [dict get $record out] 0.05] {
+        if {$edge > ($free_ns - $free_window_ns) * 1e-9} {
+            lappend edges $edge
+        }
+    }
+    if {[llength $edges] < 5} {
+        error "khor model: the model does not oscillate free"
+    }
+    return [expr {2e-9 * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# Locked or not, the model with the LO at LO_GHZ and LO_DBM
+proc ::khor::model::locks {parameters lo_dbm lo_ghz} {
+    variable probe_ns
+    set name [format "model_%.5f_%.3f" $lo_ghz $lo_dbm]
+    set control "tran 2p ${probe_ns}n 0 5p\nwrdata $name.txt v(lo_p)-v(lo_n) v(c2p)"
+    ::khor::bench::ngspice $name [deck $parameters "model lock probe" \
+        "xlo lo_p lo_n lo_source lo_ghz=$lo_ghz lo_dbm=$lo_dbm" $control]
+    set path [file join [::khor::bench::setting SIGNOFF_DIR] $name.txt]
+    set record [khor::lock::read_wave $path {lo out}]
+    file delete $path
+    set result [khor::lock::judge [dict get $record time] [dict get $record lo] [dict get $record out]]
+    return [dict get $result locked]
+}
+
+# Both 0 dBm edges of the model, each bisected to RESOLUTION (a share of frequency)
+# from CENTRE out to 4.0 and 5.6 GHz
+proc ::khor::model::edges {parameters centre {resolution 0.001}} {
+    if {![locks $parameters 0 $centre]} {
+        error "khor model: the model does not lock at $centre GHz, 0 dBm"
+    }
+    set result {}
+    foreach outer {4.0 5.6} {
+        set inside $centre
+        while {abs($outer - $inside) > $resolution * $inside} {
+            set middle [expr {($inside + $outer) / 2.0}]
+            if {[locks $parameters 0 $middle]} {
+                set inside $middle
+            } else {
+                set outer $middle
+            }
+        }
+        lappend result [expr {($inside + $outer) / 2.0}]
+    }
+    return $result
+}
+
+# Least LO power in dBm that locks the model at LO_GHZ, bisected to 0.25 dB
+# between -40 and +5 dBm
+proc ::khor::model::sensitivity {parameters lo_ghz {low -40.0} {high 5.0} {resolution 0.25}} {
+    if {![locks $parameters $high $lo_ghz]} {
+        return {}
+    }
+    if {[locks $parameters $low $lo_ghz]} {
+        return $low
+    }
+    while {$high - $low > $resolution} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[locks $parameters $middle $lo_ghz]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}
+
+# each parameter as a figure, in the units a designer reads it in
+proc ::khor::model::report {parameters} {
+    set units {l1 {nh 1e9} l2 {nh 1e9} k {"" 1} r1 {ohm 1} r2 {ohm 1} c1 {ff 1e15} c2 {ff 1e15} g1 {ms 1e3}
+        g2 {ms 1e3} g0a {ms 1e3} isata {ma 1e3} g0b {ms 1e3} isatb {ma 1e3} cc {ff 1e15} beta {ms_per_v 1e3}
+        vt {v 1} slope {mv 1e3} vinj {v 1} gterm {ms 1e3} gain {"" 1} fpole {ghz 1e-9}
+        capacitance_scale {"" 1} small_signal_twice_ghz {"" 1}}
+    dict for {name value} $parameters {
+        lassign [dict get $units $name] unit factor
+        set label [expr {$unit eq "" ? "fit_$name" : "fit_${name}_$unit"}]
+        puts [format "%s = %.5g" $label [expr {$value * $factor}]]
+    }
+}
