@@ -160,19 +160,21 @@ ac lin 17 4.0g 5.6g
 let pins = v(lo_p) - v(lo_n)
 let gain = mag(v(xcore.inj_g) / pins)
 let ratio = mag(pins)
-wrdata model_input.txt gain ratio}]
+let stage = mag(v(inj_p) / pins)
+wrdata model_input.txt gain ratio stage}]
     set output [::khor::bench::ngspice model_tank [leaf_deck "tank admittance and input stage" $code \
         $coils $body $control]]
     set values [printed $output {vinj tank_cm y1_re y1_im y2_re y2_im off_re off_im on_re on_im}]
     dict set values yinj_re [expr {[dict get $values on_re] - [dict get $values off_re]}]
     dict set values yinj_im [expr {[dict get $values on_im] - [dict get $values off_im]}]
-    dict set values input [columns [file join [::khor::bench::setting SIGNOFF_DIR] model_input.txt] 2]
+    dict set values input [columns [file join [::khor::bench::setting SIGNOFF_DIR] model_input.txt] 3]
     return $values
 }
 
 # DC sweeps with the transformer taken out. Each coil is held at ct + v/2 and ct - v/2
 # with ct left to the tail, so the shared tail limits both pairs as it does in the
-# core. Then the injection device with its gate forced and +-5 mV across it.
+# core. Then the injection device with its gate forced and +-5 mV across it, and the
+# input pair with its gates at vcmi + v/2 and vcmi - v/2.
 proc ::khor::model::sweeps {code} {
     set coils {vsweep sweep 0 dc 0
 e1p f1p ct sweep 0 0.5
@@ -189,23 +191,30 @@ rlon lo_n 0 50}
     set body {* injection device held at its terminals
 vgate xcore.inj_g 0 dc 0.6
 vdrain xcore.inj_d 0 dc 5m
-vsource xcore.inj_s 0 dc -5m}
+vsource xcore.inj_s 0 dc -5m
+* input pair gates about vcmi, which the two gate resistors load equally and oppositely
+vinput input 0 dc 0
+bgate_p xinbuf.g_p 0 v = v(vcmi) + v(input) / 2
+bgate_n xinbuf.g_n 0 v = v(vcmi) - v(input) / 2}
     set control {dc vsweep -1.0 1.0 0.02
 let pair_a = (i(vm1p) - i(vm1n)) / 2
 let pair_b = (i(vm2p) - i(vm2n)) / 2
 wrdata model_pairs.txt pair_a pair_b
 dc vgate 0 1.8 0.02
 let channel = (i(vsource) - i(vdrain)) / 2 / 10m
-wrdata model_channel.txt channel}
+wrdata model_channel.txt channel
+dc vinput -1.0 1.0 0.02
+let stage = v(inj_p)
+wrdata model_stage.txt stage}
     ::khor::bench::ngspice model_sweeps [leaf_deck "pair and injection device sweeps" $code $coils $body $control]
     set folder [::khor::bench::setting SIGNOFF_DIR]
     return [dict create pairs [columns [file join $folder model_pairs.txt] 2] \
-        channel [columns [file join $folder model_channel.txt] 1]]
+        channel [columns [file join $folder model_channel.txt] 1] stage [columns [file join $folder model_stage.txt] 1]]
 }
 
 # i = -isat tanh(g0 v / isat): g0 from the slope within 40 mV of zero, then isat by
-# golden section on the squared error over the sweep
-proc ::khor::model::fit_pair {points} {
+# golden section on the squared error over the sweep, between LOW and HIGH
+proc ::khor::model::fit_pair {points {low 1e-5} {high 0.05}} {
     set num 0.0
     set den 0.0
     foreach {v i} $points {
@@ -215,7 +224,7 @@ proc ::khor::model::fit_pair {points} {
         }
     }
     if {$den == 0.0 || $num >= 0.0} {
-        error "khor model: the pair sweep shows no negative conductance"
+        error "khor model: the sweep shows no falling slope at zero"
     }
     set g0 [expr {-$num / $den}]
     set error_of {{g0 points isat} {
@@ -225,8 +234,6 @@ proc ::khor::model::fit_pair {points} {
         }
         return $sum
     }}
-    set low 1e-5
-    set high 0.05
     set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
     for {set step 0} {$step < 80} {incr step} {
         set one [expr {$high - $ratio * ($high - $low)}]
@@ -281,8 +288,10 @@ proc ::khor::model::fit_input {rows} {
     set sxx 0.0
     set sxy 0.0
     set ratios 0.0
+    set shares 0.0
     foreach row $rows {
-        lassign $row f gain ratio
+        lassign $row f gain ratio stage
+        set shares [expr {$shares + $gain / $stage}]
         set x [expr {($f / 1e9) ** 2}]
         set y [expr {1.0 / ($gain * $gain)}]
         incr n
@@ -302,7 +311,7 @@ proc ::khor::model::fit_input {rows} {
     set fpole [expr {$slope > 0.0 ? 1e9 * sqrt($offset / $slope) : 1e12}]
     set ratio [expr {$ratios / $n}]
     set gterm [expr {(1.0 - $ratio) / (100.0 * $ratio)}]
-    return [list $gain $fpole $gterm]
+    return [list $gain $fpole $gterm [expr {$shares / $n}]]
 }
 
 # Every parameter at band CODE, whose free-running 2 f0 from the trim is TWICE_GHZ
@@ -352,12 +361,22 @@ proc ::khor::model::fit {code twice_ghz} {
     set c2 [expr {[dict get $tank y2_im] / $w}]
     set g2 [expr {[dict get $tank y2_re] + $g0b}]
 
-    lassign [fit_input [dict get $tank input]] gain fpole gterm
+    # The input pair's output, inj_p, limits as its tail switches over. Its DC limit is
+    # carried to the gate by the share of inj_p that reaches the gate at 4.0 to 5.6 GHz.
+    lassign [fit_input [dict get $tank input]] gain fpole gterm share
+    set rows [dict get $sweeps stage]
+    set middle [lindex $rows [expr {[llength $rows] / 2}] 1]
+    set stage {}
+    foreach row $rows {
+        lappend stage [lindex $row 0] [expr {[lindex $row 1] - $middle}]
+    }
+    lassign [fit_pair $stage 0.01 5.0] - limit
+    set vlim [expr {$limit * $share}]
 
     set parameters [dict create l1 [dict get $coils l1] l2 [dict get $coils l2] k [dict get $coils k] \
         r1 [dict get $coils r1] r2 [dict get $coils r2] c1 $c1 c2 $c2 g1 $g1 g2 $g2 \
         g0a $g0a isata $isata g0b $g0b isatb $isatb cc $cc beta $beta vt $vt slope $slope vinj $vinj \
-        gterm $gterm gain $gain fpole $fpole]
+        gterm $gterm gain $gain fpole $fpole vlim $vlim]
 
     # The core's 2 f0 in oscillation is lower than the small-signal tank gives, from the
     # devices' large-signal capacitance, so both tank capacitances are scaled until the
@@ -490,7 +509,7 @@ proc ::khor::model::sensitivity {parameters lo_ghz {low -40.0} {high 5.0} {resol
 proc ::khor::model::report {parameters} {
     set units {l1 {nh 1e9} l2 {nh 1e9} k {"" 1} r1 {ohm 1} r2 {ohm 1} c1 {ff 1e15} c2 {ff 1e15} g1 {ms 1e3}
         g2 {ms 1e3} g0a {ms 1e3} isata {ma 1e3} g0b {ms 1e3} isatb {ma 1e3} cc {ff 1e15} beta {ms_per_v 1e3}
-        vt {v 1} slope {mv 1e3} vinj {v 1} gterm {ms 1e3} gain {"" 1} fpole {ghz 1e-9}
+        vt {v 1} slope {mv 1e3} vinj {v 1} gterm {ms 1e3} gain {"" 1} fpole {ghz 1e-9} vlim {v 1}
         capacitance_scale {"" 1} small_signal_twice_ghz {"" 1}}
     dict for {name value} $parameters {
         lassign [dict get $units $name] unit factor

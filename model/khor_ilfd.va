@@ -39,10 +39,12 @@ module khor_ilfd(lo_p, lo_n, c1p, c1n, c2p, c2n);
     parameter real slope = 0.05 from (0:inf);
     parameter real vinj = 0.6;
 
-    // input stage: termination, then gain with one pole from the pins to the injection gate
+    // input stage: termination, then gain with one pole from the pins to the injection gate, limited
+    // to vlim at the gate as the input pair's tail current switches over
     parameter real gterm = 10m from [0:inf);
     parameter real gain = 1.0;
     parameter real fpole = 10e9 from (0:inf);
+    parameter real vlim = 1.0 from (0:inf);
 
     real mutual, v1, v2, vx, vg;
 
@@ -82,7 +84,7 @@ module khor_ilfd(lo_p, lo_n, c1p, c1n, c2p, c2n);
 
         // input stage
         I(lo_p, lo_n) <+ gterm * V(lo_p, lo_n);
-        I(gate) <+ 1m * (V(gate) - gain * V(lo_p, lo_n) + ddt(V(gate)) / (`M_TWO_PI * fpole));
+        I(gate) <+ 1m * (V(gate) - vlim * tanh(gain * V(lo_p, lo_n) / vlim) + ddt(V(gate)) / (`M_TWO_PI * fpole));
 
         // injection mixing: the device's conductance at its gate voltage, times the voltage across it
         vg = vinj + V(gate);
