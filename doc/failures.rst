@@ -132,3 +132,25 @@ Injection overdrive unreadable on the extracted core
    was simulated from its layout, signoff renumbered the extracted devices and the row gave no value at any
    corner (``make crossings``). The bench now holds a one-finger monitor of the same lvt device at MI's node
    voltages and reads the overdrive from it: 134 mV at ss_cold on the schematic and on the extracted core alike.
+
+Model's upper lock edge 4.8% high
+   The first model took the injection device as a plain conductance g(vg) times the voltage across it, with
+   g(vg) fitted over the whole 0 to 1.8 V gate sweep. Its 0 dBm edges at tt were 4.391 and 5.479 GHz against
+   the transistors' 4.305 and 5.228 GHz (``make edges``), 2.0% and 4.8% off. With the coil-1 swing across it,
+   the real channel pinches off on the side whose terminal rises toward the gate, so its current is far
+   from linear in that voltage. The channel is now a forward less a reverse current, each a function of the
+   gate-to-terminal voltage, fitted over the gate voltages that the LO reaches (vinj +- 0.5 V). The edges
+   became 4.306 and 5.329 GHz (model bench at tt, extracted core): 1.65% off the transistors' upper edge.
+
+Model's input stage never limited
+   The input stage was a linear gain with one pole, but at 0 dBm the input pair's tail switches over
+   completely, and inj_p stops about 0.5 V either side of its bias. The gain is now limited as a tanh whose
+   limit comes from a DC sweep of the pair's gates. The upper edge came down from 5.329 to 5.293 GHz and the
+   lower edge rose from 4.306 to 4.324 GHz at tt, within 1% of the transistors' 4.290 and 5.243 GHz.
+
+Sensitivity at 4.8 GHz did not see a low vinj
+   The circuit fault was first aimed at the model's sensitivity at 4.8 GHz. With the vinj replica's feed at a
+   quarter or a tenth of its current, the model fitted from the patched bias still locked at 4.8 GHz below
+   -10 dBm at every corner (-25.1 dBm at tt for a quarter), since the trim recentres 2 f0 and a lower vinj
+   leaves the tank less loaded. The same slip narrows the 0 dBm lock range, so the fault now fails the model's
+   band row, model_band_high.
