@@ -146,7 +146,8 @@ Model's input stage never limited
    The input stage was a linear gain with one pole, but at 0 dBm the input pair's tail switches over
    completely, and inj_p stops about 0.5 V either side of its bias. The gain is now limited as a tanh whose
    limit comes from a DC sweep of the pair's gates. The upper edge came down from 5.329 to 5.293 GHz and the
-   lower edge rose from 4.306 to 4.324 GHz at tt, within 1% of the transistors' 4.290 and 5.243 GHz.
+   lower edge rose from 4.306 to 4.324 GHz at tt, 1.27% and 0.50% off the transistors' 5.227 and 4.302 GHz
+   (model bench at tt, extracted core).
 
 Sensitivity at 4.8 GHz did not see a low vinj
    The circuit fault was first aimed at the model's sensitivity at 4.8 GHz. With the vinj replica's feed at a

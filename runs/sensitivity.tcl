@@ -66,7 +66,10 @@ set script [join [list \
     "set style line 2 linecolor rgb '#2ca02c' pointtype 9" \
     "set style line 3 linecolor rgb '#d62728' pointtype 11" \
     "plot [join $plot {, }]"] \n]
-exec gnuplot << $script
+# gnuplot crashes when HOME is empty, so it gets a settings folder under build/ as the demo's does
+set home [file join $record::root build home]
+file mkdir $home
+exec env HOME=$home gnuplot << $script
 
 set about "The model is fitted after band trim at each corner from the block simulations of the model bench, and\
 the least LO power that locks it is bisected to 0.25 dB between -40 and +5 dBm at each 100 MHz step from 4.0 to\

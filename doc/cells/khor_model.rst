@@ -126,3 +126,154 @@ The circuit fault tests/faults/vinj_feed_size.patch draws MPF0 in khor_bias, the
 replica, 4 um wide where 40 um was meant. Its two [[fault]] entries catch it in the injop bench (inj_overdrive)
 and in the model fitted from the patched bias (model_band_high). The same slip does not move model_sens the
 wrong way, since the trim recentres 2 f0 and a lower vinj loads the tank less (doc/failures.rst).
+
+Results at tt
+-------------
+
+``signoff sim signoff/khor.toml model --corner tt -j 1`` (the core extracted, the other cells from their
+schematics) trimmed to code 01, where the transistors' free-running 2 f0 is 4.6686 GHz, and fitted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - Parameter
+     - tt
+   * - l1, l2
+     - 6.000 nH
+     - cc
+     - 702.4 fF
+   * - k
+     - 0.750
+     - beta
+     - 34.26 mS/V
+   * - r1, r2
+     - 9.048 Ohm
+     - vt
+     - 0.615 V
+   * - c1
+     - 375.4 fF
+     - slope
+     - 60 mV
+   * - c2
+     - 353.0 fF
+     - vinj
+     - 0.7886 V
+   * - g1
+     - 0.153 mS
+     - gterm
+     - 10.67 mS (94 Ohm)
+   * - g2
+     - 0.025 mS
+     - gain
+     - 1.159
+   * - g0a, g0b
+     - 4.690 mS
+     - fpole
+     - 7.77 GHz
+   * - isata, isatb
+     - 0.941 mA
+     - vlim
+     - 0.461 V
+   * - capacitance scale
+     - 0.9506
+     - small-signal 2 f0
+     - 4.5517 GHz
+
+The pair's current limit, 0.94 mA, is a quarter of the 4 mA tail, as it should be with two pairs sharing it.
+The injection branch takes 4.1 mS of real admittance from coil 1 at 2.33 GHz, almost as much as pair A gives,
+so coil 1 on its own is barely above its loss and coil 2 carries most of the gain. The model's lock edges at
+0 dBm against the transistors' (the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+     - Error
+   * - Lower edge at 0 dBm (GHz)
+     - 4.3237
+     - 4.3021 (between 4.2805 and 4.3237)
+     - 0.50%
+   * - Upper edge at 0 dBm (GHz)
+     - 5.2929
+     - 5.2267 (between 5.2135 and 5.2399)
+     - 1.27%
+   * - edge_error_pct (model_agreement, at most 3%)
+     - 
+     - 
+     - 1.266, met
+   * - Least power that locks at 4.8 GHz (model_sensitivity, stretch, at most -15 dBm)
+     - -19.08 dBm
+     - 
+     - met
+
+The transistor edges agree with ``make edges`` (4.305 and 5.228 GHz to 40 MHz, doc/runs/edges.rst). The run took
+1473 s of CPU (user and system of signoff and every ngspice under it, from ``/usr/bin/time -v``) and 13.8 minutes
+of wall time, of which the trim was about 3.5 minutes and eight transistor probes the rest. The first cut of
+the search started 2% either side of each model edge and bisected to a bracket of 0.5% of frequency. It needed
+twelve probes and took 1941 s of CPU and 17.5 minutes of wall time, so it now starts 1% either side and stops
+at a 1% bracket. The run is still over the 10 minutes of wall time that we aimed at, because the trim alone
+takes about a third of it and each edge needs two probes in turn after its first pair.
+
+Every corner
+------------
+
+``signoff sim signoff/khor.toml modelfit --corner tt,ss_cold,ff_hot -j 3`` fits the model at each corner and
+judges the three rows of its own. It took 702 s of CPU and 5.0 minutes of wall time for the three corners, most
+of it in the trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model fitted on the extracted core)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trim code, 2 f0 (GHz)
+     - 01, 4.6686
+     - 00, 4.7034
+     - 10, 4.6570
+   * - vinj (V)
+     - 0.789
+     - 0.859
+     - 0.708
+   * - cc (fF)
+     - 702
+     - 799
+     - 610
+   * - c1, c2 (fF)
+     - 375, 353
+     - 360, 337
+     - 390, 368
+   * - g0, isat of each pair (mS, mA)
+     - 4.69, 0.941
+     - 4.97, 0.831
+     - 4.16, 1.00
+   * - gain, vlim (V)
+     - 1.159, 0.461
+     - 1.427, 0.468
+     - 0.909, 0.425
+   * - Capacitance scale
+     - 0.951
+     - 0.924
+     - 0.991
+   * - sens_4g8_dbm (model_sens, at most -10)
+     - -19.08
+     - -26.46
+     - -13.46
+   * - Edges at 0 dBm (GHz; model_band_low at most 4.5, model_band_high at least 5.0)
+     - 4.3237 to 5.2929
+     - 4.3530 to 5.5021
+     - 4.3530 to 5.1103
+   * - Transistor edges at 0 dBm from ``make edges`` (GHz, to 40 MHz)
+     - 4.305 to 5.228
+     - 4.258 to 5.361
+     - 4.375 to 5.095
+
+All three rows are met at every corner. The model is only compared with the transistors at tt, as the
+specification asks. At ss_cold its upper edge lies 2.6% above the one that ``make edges`` found and its lower edge
+2.2% above, so the model is a little less faithful there. The same rows on the patched copy are in the next
+section.

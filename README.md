@@ -49,8 +49,10 @@ under the band centre (doc/design_review.rst).
 
 At tt, ss_cold and ff_hot every row of the specification that has a bench is met, the lock rows on the
 extracted core, and `signoff run` ends SIGNOFF OPEN (Results). What stays open is on signoff/pending: the
-Verilog-A model, the sequencer's own bench and OpenROAD flow, the second circuit fault and the logic fault, the
-datasheet, and the coil capacitance at the kit's capacitance corners. The lock range at 0 dBm misses the 22%
+sequencer's own bench and OpenROAD flow, the logic fault, the datasheet, and the coil capacitance at the kit's
+capacitance corners. The Verilog-A model of the core, fitted at each corner from block simulations, has its
+benches and the second circuit fault, and meets model_agreement at tt in `signoff sim`, but has not yet been
+through a whole sign-off run (doc/cells/khor_model.rst). The lock range at 0 dBm misses the 22%
 stretch figure: 19.4% at tt, and 15.2% at ff_hot, where it is narrowest (doc/runs/edges.rst).
 
 ### Ports
@@ -94,12 +96,13 @@ with only the model, logic and flow rows failing, each on signoff/pending.
 | core_start: tank peak 100 ns after release | at least 200 mV | 364 mV | ss_cold | extracted core | startup |
 | bias_start: within 2% of settled | at most 20 ns | 17.8 ns | ff_hot | extracted core | biasstart |
 | lock_range (stretch) | at least 22% | 19.4% (4.305 to 5.228 GHz) | tt | extracted core | edges |
-| model_agreement, model_sensitivity (stretch) | 3%, -15 dBm | not built | | model | |
+| model_agreement, model_sensitivity (stretch) | at most 3%, -15 dBm | 1.27%, -19.08 dBm (from `signoff sim`, not this run) | tt | model against the extracted core | model |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | |
 | inj_overdrive (the project's own, R1) | at least 100 mV | 134 mV | ss_cold | extracted core | injop |
 | lo_dc (the project's own, LO pins at 0 V and avdd) | at most 1 µA | 3e-11 µA, numerically zero | ff_hot | extracted core | lodc |
 | out_cm (the project's own, T2) | 1.2 to 1.5 V | 1.292 to 1.410 V | ss_cold and ff_hot | extracted core | lock |
 | inpair_vdg (the project's own, T3) | at most 1.95 V | 0.210 V | ss_cold | extracted core | powerdown |
+| model_sens, model_band_low, model_band_high (the project's own, from `signoff sim`, not this run) | -10 dBm, 4.5 GHz, 5.0 GHz | -13.46 dBm, 4.353 GHz, 5.110 GHz | ff_hot, ss_cold and ff_hot, ff_hot | model fitted on the extracted core | modelfit |
 
 The same run's `signoff run signoff/khor_core.toml` ended SIGNOFF PASS: DRC (Magic and KLayout), LVS
 (Netgen), extraction, the row drawn_start (tank peak 100 ns after release, core alone, at least 200 mV: 369 mV
@@ -138,26 +141,28 @@ than below it.
 | Leaf cells (xschem) | xschem/khor_core.sch, khor_band.sch, khor_inbuf.sch, khor_bias.sch |
 | Core layout (Magic Tcl) | layout/khor_core.tcl (`make layout`), doc/khor_core_layout.png (`make layout-picture`) |
 | Parent and transformer model (SPICE) | spice/khor_analog.spice, spice/khor_xfmr.spice |
+| Verilog-A model of the core (OpenVAF, `make model`) | model/khor_ilfd.va; its fit and lock runs in benches/khor_model.tcl, benches model.tcl and modelfit.tcl |
 | Sequencer (SystemVerilog) | rtl/khor_seq.sv |
 | Whole circuit with the sequencer in d_cosim | benches/khor_whole.spice |
-| Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl (Tcl commands), benches/parts.spice |
+| Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl, model.tcl, modelfit.tcl (Tcl commands), benches/parts.spice |
 | Lock measurement (Tcl package) | tcl/khor_lock/, tests in tests/lock.test |
 | Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/khor_core.toml (the drawn core alone), signoff/pending |
-| Planted faults (deliberate bugs, each applied to a copy by signoff) | tests/faults/ref_switch_phase.patch (circuit, caught by powerdown), tests/faults/pair_gate_on_own_drain.patch (layout, caught by LVS) |
+| Planted faults (deliberate bugs, each applied to a copy by signoff) | tests/faults/ref_switch_phase.patch (circuit, caught by powerdown), tests/faults/vinj_feed_size.patch (circuit, caught by inj_overdrive and by the model's model_band_high), tests/faults/pair_gate_on_own_drain.patch (layout, caught by LVS) |
 | Cell notes | doc/cells/ |
 | Design review and failures | doc/design_review.rst, doc/failures.rst |
-| Runs outside CI (Tcl) and their results | runs/edges.tcl, crossings.tcl, mismatch.tcl with runs/crossings.toml and runs/mismatch.toml; doc/runs/ |
+| Runs outside CI (Tcl) and their results | runs/edges.tcl, crossings.tcl, mismatch.tcl, sensitivity.tcl with runs/crossings.toml, runs/mismatch.toml and runs/sensitivity.toml; doc/runs/, doc/sensitivity.png |
 
 ## Getting started
 
-The project needs the tools of this machine's chip image on PATH (ngspice 45, xschem, Icarus Verilog, Magic,
-Netgen, tclsh) with SKY130 under `$PDK_ROOT`, and the sign-off command `signoff`. The Debian packages that the
+The project needs the tools of this machine's chip image on PATH (ngspice 45, OpenVAF, xschem, Icarus Verilog,
+Magic, Netgen, tclsh) with SKY130 under `$PDK_ROOT`, and the sign-off command `signoff`. The Debian packages that the
 tests, the demo's plot and CI use (tcl, tcllib, make, rsync, gnuplot-nox, patch) are listed once, in the
 Makefile's `deps` target. `make demo` and `make check` run it first, and it installs with apt-get whatever is
 missing, which needs root only on a machine that lacks a package.
 
 ```
 make layout  # draws khor_core in Magic: build/layout/khor_core.mag and .gds
+make model   # compiles the Verilog-A model with OpenVAF: build/model/khor_ilfd.osdi
 make demo    # whole-circuit wake-up at typical, 4.8 GHz at 0 dBm: lock time, ready time, swing, build/demo_wakeup.png
 make check   # lock measurement tests, signoff run on every configuration, then signoff/pending
 ```
@@ -167,17 +172,18 @@ through `signoff sim` (about 6 CPU minutes, since the core is simulated from its
 output, en and ready. `make check` runs tests/all.tcl and then `signoff run` on each configuration in signoff/,
 which is what CI runs, and takes far longer.
 
-Three longer runs are kept out of CI and recorded in doc/runs, each file saying which command made it. They
+Four longer runs are kept out of CI and recorded in doc/runs, each file saying which command made it. They
 take JOBS cores (default 4), for example `make crossings JOBS=2`.
 
 ```
 make edges       # both lock edges at 0 dBm after trim, at tt, ss_cold and ff_hot
 make crossings   # startup, biasstart, powerdown, injop and one lock case at each crossing in runs/crossings.toml
 make mismatch    # lock at 4.8 GHz and -10 dBm over 20 mismatch samples at tt
+make sensitivity # least LO power to lock from 4.0 to 5.6 GHz on the model at three corners, a few transistor points
 ```
 
-The crossings are extra corners in runs/crossings.toml, and the mismatch rows are in runs/mismatch.toml. Both
-files include signoff/khor.toml and sit outside signoff/, so `make check` never runs them. Like the sign-off
+The crossings are extra corners in runs/crossings.toml, the mismatch rows are in runs/mismatch.toml, and the
+sensitivity benches are in runs/sensitivity.toml. These files include signoff/khor.toml and sit outside signoff/, so `make check` never runs them. Like the sign-off
 run, they simulate khor_core from its extracted layout. signoff names in each record only the cells that it
 simulated from their schematics.
 
