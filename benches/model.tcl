@@ -34,7 +34,8 @@ if {$sensitivity eq ""} {
 puts [format "sens_4g8_dbm = %.2f" $sensitivity]
 
 # Each edge keeps a bracket, inside (locked) and outside (not locked). A bracket that
-# does not hold a transition is widened outward, or inward, by its own width.
+# does not hold a transition moves inward or outward by the resolution, so a model
+# edge that is off by a little more than the bracket costs one probe more.
 proc start_edge {model sign} {
     global bracket
     return [dict create model $model sign $sign \
@@ -58,17 +59,18 @@ proc wanted {edge} {
     }
     set inside [dict get $edge inside]
     set outside [dict get $edge outside]
-    if {abs($outside - $inside) <= $resolution * [dict get $edge model] * 1.0001} {
+    if {abs($outside - $inside) <= $resolution * [dict get $edge model] * 1.001} {
         return {}
     }
     return [list [format %.4f [expr {($inside + $outside) / 2.0}]]]
 }
 
 proc settle {edge ghz locked} {
+    global resolution
     dict set edge known $ghz $locked
     set inside [dict get $edge inside]
     set outside [dict get $edge outside]
-    set width [expr {abs($outside - $inside)}]
+    set width [expr {$resolution * [dict get $edge model]}]
     set sign [dict get $edge sign]
     if {$ghz == [format %.4f $inside] && !$locked} {
         # not locked even inside: the edge lies further in

@@ -110,9 +110,9 @@ Benches
 
 Every lock, of the model or of the transistors, is judged by the lock measurement (tcl/khor_lock) on a 90 ns
 run, with the model's coil-2 voltage as its output. The transistor search starts with one probe 1% inside and
-one 1% outside each model edge and runs three probes at once. A bracket that holds no transition is moved by
-its own width. Each edge is then bisected until its bracket is at most 1% of the model edge wide, and the edge
-is taken at the middle, so it is known to 0.5%. edge_error_pct is the larger of the two edges' errors, in per
+one 1% outside each model edge and runs three probes at once. A bracket that holds no transition is moved in
+or out by 1% of the model edge. Each edge is then bisected until its bracket is at most 1% of the model edge
+wide, and the edge is taken at the middle, so it is known to 0.5%. edge_error_pct is the larger of the two edges' errors, in per
 cent of the transistor edge.
 
 The model's own rows
