@@ -277,3 +277,50 @@ All three rows are met at every corner. The model is only compared with the tran
 specification asks. At ss_cold its upper edge lies 2.6% above the one that ``make edges`` found and its lower edge
 2.2% above, so the model is a little less faithful there. The same rows on the patched copy are in the next
 section.
+
+Circuit fault
+-------------
+
+tests/faults/vinj_feed_size.patch draws MPF0 4 um wide where 40 um was meant, so the vinj replica runs at a
+tenth of its current. The figures below come from ``signoff sim signoff/khor.toml injop modelfit --corner
+tt,ss_cold,ff_hot -j 3`` on a scratch clone with the patch applied and ``make netlists`` run, which is what
+signoff does for the two [[fault]] entries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Row
+   * - inj_overdrive_mv (at least 100)
+     - 32.6
+     - 4.5
+     - 57.4
+     - inj_overdrive, missed at every corner
+   * - vinj (V)
+     - 0.641
+     - 0.729
+     - 0.548
+     -
+   * - Trim code, 2 f0 (GHz)
+     - 11, 4.6454
+     - 10, 4.6513
+     - 11, 4.7994
+     -
+   * - Model edges at 0 dBm (GHz)
+     - 4.3472 to 4.9243
+     - 4.2798 to 4.9708
+     - 4.5581 to 5.0405
+     - model_band_high missed at tt and ss_cold, model_band_low at ff_hot
+   * - sens_4g8_dbm (at most -10)
+     - -10.47
+     - -15.21
+     - -32.44
+     - model_sens, still met
+
+The lower vinj leaves the injection device near its threshold, where its conductance, and with it the mixing,
+is small, so the model's 0 dBm range shrinks to 10 to 15%. Its sensitivity at 4.8 GHz stays under -10 dBm,
+because the device also loads coil 1 less, 2 f0 moves up and the trim picks another code. At ff_hot 2 f0 lands
+on 4.80 GHz itself. So the slip is aimed at model_band_high, which it misses at two corners.

@@ -155,9 +155,9 @@ than below it.
 ## Getting started
 
 The project needs the tools of this machine's chip image on PATH (ngspice 45, OpenVAF, xschem, Icarus Verilog,
-Magic, Netgen, tclsh) with SKY130 under `$PDK_ROOT`, and the sign-off command `signoff`. The Debian packages that the
-tests, the demo's plot and CI use (tcl, tcllib, make, rsync, gnuplot-nox, patch) are listed once, in the
-Makefile's `deps` target. `make demo` and `make check` run it first, and it installs with apt-get whatever is
+Magic, Netgen, tclsh) with SKY130 under `$PDK_ROOT`, and the sign-off command `signoff`. The Debian packages
+that the tests, the demo's plot and CI use (tcl, tcllib, make, rsync, gnuplot-nox, patch) are listed once, in
+the Makefile's `deps` target. `make demo` and `make check` run it first, and it installs with apt-get whatever is
 missing, which needs root only on a machine that lacks a package.
 
 ```
