@@ -86,7 +86,7 @@ module khor_ilfd(lo_p, lo_n, c1p, c1n, c2p, c2n);
         I(lo_p, lo_n) <+ gterm * V(lo_p, lo_n);
         I(gate) <+ 1m * (V(gate) - vlim * tanh(gain * V(lo_p, lo_n) / vlim) + ddt(V(gate)) / (`M_TWO_PI * fpole));
 
-        // injection mixing: the device's conductance at its gate voltage, times the voltage across it
+        // injection mixing: the channel's current at the gate voltage and the voltage across it
         vg = vinj + V(gate);
         I(c1p, x1) <+ cc * ddt(V(c1p, x1));
         I(x1, c1n) <+ channel(vg + vx / 2.0) - channel(vg - vx / 2.0);

@@ -141,7 +141,7 @@ than below it.
 | Leaf cells (xschem) | xschem/khor_core.sch, khor_band.sch, khor_inbuf.sch, khor_bias.sch |
 | Core layout (Magic Tcl) | layout/khor_core.tcl (`make layout`), doc/khor_core_layout.png (`make layout-picture`) |
 | Parent and transformer model (SPICE) | spice/khor_analog.spice, spice/khor_xfmr.spice |
-| Verilog-A model of the core (OpenVAF, `make model`) | model/khor_ilfd.va; its fit and lock runs in benches/khor_model.tcl, benches model.tcl and modelfit.tcl |
+| Verilog-A model of the core (OpenVAF, `make model`) | model/khor_ilfd.va; its fit and lock runs in benches/khor_model.tcl, benches model.tcl and modelfit.tcl; tests of the fits in tests/model.test |
 | Sequencer (SystemVerilog) | rtl/khor_seq.sv |
 | Whole circuit with the sequencer in d_cosim | benches/khor_whole.spice |
 | Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl, model.tcl, modelfit.tcl (Tcl commands), benches/parts.spice |
@@ -164,7 +164,7 @@ missing, which needs root only on a machine that lacks a package.
 make layout  # draws khor_core in Magic: build/layout/khor_core.mag and .gds
 make model   # compiles the Verilog-A model with OpenVAF: build/model/khor_ilfd.osdi
 make demo    # whole-circuit wake-up at typical, 4.8 GHz at 0 dBm: lock time, ready time, swing, build/demo_wakeup.png
-make check   # lock measurement tests, signoff run on every configuration, then signoff/pending
+make check   # lock measurement and model fit tests, signoff run on every configuration, then signoff/pending
 ```
 
 `make demo` builds the netlists and the sequencer, trims the band and runs the whole circuit from en at tt
