@@ -60,7 +60,8 @@ set script [join [list \
     "set xlabel 'LO frequency (GHz)'" \
     "set ylabel 'least LO power to lock (dBm)'" \
     "set grid" \
-    "set key top center" \
+    "set termoption noenhanced" \
+    "set key bottom right" \
     "set xrange \[3.95:5.65\]" \
     "set style line 1 linecolor rgb '#1f77b4' pointtype 5" \
     "set style line 2 linecolor rgb '#2ca02c' pointtype 9" \
@@ -74,9 +75,11 @@ exec env HOME=$home gnuplot << $script
 set about "The model is fitted after band trim at each corner from the block simulations of the model bench, and\
 the least LO power that locks it is bisected to 0.25 dB between -40 and +5 dBm at each 100 MHz step from 4.0 to\
 5.6 GHz. The transistor points run the whole khor_analog with the core extracted, after the same trim, bisected\
-to 1 dB between -20 and 0 dBm. Every lock is judged by the lock measurement on a 90 ns run."
+to 1 dB between -20 and 0 dBm. Every lock is judged by the lock measurement on a 90 ns run. A model figure of\
+-40 dBm is the bottom of its search, and \"no lock\" means no lock even at +5 dBm."
 set lines {}
-foreach lo_ghz [lsort -real -unique [concat {*}[lmap curve [dict values $curves] {dict keys $curve}]]] {
+for {set step 0} {$step <= 16} {incr step} {
+    set lo_ghz [format %.1f [expr {4.0 + 0.1 * $step}]]
     set line [list $lo_ghz]
     dict for {corner curve} $curves {
         lappend line [expr {[dict exists $curve $lo_ghz] ? [dict get $curve $lo_ghz] : "no lock"}]
