@@ -6,8 +6,8 @@ built from the circuit elements of the locking-range analysis in *Research on Mi
 Dividers and Phase Shifters*, section 2.3.3.1: two coupled tanks, a negative conductance for each pair and an
 injection device that mixes the LO with the coil-1 voltage. OpenVAF compiles it (``make model``, which ``make
 all`` runs) to build/model/khor_ilfd.osdi, which our decks load with ``pre_osdi``. It uses continuous
-constructs only. A 90 ns lock run of the model takes about half a second, against about 3 CPU minutes for the
-same run of the transistors with the extracted core, so we use it for the sweeps that are too long to run on
+constructs only. A 90 ns lock run of the model takes about a second, against 2 to 3 CPU minutes for the same
+run of the transistors with the extracted core, so we use it for the sweeps that are too long to run on
 transistors, such as the sensitivity curve.
 
 Every parameter is set by the bench from simulations of the kit's transistors at the same corner, after the
@@ -83,9 +83,9 @@ extracted devices are renumbered, everything is measured through node voltages a
      - DC sweep of the input pair's gates about vcmi
      - tanh fit of inj_p, times the share of inj_p that reaches the injection gate
 
-The small-signal tank gives a free-running 2 f0 a few per cent below the one the trim measures on the
-transistors, because the devices' capacitance is lower at full swing. The fit therefore scales c1 and c2 by one
-factor until the model's own free-running 2 f0, timed like the trim's, equals the trim's 2 f0 at the chosen
+The small-signal tank gives a free-running 2 f0 up to 4% below the one the trim measures on the transistors,
+since the devices' capacitance at full swing and the harmonics of the swing are not in an AC run. The fit
+therefore scales c1 and c2 by one factor until the model's own free-running 2 f0, timed like the trim's, equals the trim's 2 f0 at the chosen
 code. The factor is printed as fit_capacitance_scale.
 
 Benches
@@ -112,8 +112,8 @@ Every lock, of the model or of the transistors, is judged by the lock measuremen
 run, with the model's coil-2 voltage as its output. The transistor search starts with one probe 1% inside and
 one 1% outside each model edge and runs three probes at once. A bracket that holds no transition is moved in
 or out by 1% of the model edge. Each edge is then bisected until its bracket is at most 1% of the model edge
-wide, and the edge is taken at the middle, so it is known to 0.5%. edge_error_pct is the larger of the two edges' errors, in per
-cent of the transistor edge.
+wide, and the edge is taken at the middle, so it is known to 0.5%. edge_error_pct is the larger of the two
+edges' errors, in per cent of the transistor edge.
 
 The model's own rows
 ~~~~~~~~~~~~~~~~~~~~
@@ -199,24 +199,25 @@ so coil 1 on its own is barely above its loss and coil 2 carries most of the gai
      - 0.50%
    * - Upper edge at 0 dBm (GHz)
      - 5.2929
-     - 5.2267 (between 5.2135 and 5.2399)
-     - 1.27%
+     - 5.2135 (between 5.1870 and 5.2399)
+     - 1.52%
    * - edge_error_pct (model_agreement, at most 3%)
      - 
      - 
-     - 1.266, met
+     - 1.523, met
    * - Least power that locks at 4.8 GHz (model_sensitivity, stretch, at most -15 dBm)
      - -19.08 dBm
      - 
      - met
 
-The transistor edges agree with ``make edges`` (4.305 and 5.228 GHz to 40 MHz, doc/runs/edges.rst). The run took
-1473 s of CPU (user and system of signoff and every ngspice under it, from ``/usr/bin/time -v``) and 13.8 minutes
-of wall time, of which the trim was about 3.5 minutes and eight transistor probes the rest. The first cut of
-the search started 2% either side of each model edge and bisected to a bracket of 0.5% of frequency. It needed
-twelve probes and took 1941 s of CPU and 17.5 minutes of wall time, so it now starts 1% either side and stops
-at a 1% bracket. The run is still over the 10 minutes of wall time that we aimed at, because the trim alone
-takes about a third of it and each edge needs two probes in turn after its first pair.
+The transistor edges agree with ``make edges`` (4.305 and 5.228 GHz to 40 MHz, doc/runs/edges.rst). Each edge
+is only known to 0.5% here. Earlier runs of the same bench with other brackets put the upper edge between
+5.2362 and 5.2399 GHz, which would make the error 1.0%. The run took 920 s of CPU (user and system of signoff
+and every ngspice under it, from ``/usr/bin/time -v``) and 7.9 minutes of wall time, of which the trim was about
+3.5 minutes and five transistor probes the rest. The first cut of the search started 2% either side of each
+model edge and bisected to a bracket of 0.5% of frequency. It needed twelve probes and took 1941 s of CPU and
+17.5 minutes of wall time. Starting 1% either side and stopping at a 1% bracket, with a bracket that holds no
+transition moved by its own width, it took eight probes, 1473 s and 13.8 minutes.
 
 Every corner
 ------------
@@ -324,3 +325,47 @@ The lower vinj leaves the injection device near its threshold, where its conduct
 is small, so the model's 0 dBm range shrinks to 10 to 15%. Its sensitivity at 4.8 GHz stays under -10 dBm,
 because the device also loads coil 1 less, 2 f0 moves up and the trim picks another code. At ff_hot 2 f0 lands
 on 4.80 GHz itself. So the slip is aimed at model_band_high, which it misses at two corners.
+
+Sensitivity curve
+-----------------
+
+``make sensitivity`` (runs/sensitivity.tcl, recorded in doc/runs/sensitivity.rst) fits the model at tt,
+ss_cold and ff_hot and bisects the least LO power that locks it at each 100 MHz step from 4.0 to 5.6 GHz. It
+also runs three transistor points at tt, bisected to 1 dB between -20 and 0 dBm.
+
+.. image:: ../sensitivity.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO (GHz)
+     - Model, tt (dBm)
+     - Transistors, tt (dBm)
+   * - 4.5
+     - -14.86
+     - -11.25
+   * - 4.8
+     - -19.08
+     - -16.25
+   * - 5.0
+     - -10.29
+     - -8.12
+
+The model needs 2 to 4 dB less power than the transistors at these points, so it is optimistic at low power,
+while its 0 dBm edges agree within 1.6%. The least power falls to its lowest where the LO is at the trimmed
+2 f0 (4.67 GHz at tt), and at ss_cold, where 2 f0 is 4.70 GHz, the model locks at 4.7 GHz at -40 dBm, the
+bottom of its search. Below 4.4 GHz the model does not lock at any corner even at +5 dBm. Note that its input
+stage limits the gate swing to vlim (0.46 V at tt), so power above 0 dBm adds little injection.
+
+Open items
+----------
+
+- The model is optimistic by 2 to 4 dB at low power (the sensitivity curve above), while its 0 dBm edges,
+  which model_agreement judges, agree within 1.6%. Where that error comes from has not been found. The
+  injection device's own capacitance, which the model leaves out, is one candidate.
+- The capacitance scale that matches the model's 2 f0 to the trim's stands in for the devices' large-signal
+  capacitance and the harmonics of the swing, which the model does not hold.
+- The model is compared with the transistors at tt only, as the specification asks. At ss_cold its 0 dBm
+  edges lie 2.2% and 2.6% above those of ``make edges``.
+- The transistor edges are known to 0.5% in the model bench, so edge_error_pct can read up to about 0.5%
+  high or low.

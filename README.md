@@ -96,7 +96,7 @@ with only the model, logic and flow rows failing, each on signoff/pending.
 | core_start: tank peak 100 ns after release | at least 200 mV | 364 mV | ss_cold | extracted core | startup |
 | bias_start: within 2% of settled | at most 20 ns | 17.8 ns | ff_hot | extracted core | biasstart |
 | lock_range (stretch) | at least 22% | 19.4% (4.305 to 5.228 GHz) | tt | extracted core | edges |
-| model_agreement, model_sensitivity (stretch) | at most 3%, -15 dBm | 1.27%, -19.08 dBm (from `signoff sim`, not this run) | tt | model against the extracted core | model |
+| model_agreement, model_sensitivity (stretch) | at most 3%, -15 dBm | 1.52%, -19.08 dBm (from `signoff sim`, not this run) | tt | model against the extracted core | model |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_violations | | not built | | | |
 | inj_overdrive (the project's own, R1) | at least 100 mV | 134 mV | ss_cold | extracted core | injop |
 | lo_dc (the project's own, LO pins at 0 V and avdd) | at most 1 µA | 3e-11 µA, numerically zero | ff_hot | extracted core | lodc |
@@ -119,6 +119,7 @@ Outside CI, on the same extracted core (doc/runs):
 | `make edges` | lock edges at 0 dBm: tt 4.305 to 5.228 GHz, ss_cold 4.258 to 5.361 GHz, ff_hot 4.375 to 5.095 GHz. The least margin beyond the band is at ff_hot, 2.8% below 4.5 GHz and 1.9% above 5.0 GHz |
 | `make crossings` | startup, biasstart, powerdown, injop and lock at 4.8 GHz, 0 dBm met every row at six crossings of process, passives, supply and temperature; output common mode 1.268 to 1.413 V |
 | `make mismatch` | lock at 4.8 GHz, -10 dBm, tt: every one of 20 mismatch samples locked, lock time 35.6 to 37.6 ns |
+| `make sensitivity` | least LO power to lock at tt, on the model fitted on the extracted core: -14.86, -19.08 and -10.29 dBm at 4.5, 4.8 and 5.0 GHz, against -11.25, -16.25 and -8.12 dBm on the transistors (to 1 dB). The model also covers ss_cold and ff_hot from 4.0 to 5.6 GHz (doc/sensitivity.png) |
 
 The lock measurement (tcl/khor_lock) judges each record: the output period must be twice the LO's, the phase
 must stay within 10 degrees of its final value from the lock time to the end, over at least 100 output cycles,
