@@ -135,8 +135,9 @@ Injection overdrive unreadable on the extracted core
 
 Model's upper lock edge 4.8% high
    The first model took the injection device as a plain conductance g(vg) times the voltage across it, with
-   g(vg) fitted over the whole 0 to 1.8 V gate sweep. Its 0 dBm edges at tt were 4.391 and 5.479 GHz against
-   the transistors' 4.305 and 5.228 GHz (``make edges``), 2.0% and 4.8% off. With the coil-1 swing across it,
+   g(vg) fitted over the whole 0 to 1.8 V gate sweep. Its 0 dBm edges at tt were 4.391 and 5.479 GHz (a
+   scratch run of the fit and the model's edge search on the extracted core) against the transistors' 4.305 and
+   5.228 GHz (``make edges``), 2.0% and 4.8% off. With the coil-1 swing across it,
    the real channel pinches off on the side whose terminal rises toward the gate, so its current is far
    from linear in that voltage. The channel is now a forward less a reverse current, each a function of the
    gate-to-terminal voltage, fitted over the gate voltages that the LO reaches (vinj +- 0.5 V). The edges
@@ -146,8 +147,8 @@ Model's input stage never limited
    The input stage was a linear gain with one pole, but at 0 dBm the input pair's tail switches over
    completely, and inj_p stops about 0.5 V either side of its bias. The gain is now limited as a tanh whose
    limit comes from a DC sweep of the pair's gates. The upper edge came down from 5.329 to 5.293 GHz and the
-   lower edge rose from 4.306 to 4.324 GHz at tt, 1.27% and 0.50% off the transistors' 5.227 and 4.302 GHz
-   (model bench at tt, extracted core).
+   lower edge rose from 4.306 to 4.324 GHz at tt, 1.27% and 0.50% off the transistors' 5.227 and 4.302 GHz in
+   the same bench's search (model bench at tt, extracted core).
 
 Sensitivity at 4.8 GHz did not see a low vinj
    The circuit fault was first aimed at the model's sensitivity at 4.8 GHz. With the vinj replica's feed at a
