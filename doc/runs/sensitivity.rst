@@ -4,11 +4,12 @@ Sensitivity against LO frequency
 The model is fitted after band trim at each corner from the block simulations of the model bench, and the least
 LO power that locks it is bisected to 0.25 dB between -40 and +5 dBm at each 100 MHz step from 4.0 to 5.6 GHz.
 The transistor points run the whole khor_analog with the core extracted, after the same trim, bisected to 1 dB
-between -20 and 0 dBm. Every lock is judged by the lock measurement on a 90 ns run.
+between -20 and 0 dBm. Every lock is judged by the lock measurement on a 90 ns run. A model figure of -40 dBm is
+the bottom of its search, and "no lock" means no lock even at +5 dBm.
 
-This file was written by runs/sensitivity.tcl (``make sensitivity``) at 2026-12-21 03:09 UTC from what signoff
+This file was written by runs/sensitivity.tcl (``make sensitivity``) at 2026-12-21 03:46 UTC from what signoff
 printed, with these commands. The views simulated, in signoff's words: Schematic of khor_band, khor_bias,
-khor_inbuf. The runs took 67.3 CPU minutes and 23.4 minutes of wall time.
+khor_inbuf. The runs took 69.0 CPU minutes and 24.6 minutes of wall time.
 
 ::
 
@@ -26,6 +27,26 @@ Curve
      - model, ss_cold (dBm)
      - model, ff_hot (dBm)
      - transistors, tt (dBm)
+   * - 4.0
+     - no lock
+     - no lock
+     - no lock
+     -  
+   * - 4.1
+     - no lock
+     - no lock
+     - no lock
+     -  
+   * - 4.2
+     - no lock
+     - no lock
+     - no lock
+     -  
+   * - 4.3
+     - no lock
+     - no lock
+     - no lock
+     -  
    * - 4.4
      - -8.01
      - -11.35
@@ -84,6 +105,11 @@ Curve
    * - 5.5
      - no lock
      - -0.1
+     - no lock
+     -  
+   * - 5.6
+     - no lock
+     - no lock
      - no lock
      -  
 
