@@ -89,7 +89,9 @@ proc ::khor::model::columns {path count} {
 # Coils alone: L, k and series R from the open-circuit impedances, capacitance left out
 proc ::khor::model::coils {f0} {
     variable root
-    set deck [string map [list @root $root @f $f0] {* coils alone, one copy driven on each coil
+    # the header gives the cap corner that khor_xfmr reads
+    set deck [string map [list @root $root @f $f0 @header [::khor::bench::setting SIGNOFF_HEADER]] {* coils alone, one copy driven on each coil
+.include "@header"
 .include "@root/spice/khor_xfmr.spice"
 xone a1p a1n 0 a2p a2n 0 0 khor_xfmr csub=1e-21 cturn=1e-21
 xtwo b1p b1n 0 b2p b2n 0 0 khor_xfmr csub=1e-21 cturn=1e-21
