@@ -131,7 +131,7 @@ Results at tt
 -------------
 
 ``signoff sim signoff/khor.toml model --corner tt -j 1`` (the core extracted, the other cells from their
-schematics) trimmed to code 01, where the transistors' free-running 2 f0 is 4.6686 GHz, and fitted:
+schematics) trimmed to code 01, where the transistors' free-running 2 f0 is 4.6691 GHz, and fitted:
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,7 @@ schematics) trimmed to code 01, where the transistors' free-running 2 f0 is 4.66
    * - l1, l2
      - 6.000 nH
      - cc
-     - 702.4 fF
+     - 702.6 fF
    * - k
      - 0.750
      - beta
@@ -153,11 +153,11 @@ schematics) trimmed to code 01, where the transistors' free-running 2 f0 is 4.66
      - vt
      - 0.615 V
    * - c1
-     - 375.4 fF
+     - 375.2 fF
      - slope
      - 60 mV
    * - c2
-     - 353.0 fF
+     - 353.1 fF
      - vinj
      - 0.7886 V
    * - g1
@@ -177,9 +177,9 @@ schematics) trimmed to code 01, where the transistors' free-running 2 f0 is 4.66
      - vlim
      - 0.461 V
    * - capacitance scale
-     - 0.9506
+     - 0.9507
      - small-signal 2 f0
-     - 4.5517 GHz
+     - 4.5525 GHz
 
 The pair's current limit, 0.94 mA, is a quarter of the 4 mA tail, as it should be with two pairs sharing it.
 The injection branch takes 4.1 mS of real admittance from coil 1 at 2.33 GHz, almost as much as pair A gives,
@@ -212,7 +212,9 @@ so coil 1 on its own is barely above its loss and coil 2 carries most of the gai
 
 The transistor edges agree with ``make edges`` (4.305 and 5.228 GHz to 40 MHz, doc/runs/edges.rst). Each edge
 is only known to 0.5% here. Earlier runs of the same bench with other brackets put the upper edge between
-5.2362 and 5.2399 GHz, which would make the error 1.0%. The run took 920 s of CPU (user and system of signoff
+5.2362 and 5.2399 GHz, which would make the error 1.0%. The figures above are from the merged extraction of
+the core with the coil capacitance at its cap corner (khor_core and khor_xfmr notes). On the unmerged
+extraction the same bench gave the same edges to the last digit, and that run took 920 s of CPU (user and system of signoff
 and every ngspice under it, from ``/usr/bin/time -v``) and 7.9 minutes of wall time, of which the trim was about
 3.5 minutes and five transistor probes the rest. The first cut of the search started 2% either side of each
 model edge and bisected to a bracket of 0.5% of frequency. It needed twelve probes and took 1941 s of CPU and
@@ -223,8 +225,8 @@ Every corner
 ------------
 
 ``signoff sim signoff/khor.toml modelfit --corner tt,ss_cold,ff_hot -j 3`` fits the model at each corner and
-judges the three rows of its own. It took 702 s of CPU and 5.0 minutes of wall time for the three corners, most
-of it in the trim.
+judges the three rows of its own, in about 4 minutes of wall time for the three corners, most of it in the
+trim. The run below is on the merged extraction, with the coil capacitance at each corner's cap setting.
 
 .. list-table::
    :header-rows: 1
@@ -234,50 +236,50 @@ of it in the trim.
      - ss_cold
      - ff_hot
    * - Trim code, 2 f0 (GHz)
-     - 01, 4.6686
-     - 00, 4.7034
-     - 10, 4.6570
+     - 01, 4.6691
+     - 00, 4.5632
+     - 10, 4.7303
    * - vinj (V)
      - 0.789
      - 0.859
      - 0.708
    * - cc (fF)
-     - 702
+     - 703
      - 799
      - 610
    * - c1, c2 (fF)
      - 375, 353
-     - 360, 337
-     - 390, 368
+     - 383, 359
+     - 378, 356
    * - g0, isat of each pair (mS, mA)
      - 4.69, 0.941
      - 4.97, 0.831
      - 4.16, 1.00
    * - gain, vlim (V)
      - 1.159, 0.461
-     - 1.427, 0.468
+     - 1.428, 0.468
      - 0.909, 0.425
    * - Capacitance scale
      - 0.951
-     - 0.924
-     - 0.991
+     - 0.934
+     - 0.987
    * - sens_4g8_dbm (model_sens, at most -10)
      - -19.08
-     - -26.46
-     - -13.46
+     - -18.03
+     - -20.14
    * - Edges at 0 dBm (GHz; model_band_low at most 4.5, model_band_high at least 5.0)
      - 4.3237 to 5.2929
-     - 4.3530 to 5.5021
-     - 4.3530 to 5.1103
+     - 4.2153 to 5.3194
+     - 4.4146 to 5.1999
    * - Transistor edges at 0 dBm from ``make edges`` (GHz, to 40 MHz)
      - 4.305 to 5.228
-     - 4.258 to 5.361
-     - 4.375 to 5.095
+     - 4.164 to 5.202
+     - 4.422 to 5.175
 
 All three rows are met at every corner. The model is only compared with the transistors at tt, as the
-specification asks. At ss_cold its upper edge lies 2.6% above the one that ``make edges`` found and its lower edge
-2.2% above, so the model is a little less faithful there. The same rows on the patched copy are in the next
-section.
+specification asks. Against ``make edges`` its edges lie 1.2% and 2.3% high at ss_cold and within 0.5% at
+ff_hot, so the model is a little less faithful at ss_cold. The fault's figures in the next section were taken
+before the merged extraction and the coil capacitance corners, on the unmerged netlist.
 
 Circuit fault
 -------------
