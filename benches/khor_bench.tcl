@@ -40,7 +40,9 @@ proc ::khor::bench::ngspice {name text} {
     if {$status} {
         error "khor bench: ngspice failed on $name ($message); see $log"
     }
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:}} {
+    # a misspelt instance parameter is only a warning in ngspice, and the default would stand in silently
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:}
+            {unrecognized parameter}} {
         if {[regexp $pattern $output line]} {
             error "khor bench: ngspice reported '$line' on $name; see $log"
         }
@@ -172,12 +174,21 @@ proc ::khor::bench::trim {} {
     return [list $best $found]
 }
 
+# A record cut short reads as unlocked, so it stops the bench instead
+proc ::khor::bench::whole_record {record stop_ns name} {
+    set last [lindex [dict get $record time] end]
+    if {$last eq "" || $last < $stop_ns * 1e-9 * 0.999} {
+        error "khor bench: the record of $name ends at $last s, short of $stop_ns ns"
+    }
+    return $record
+}
+
 # Locked or not at one LO frequency, khor_analog enabled with the LO on
 proc ::khor::bench::locks {code lo_dbm stop_ns lo_ghz} {
     set name [format "probe_%.4f" $lo_ghz]
     set control "save lo_p lo_n out_p out_n\ntran 2p ${stop_ns}n 0 5p\nwrdata $name.txt v(lo_p)-v(lo_n) v(out_p)-v(out_n)"
     ngspice $name [analog_deck "lock probe" $lo_ghz $lo_dbm [expr {$code & 1}] [expr {$code >> 1}] $control]
-    set record [khor::lock::read_wave [file join [setting SIGNOFF_DIR] $name.txt] {lo out}]
+    set record [whole_record [khor::lock::read_wave [file join [setting SIGNOFF_DIR] $name.txt] {lo out}] $stop_ns $name]
     set result [khor::lock::judge [dict get $record time] [dict get $record lo] [dict get $record out]]
     puts [format "probe: %.4f GHz, %s" $lo_ghz [dict get $result reason]]
     return [dict get $result locked]
@@ -225,7 +236,7 @@ wrdata wave.txt v(lo_p)-v(lo_n) v(out_p)-v(out_n) v(ready) v(en) (v(out_p)+v(out
 .endc
 .end}]
     ngspice $name $deck
-    return [khor::lock::read_wave [file join $folder wave.txt] $names]
+    return [whole_record [khor::lock::read_wave [file join $folder wave.txt] $names] $whole_ns $name]
 }
 
 # First time a signal rises through LEVEL, or "" if it never does

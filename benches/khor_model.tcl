@@ -459,7 +459,7 @@ proc ::khor::model::locks {parameters lo_dbm lo_ghz} {
     ::khor::bench::ngspice $name [deck $parameters "model lock probe" \
         "xlo lo_p lo_n lo_source lo_ghz=$lo_ghz lo_dbm=$lo_dbm" $control]
     set path [file join [::khor::bench::setting SIGNOFF_DIR] $name.txt]
-    set record [khor::lock::read_wave $path {lo out}]
+    set record [::khor::bench::whole_record [khor::lock::read_wave $path {lo out}] $probe_ns $name]
     file delete $path
     set result [khor::lock::judge [dict get $record time] [dict get $record lo] [dict get $record out]]
     return [dict get $result locked]
@@ -481,6 +481,9 @@ proc ::khor::model::edges {parameters centre {resolution 0.001}} {
             } else {
                 set outer $middle
             }
+        }
+        if {$outer == 4.0 || $outer == 5.6} {
+            error "khor model: the model's edge lies at or beyond the search bound $outer GHz"
         }
         lappend result [expr {($inside + $outer) / 2.0}]
     }

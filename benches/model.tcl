@@ -10,8 +10,8 @@ if {[lindex $argv 0] eq "probe"} {
 }
 
 # The transistor search starts this far inside and outside each model edge, and stops
-# when its bracket is at most 1% wide, so the edge, taken at the middle, is known to
-# 0.5%. Both are shares of the model edge.
+# when its bracket is at most 1% wide. Both are shares of the model edge. The error is
+# taken against the bracket's far end, so it can read high by up to 1%, never low.
 set bracket 0.01
 set resolution 0.01
 set jobs 3
@@ -140,6 +140,14 @@ proc collect {channel} {
         return
     }
     dict set edges $side [settle [dict get $edges $side] $ghz $locked]
+    foreach end {inside outside} {
+        set bound [dict get $edges $side $end]
+        if {$bound < 4.0 || $bound > 5.6} {
+            set failure "model: the transistors' $side edge lies beyond the 4.0 to 5.6 GHz search span"
+            set ::done 1
+            return
+        }
+    }
     launch
     if {![dict size $running]} {
         set ::done 1
@@ -157,7 +165,12 @@ set errors {}
 dict for {side edge} $edges {
     set found [expr {([dict get $edge inside] + [dict get $edge outside]) / 2.0}]
     puts [format "tran_%s_ghz = %.4f" $side $found]
-    lappend errors [expr {abs([dict get $edge model] - $found) / $found * 100.0}]
+    puts [format "model: transistor %s edge between %.4f and %.4f GHz" $side [dict get $edge inside] [dict get $edge outside]]
+    set model [dict get $edge model]
+    foreach end {inside outside} {
+        set bound [dict get $edge $end]
+        lappend errors [expr {abs($model - $bound) / $bound * 100.0}]
+    }
 }
 puts "transistor probes: $probes"
 puts [format "edge_error_pct = %.3f" [tcl::mathfunc::max {*}$errors]]

@@ -112,8 +112,9 @@ Every lock, of the model or of the transistors, is judged by the lock measuremen
 run, with the model's coil-2 voltage as its output. The transistor search starts with one probe 1% inside and
 one 1% outside each model edge and runs three probes at once. A bracket that holds no transition is moved in
 or out by 1% of the model edge. Each edge is then bisected until its bracket is at most 1% of the model edge
-wide, and the edge is taken at the middle, so it is known to 0.5%. edge_error_pct is the larger of the two
-edges' errors, in per cent of the transistor edge.
+wide. tran_lower_ghz and tran_upper_ghz are the middles of the brackets. edge_error_pct is the largest
+error of the model edge against either end of either bracket, in per cent of that end, so it bounds the true
+error from above and reads at most 1% high.
 
 The model's own rows
 ~~~~~~~~~~~~~~~~~~~~
@@ -345,7 +346,7 @@ also runs three transistor points at tt, bisected to 1 dB between -20 and 0 dBm.
      - Transistors, tt (dBm)
    * - 4.5
      - -14.86
-     - -11.25
+     - -10.62
    * - 4.8
      - -19.08
      - -16.25
@@ -354,9 +355,10 @@ also runs three transistor points at tt, bisected to 1 dB between -20 and 0 dBm.
      - -8.12
 
 The model needs 2 to 4 dB less power than the transistors at these points, so it is optimistic at low power,
-while its 0 dBm edges agree within 1.6%. The least power falls to its lowest where the LO is at the trimmed
-2 f0 (4.67 GHz at tt), and at ss_cold, where 2 f0 is 4.70 GHz, the model locks at 4.7 GHz at -40 dBm, the
-bottom of its search. Below 4.4 GHz the model does not lock at any corner even at +5 dBm. Note that its input
+while its 0 dBm edges agree within 1.6%. The least power falls to its lowest where the LO is near the trimmed
+2 f0 (4.67 GHz at tt, 4.56 GHz at ss_cold, 4.73 GHz at ff_hot), -34.2 dBm at 4.6 GHz at ss_cold. No point of
+the curve reached the -40 dBm bottom of the search. Below 4.3 GHz the model does not lock at any corner even
+at +5 dBm. Note that its input
 stage limits the gate swing to vlim (0.46 V at tt), so power above 0 dBm adds little injection.
 
 Open items
@@ -368,6 +370,20 @@ Open items
 - The capacitance scale that matches the model's 2 f0 to the trim's stands in for the devices' large-signal
   capacitance and the harmonics of the swing, which the model does not hold.
 - The model is compared with the transistors at tt only, as the specification asks. At ss_cold its 0 dBm
-  edges lie 2.2% and 2.6% above those of ``make edges``.
-- The transistor edges are known to 0.5% in the model bench, so edge_error_pct can read up to about 0.5%
-  high or low.
+  edges lie 1.2% and 2.3% above those of ``make edges``.
+- The transistor edges are known only to a bracket 1% of frequency wide. edge_error_pct is taken against the
+  far end of each bracket, so it can read up to 1% high, never low.
+- The injection branch is not fitted consistently. c1 and g1 are what remains after the measured branch
+  (4.083 + j2.009 mS at tt) is taken off, while the model puts back F'(vinj) in series with cc, 4.381 +
+  j2.440 mS, so coil 1 carries 0.30 mS more loss and 29 fF more than measured. Putting back the measured
+  branch instead moved the model's edges at tt from 4.3237 and 5.2929 to 4.3354 and 5.2796 GHz and its
+  sensitivity at 4.8 GHz from -19.08 to -18.73 dBm (model runs with the logged parameters, not a bench).
+- The edge search of the model bench has no tests of its own. tests/model.test covers the fits and the files.
+  A search that walks outside 4.0 to 5.6 GHz stops the bench, and so does a model edge at its search bound.
+- A fit can land on the bound of its grid without notice (slope stops at 0.12 V, and fpole at 1e12 Hz where
+  the gain is flat). The fitted values at the three corners are inside their grids (slope 45 to 75 mV).
+- The model bench stops before the transistor search if the model does not lock at 4.8 GHz even at +5 dBm,
+  so the stretch row can take the agreement row's figure with it.
+- The start-up noise of the trim and of every probe, 1.9 uA held 50 ps, is sized from the tanknoise bench at
+  tt and used at every corner. It only starts the oscillator. Its effect at the other corners has not been
+  measured.

@@ -7,9 +7,9 @@ The transistor points run the whole khor_analog with the core extracted, after t
 between -20 and 0 dBm. Every lock is judged by the lock measurement on a 90 ns run. A model figure of -40 dBm is
 the bottom of its search, and "no lock" means no lock even at +5 dBm.
 
-This file was written by runs/sensitivity.tcl (``make sensitivity``) at 2026-12-21 03:46 UTC from what signoff
+This file was written by runs/sensitivity.tcl (``make sensitivity``) at 2026-12-21 04:19 UTC from what signoff
 printed, with these commands. The views simulated, in signoff's words: Schematic of khor_band, khor_bias,
-khor_inbuf. The runs took 69.0 CPU minutes and 24.6 minutes of wall time.
+khor_inbuf. The runs took 29.5 CPU minutes and 10.7 minutes of wall time.
 
 ::
 
@@ -44,67 +44,67 @@ Curve
      -  
    * - 4.3
      - no lock
-     - no lock
+     - -12.75
      - no lock
      -  
    * - 4.4
      - -8.01
-     - -11.35
-     - -4.14
+     - -19.43
+     - 2.01
      -  
    * - 4.5
      - -14.86
-     - -17.68
-     - -11.17
-     - -11.25
+     - -28.93
+     - -6.6
+     - -10.62
    * - 4.6
      - -24
-     - -24.88
-     - -21.19
+     - -34.2
+     - -13.63
      -  
    * - 4.7
-     - -31.39
-     - -40
-     - -24.18
+     - -31.56
+     - -22.95
+     - -27.34
      -  
    * - 4.8
      - -19.08
-     - -26.46
-     - -13.46
+     - -18.03
+     - -20.14
      - -16.25
    * - 4.9
-     - -13.81
-     - -20.31
-     - -8.54
+     - -13.98
+     - -14.69
+     - -12.23
      -  
    * - 5.0
      - -10.29
-     - -16.62
-     - -4.49
+     - -11.88
+     - -7.66
      - -8.12
    * - 5.1
      - -7.3
-     - -13.63
-     - -0.45
+     - -9.24
+     - -3.96
      -  
    * - 5.2
      - -4.14
-     - -11
-     - no lock
+     - -6.43
+     - 0.25
      -  
    * - 5.3
-     - 0.61
-     - -8.54
+     - 0.43
+     - -1.68
      - no lock
      -  
    * - 5.4
      - no lock
-     - -5.55
+     - no lock
      - no lock
      -  
    * - 5.5
      - no lock
-     - -0.1
+     - no lock
      - no lock
      -  
    * - 5.6
@@ -135,48 +135,44 @@ sensitivity bench:
      - dbm_5g1
      - dbm_5g2
      - dbm_5g3
-     - dbm_5g4
-     - dbm_5g5
+     - dbm_4g3
    * - tt
      - 1
      - -8.01
      - -14.86
      - -24
-     - -31.39
+     - -31.56
      - -19.08
-     - -13.81
+     - -13.98
      - -10.29
      - -7.3
      - -4.14
-     - 0.61
-     - none
+     - 0.43
      - none
    * - ss_cold
      - 0
-     - -11.35
-     - -17.68
-     - -24.88
-     - -40
-     - -26.46
-     - -20.31
-     - -16.62
-     - -13.63
-     - -11
-     - -8.54
-     - -5.55
-     - -0.1
+     - -19.43
+     - -28.93
+     - -34.2
+     - -22.95
+     - -18.03
+     - -14.69
+     - -11.88
+     - -9.24
+     - -6.43
+     - -1.68
+     - -12.75
    * - ff_hot
      - 2
-     - -4.14
-     - -11.17
-     - -21.19
-     - -24.18
-     - -13.46
-     - -8.54
-     - -4.49
-     - -0.45
-     - none
-     - none
+     - 2.01
+     - -6.6
+     - -13.63
+     - -27.34
+     - -20.14
+     - -12.23
+     - -7.66
+     - -3.96
+     - 0.25
      - none
      - none
 
@@ -190,7 +186,7 @@ sensitivity_tran bench:
      - dbm
    * - tt lo_ghz=4.5
      - 1
-     - -11.25
+     - -10.62
    * - tt lo_ghz=4.8
      - 1
      - -16.25
