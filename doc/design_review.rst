@@ -6,7 +6,8 @@ ordinary operation, limits and mode changes, the budgets, and one pass across al
 the revised plan added S1 to S3. The first cut as built was then read against the specification, the plan and
 the netlists and checked with short runs, which added T1 to T6. A fourth reading covered three later changes,
 the sequencer's chain of flops with its bench and flow, the merged extraction of the drawn core and the coil
-capacitance at the kit's cap corners, and added U1 to U7. Each finding below was worked as a concrete
+capacitance at the kit's cap corners, and added U1 to U7. A fifth reading covered the Verilog-A model, its fit
+and its benches, with model runs only, and added V1 to V8. Each finding below was worked as a concrete
 case, and the plan carries its fix. No limit was eased for any of them.
 
 .. list-table::
@@ -222,6 +223,57 @@ case, and the plan carries its fix. No limit was eased for any of them.
        README's figures came from a run before these changes.
      - Documents corrected, and the README's figures taken from the final sign-off run.
      - README, Results.
+   * - V1
+     - major
+     - The model bench took each transistor edge at the middle of a bracket 1% wide. Replaying its search
+       against a step edge at 5.1380 GHz with the model at 5.2929 GHz read 2.564% where the true error is
+       3.015%, so model_agreement could pass a model that misses it.
+     - edge_error_pct is taken against the far end of each bracket, so it bounds the error from above.
+     - model_agreement (model bench).
+   * - V2
+     - major
+     - The sensitivity record and the model note's corner figures came from fits before the merged extraction
+       and the coil capacitance corners. Refitted, ss_cold at 4.8 GHz needs -18.03 dBm where the record said
+       -26.46.
+     - ``make sensitivity`` and the modelfit runs repeated on the current design, and the note rewritten from
+       them.
+     - doc/runs/sensitivity.rst, the khor_model note.
+   * - V3
+     - minor
+     - c1 and g1 are fitted with the measured injection branch taken off, while the model puts back F'(vinj) in
+       series with cc, which differs by 0.30 mS and 29 fF at tt.
+     - Kept. Putting back the measured branch moved the edges by 0.27% and the sensitivity by 0.35 dB, and
+       the khor_model note lists it.
+     - The khor_model note, open items.
+   * - V4
+     - minor
+     - A model edge search that ends at its 4.0 or 5.6 GHz bound, and a transistor bracket that walks without
+       limit, give figures or run to the time-out with no message.
+     - Both stop the bench with a reason.
+     - model and modelfit benches.
+   * - V5
+     - minor
+     - A fit can land on its grid bound without notice (slope at 0.12 V, fpole at 1e12 Hz).
+     - Kept. The fitted values at every corner lie inside their grids, and the note says so.
+     - The khor_model note, open items.
+   * - V6
+     - minor
+     - A misspelt name on the model card is only a warning in ngspice, so the Verilog-A default would stand in,
+       and a record cut short reads as not locked.
+     - The benches stop on "unrecognized parameter" and on a record that ends short of its stop time.
+     - Every command bench (benches/khor_bench.tcl).
+   * - V7
+     - minor
+     - The model bench's edge search has no tests of its own, and the bench stops before the agreement figure
+       if the model does not lock at 4.8 GHz even at +5 dBm.
+     - Kept, and listed in the khor_model note.
+     - None.
+   * - V8
+     - minor
+     - The start-up noise of the trims and probes is sized at tt and used at every corner.
+     - Kept. It only starts the oscillator, and the note says that its effect at the other corners has not been
+       measured.
+     - None.
 
 The first review also noted that k = 0.6 places the odd mode of the transformer near the LO frequency. Symmetric
 injection couples 2f only in common mode, and the odd mode's parallel resistance is about a quarter of the wanted
