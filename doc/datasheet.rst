@@ -331,11 +331,11 @@ Limits not met
 --------------
 
 - Lock range (stretch). The specification's stretch figure is 22% at tt. The edges bench gives 19.4% at tt
-  (4.305 to 5.228 GHz at 0 dBm) and 15.7% at ff_hot, where the range is narrowest (``make edges``,
+  (4.305 to 5.228 GHz at 0 dBm, sign-off run) and 15.7% at ff_hot, where the range is narrowest (``make edges``,
   doc/runs/edges.rst, extracted core). Every binding lock row is met.
-- CI time. ``.ci/run`` took 2083 to 2150 s on 8 cores in its last runs, over the 30-minute aim
-  (signoff/pending, ci_time).
 - Band code at ss_cold. With the coil capacitance at the kit's cap high, the top code, 00, gives 2 f0 of
   4.563 GHz at ss_cold, 2.9% under the 4.70 GHz target, and no code is left above it. Every lock row still
   holds there, and the lock edges at 0 dBm are 4.164 and 5.202 GHz (doc/runs/edges.rst).
-- Antenna rules. signoff runs no antenna check on the drawn core, and no other check has been run on it.
+- Antenna rules. signoff runs no antenna check on the drawn core. Magic's antennacheck, run once by hand on the
+  flattened core outside CI, printed no violation, but it is not part of CI and no planted case has shown that
+  it would report one, so the rules count as unchecked.

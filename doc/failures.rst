@@ -169,3 +169,15 @@ Sensitivity at 4.8 GHz did not see a low vinj
    -10 dBm at every corner (-25.1 dBm at tt for a quarter), since the trim recentres 2 f0 and a lower vinj
    leaves the tank less loaded. The same slip narrows the 0 dBm lock range, so the fault now fails the model's
    band row, model_band_high.
+
+CI over its 30-minute aim
+   Magic extracts every finger of a multi-finger device as a transistor, 188 in khor_core, and an extracted lock
+   case took about 6.2 CPU minutes, so ``.ci/run`` took 2083 to 2150 s on 8 cores. The benches now simulate a
+   second extraction of the same layout with the identical fingers merged (layout/extract.tcl, 34 devices), a
+   lock case takes about 2.1 CPU minutes, and ``.ci/run`` on commit ad41e71 took 1065 s with the model, logic
+   and flow benches added.
+
+Model's coil deck stopped at the cap corner
+   Once khor_xfmr read the cap corner from the kit's sw_fox_cap, the model's AC deck of the coils alone, which
+   included no kit header, stopped with an undefined parameter at every corner (``signoff sim signoff/khor.toml
+   model --corner tt``). That deck now includes the corner's header.

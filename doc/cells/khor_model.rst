@@ -185,7 +185,8 @@ schematics) trimmed to code 01, where the transistors' free-running 2 f0 is 4.66
 The pair's current limit, 0.94 mA, is a quarter of the 4 mA tail, as it should be with two pairs sharing it.
 The injection branch takes 4.1 mS of real admittance from coil 1 at 2.33 GHz, almost as much as pair A gives,
 so coil 1 on its own is barely above its loss and coil 2 carries most of the gain. The model's lock edges at
-0 dBm against the transistors' (the same run):
+0 dBm against the transistors', from the model bench in the sign-off run of ``.ci/run`` on commit ad41e71
+(the same fit, six transistor probes). The error of each edge is taken against the far end of its bracket:
 
 .. list-table::
    :header-rows: 1
@@ -197,25 +198,25 @@ so coil 1 on its own is barely above its loss and coil 2 carries most of the gai
    * - Lower edge at 0 dBm (GHz)
      - 4.3237
      - 4.3021 (between 4.2805 and 4.3237)
-     - 0.50%
+     - at most 1.01%
    * - Upper edge at 0 dBm (GHz)
      - 5.2929
      - 5.2135 (between 5.1870 and 5.2399)
-     - 1.52%
+     - at most 2.04%
    * - edge_error_pct (model_agreement, at most 3%)
      - 
      - 
-     - 1.523, met
+     - 2.041, met
    * - Least power that locks at 4.8 GHz (model_sensitivity, stretch, at most -15 dBm)
      - -19.08 dBm
      - 
      - met
 
-The transistor edges agree with ``make edges`` (4.305 and 5.228 GHz to 40 MHz, doc/runs/edges.rst). Each edge
-is only known to 0.5% here. Earlier runs of the same bench with other brackets put the upper edge between
-5.2362 and 5.2399 GHz, which would make the error 1.0%. The figures above are from the merged extraction of
-the core with the coil capacitance at its cap corner (khor_core and khor_xfmr notes). On the unmerged
-extraction the same bench gave the same edges to the last digit, and that run took 920 s of CPU (user and system of signoff
+The transistor edges agree with ``make edges`` (4.305 and 5.228 GHz to 40 MHz, doc/runs/edges.rst), which puts
+the true errors near 0.4% and 1.2%. Earlier runs of the same bench with other brackets put the upper edge
+between 5.2362 and 5.2399 GHz. The figures above are from the merged extraction of the core with the coil
+capacitance at its cap corner (khor_core and khor_xfmr notes). On the unmerged extraction the same bench gave
+the same edges to the last digit, and that run took 920 s of CPU (user and system of signoff
 and every ngspice under it, from ``/usr/bin/time -v``) and 7.9 minutes of wall time, of which the trim was about
 3.5 minutes and five transistor probes the rest. The first cut of the search started 2% either side of each
 model edge and bisected to a bracket of 0.5% of frequency. It needed twelve probes and took 1941 s of CPU and
@@ -355,7 +356,7 @@ also runs three transistor points at tt, bisected to 1 dB between -20 and 0 dBm.
      - -8.12
 
 The model needs 2 to 4 dB less power than the transistors at these points, so it is optimistic at low power,
-while its 0 dBm edges agree within 1.6%. The least power falls to its lowest where the LO is near the trimmed
+while its 0 dBm edges agree within the 2.04% that model_agreement reads. The least power falls to its lowest where the LO is near the trimmed
 2 f0 (4.67 GHz at tt, 4.56 GHz at ss_cold, 4.73 GHz at ff_hot), -34.2 dBm at 4.6 GHz at ss_cold. No point of
 the curve reached the -40 dBm bottom of the search. Below 4.3 GHz the model does not lock at any corner even
 at +5 dBm. Note that its input
@@ -365,7 +366,7 @@ Open items
 ----------
 
 - The model is optimistic by 2 to 4 dB at low power (the sensitivity curve above), while its 0 dBm edges,
-  which model_agreement judges, agree within 1.6%. Where that error comes from has not been found. The
+  which model_agreement judges, agree within 2.04%. Where that error comes from has not been found. The
   injection device's own capacitance, which the model leaves out, is one candidate.
 - The capacitance scale that matches the model's 2 f0 to the trim's stands in for the devices' large-signal
   capacitance and the harmonics of the swing, which the model does not hold.

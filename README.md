@@ -39,19 +39,19 @@ planned to come after lock. en low powers everything down at once, with no clock
 
 ### Status
 
-The core is drawn (layout/khor_core.tcl) and is clean in Magic's and KLayout's DRC and matches its schematic in
-Netgen. Its own configuration, signoff/khor_core.toml, ends SIGNOFF PASS with its start-up row met at every
-corner and the layout fault caught. signoff/khor.toml simulates the whole circuit with the core extracted from
-its layout and the other leaf cells from their schematics, and the sequencer runs in the same transient through
-d_cosim. The review of the first cut found the schematic optimistic, and it now carries the capacitance of the
-metal5 coils, an output tail that scales as 1 / R_L, vcmi parked at avdd in power-down and a shorter trim aimed
-under the band centre (doc/design_review.rst).
+Every part of the specification is built. The core is drawn (layout/khor_core.tcl), clean in Magic's and
+KLayout's DRC and matched to its schematic in Netgen, and its own configuration, signoff/khor_core.toml, ends
+SIGNOFF PASS. signoff/khor.toml simulates the whole circuit with the core extracted from its layout and the
+other leaf cells from their schematics, the sequencer running in the same transient through d_cosim. The
+Verilog-A model is fitted at each corner from block simulations of the same netlists and agrees with the
+transistors' lock edges at tt. The sequencer has its own self-checking bench and reset test in Icarus and has
+been through the stock OpenROAD flow, and the datasheet is doc/datasheet.rst.
 
-At tt, ss_cold and ff_hot every row of the specification that has a bench is met, the lock rows on the
-extracted core, and `signoff run` ends SIGNOFF OPEN (Results). What stays open is on signoff/pending: the
-Verilog-A model, its benches and the second circuit fault, the sequencer's bench, reset test, OpenROAD flow and
-logic fault, and the datasheet are built. The lock range at 0 dBm misses the 22% stretch figure: 19.4% at tt,
-and 15.7% at ff_hot, where it is narrowest (doc/runs/edges.rst).
+The last `.ci/run` ended SIGNOFF PASS on both configurations, every binding row met at every corner (Results).
+signoff/pending holds only the missed stretch figure.
+
+The lock range at 0 dBm misses the 22% stretch figure: 19.4% at tt, and 15.7% at ff_hot, where it is
+narrowest (doc/runs/edges.rst). signoff runs no antenna check on the drawn core, and none of our own stands in (doc/datasheet.rst).
 
 ### Ports
 
@@ -72,63 +72,61 @@ AC-coupled, so a ground-referenced source can drive them directly.
 
 ## Results
 
-From `signoff run signoff/khor.toml` as `.ci/run` runs it (`make check`), in a fresh clone on commit 887aabb,
-at tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and cap low, 1.89 V,
-85 C). Every bench holds the whole khor_analog, so every figure below comes from the core extracted from its
-layout (Magic, capacitance only) with khor_bias, khor_inbuf and khor_band from their schematics. signoff calls
-such a mixed view "schematic" in its table (build/signoff/khor/spec/table.md). The run ended SIGNOFF OPEN,
-with only the model, logic and flow rows failing, each on signoff/pending.
+From `signoff run signoff/khor.toml` as `.ci/run` runs it (`make check`), in a fresh clone of commit ad41e71
+with an empty HOME, at tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and
+cap low, 1.89 V, 85 C). Every analog bench holds the whole khor_analog, so every transistor figure below comes
+from the core extracted from its layout (Magic, capacitance only, parallel fingers merged) with khor_bias,
+khor_inbuf and khor_band from their schematics. signoff calls such a mixed view "schematic" in its table
+(build/signoff/khor/spec/table.md). The model figures come from the Verilog-A model fitted in the same run.
+The datasheet's characteristics table (doc/datasheet_table.rst) is generated from the same run's values, with
+minimum, typical and maximum.
 
-| Row | Limit | Value | Worst case | View | Run |
+| Row | Limit | Value | Worst case | View | Bench |
 |---|---|---|---|---|---|
 | divide_tt: divides 4.8 GHz at 0 dBm | locked | locked | tt | extracted core | divide |
 | divide: the same at every corner | locked | locked | all three | extracted core | divide |
 | lock_band: 4.5 to 5.0 GHz, 0 dBm, after trim | locked | locked in all 18 cases | all | extracted core | lock |
 | lock_sens: 4.8 GHz, -10 dBm, after trim | locked | locked | all three | extracted core | lock |
-| swing: differential peak into the latch | at least 300 mV | 842 mV | ff_hot, 5.0 GHz | extracted core | lock |
-| duty: 20 mismatch samples | 47 to 53% | 49.85 to 50.50% | tt | extracted core | duty |
-| wake_lock: lock after en | at most 60 ns | 29.3 ns | ss_cold, 4.6 GHz | extracted core | lock |
-| wake_ready: ready less lock time | at least 0 ns | 33.6 ns | ss_cold, 4.6 GHz | extracted core | lock |
+| swing: differential peak into the latch | at least 300 mV | 854 mV | ss_cold, 5.0 GHz | extracted core | lock |
+| duty: 20 mismatch samples | 47 to 53% | 49.65 to 50.45% | tt | extracted core | duty |
+| wake_lock: lock after en | at most 60 ns | 30.5 ns | tt, 4.5 GHz | extracted core | lock |
+| wake_ready: ready less lock time | at least 0 ns | 32.4 ns | tt, 4.5 GHz | extracted core | lock |
 | active_current | at most 14 mA | 10.31 mA | tt | extracted core | divide |
 | powerdown | at most 10 µA | 0.016 µA | ff_hot | extracted core | powerdown |
-| core_start: tank peak 100 ns after release | at least 200 mV | 364 mV | ss_cold | extracted core | startup |
+| core_start: tank peak 100 ns after release | at least 200 mV | 371 mV | ss_cold | extracted core | startup |
 | bias_start: within 2% of settled | at most 20 ns | 17.8 ns | ff_hot | extracted core | biasstart |
-| lock_range (stretch) | at least 22% | 19.4% (4.305 to 5.228 GHz) | tt | extracted core | edges |
-| model_agreement, model_sensitivity (stretch) | at most 3%, -15 dBm | 1.52%, -19.08 dBm (from `signoff sim`, not this run) | tt | model against the extracted core | model |
-| logic_bench: self-checking bench failures | 0 | 0 | | RTL, Icarus | logic, alone |
-| logic_reset: unknown outputs after reset | 0 | 0 | | RTL, Icarus | logic, alone |
-| flow_setup: setup slack, 5% derate | at least 0 ns | 0.2314 ns | slow Liberty (ss, 1.28 V, -40 C) | routed by the flow | flow, alone |
-| flow_hold: hold slack, 5% derate | at least 0 ns | 0.1985 ns | fast Liberty (ff, 1.95 V, -40 C) | routed by the flow | flow, alone |
-| flow_violations: routing DRC and antenna | 0 | 0 | | routed by the flow | flow, alone |
+| model_agreement: 0 dBm lock edges, model against transistors | at most 3% | 2.04% | tt | model and extracted core | model |
+| logic_bench: self-checking bench failures | 0 | 0 | | RTL, Icarus | logic |
+| logic_reset: unknown outputs after reset | 0 | 0 | | RTL, Icarus | logic |
+| flow_setup: setup slack, 5% derate | at least 0 ns | 0.231 ns | slow Liberty (ss, 1.28 V, -40 C) | routed by the flow | flow |
+| flow_hold: hold slack, 5% derate | at least 0 ns | 0.199 ns | fast Liberty (ff, 1.95 V, -40 C) | routed by the flow | flow |
+| flow_violations: routing DRC, antenna, slew, capacitance and fanout | 0 | 0 | | routed by the flow | flow |
+| lock_range (stretch) | at least 22% | 19.37% (4.305 to 5.228 GHz), missed | tt | extracted core | edges |
+| model_sensitivity (stretch) | at most -15 dBm | -19.08 dBm | tt | model | model |
 | inj_overdrive (the project's own, R1) | at least 100 mV | 134 mV | ss_cold | extracted core | injop |
 | lo_dc (the project's own, LO pins at 0 V and avdd) | at most 1 µA | 3e-11 µA, numerically zero | ff_hot | extracted core | lodc |
-| out_cm (the project's own, T2) | 1.2 to 1.5 V | 1.292 to 1.410 V | ss_cold and ff_hot | extracted core | lock |
+| out_cm (the project's own, T2) | 1.2 to 1.5 V | 1.292 to 1.408 V | ss_cold and ff_hot | extracted core | lock |
 | inpair_vdg (the project's own, T3) | at most 1.95 V | 0.210 V | ss_cold | extracted core | powerdown |
-| model_sens, model_band_low, model_band_high (the project's own, from `signoff sim`, not this run) | -10 dBm, 4.5 GHz, 5.0 GHz | -13.46 dBm, 4.353 GHz, 5.110 GHz | ff_hot, ss_cold and ff_hot, ff_hot | model fitted on the extracted core | modelfit |
+| model_sens (the project's own) | at most -10 dBm | -18.03 dBm | ss_cold | model | modelfit |
+| model_band_low, model_band_high (the project's own) | at most 4.5 GHz, at least 5.0 GHz | 4.415 GHz, 5.200 GHz | ff_hot | model | modelfit |
 
-The logic and flow rows come from `signoff sim signoff/khor.toml logic` and `signoff sim signoff/khor.toml flow`,
-each run alone on a later commit, and not from that run. The sequencer in them is a chain of flops where that
-run had a counter. The chain gives the same edges, and `signoff sim signoff/khor.toml divide --corner tt` with
-it gave the same lock and ready times as before (doc/cells/khor_seq.rst).
-
-The same run's `signoff run signoff/khor_core.toml` ended SIGNOFF PASS: DRC (Magic and KLayout), LVS
-(Netgen), extraction, the row drawn_start (tank peak 100 ns after release, core alone, at least 200 mV: 369 mV
-at ss_cold, extracted) and the layout fault caught by LVS. The circuit fault was caught by the powerdown row. The
-whole `.ci/run` took 2598 s of wall time on 8 cores, of which the first 17 minutes shared two cores with a
-`make crossings` run. A second `.ci/run` on commit 2303ae0, which differs only in documents and the order of the
-benches in signoff/khor.toml, gave the same figures in 2083 s, and so did the last run, on commit a191dfc, in 2150 s. Both are over the
-30-minute aim (signoff/pending, ci_time).
+The run ended SIGNOFF PASS, with the four faults caught: ref_switch_phase by powerdown, vinj_feed_size by
+inj_overdrive and by model_band_high, and chain_sync_clear by logic_bench. The same `.ci/run` then ran
+`signoff run signoff/khor_core.toml`, which also ended SIGNOFF PASS: DRC (Magic and KLayout), LVS (Netgen),
+the merged extraction matched to the schematic, the row drawn_start (tank peak 100 ns after release, core
+alone, at least 200 mV: 371 mV at ss_cold) and the layout fault caught by LVS. The whole `.ci/run` took 1065 s
+of wall time on 8 cores.
 
 Outside CI, on the same extracted core (doc/runs):
 
 | Run | Result |
 |---|---|
-| `make edges` | lock edges at 0 dBm: tt 4.305 to 5.228 GHz, ss_cold 4.258 to 5.361 GHz, ff_hot 4.375 to 5.095 GHz. The least margin beyond the band is at ff_hot, 2.8% below 4.5 GHz and 1.9% above 5.0 GHz |
+| `make edges` | lock edges at 0 dBm: tt 4.305 to 5.228 GHz, ss_cold 4.164 to 5.202 GHz, ff_hot 4.422 to 5.175 GHz. The least margin beyond the band is 1.7% below 4.5 GHz at ff_hot and 4.0% above 5.0 GHz at ss_cold |
 | `make crossings` | startup, biasstart, powerdown, injop and lock at 4.8 GHz, 0 dBm met every row at six crossings of process, passives, supply and temperature; output common mode 1.268 to 1.413 V |
-| `make mismatch` | lock at 4.8 GHz, -10 dBm, tt: every one of 20 mismatch samples locked, lock time 35.6 to 37.6 ns |
-| `make demo` | whole circuit at tt, 4.8 GHz at 0 dBm: locked 25.1 ns after en, ready 62.9 ns after en, swing 949 mV; doc/wakeup.png from `make wakeup-picture` |
+| `make mismatch` | lock at 4.8 GHz, -10 dBm, tt: every one of 20 mismatch samples locked, lock time 35.3 to 37.4 ns |
+| `make demo` | whole circuit at tt, 4.8 GHz at 0 dBm, run on the unmerged extraction of the core: locked 25.1 ns after en, ready 62.9 ns after en, swing 949 mV; doc/wakeup.png from `make wakeup-picture` |
 | `signoff sim signoff/khor.toml outnoise --corner tt,ss_cold,ff_hot -j 1` | output noise density at 2.4 GHz from .noise, core tail off: 8.39 nV/sqrt(Hz) at tt, 7.55 to 8.39 over the corners, a far-out floor near -160 dBc/Hz against 842 mV (an estimate, doc/datasheet.rst) |
-| `make sensitivity` | least LO power to lock at tt, on the model fitted on the extracted core: -14.86, -19.08 and -10.29 dBm at 4.5, 4.8 and 5.0 GHz, against -11.25, -16.25 and -8.12 dBm on the transistors (to 1 dB). The model also covers ss_cold and ff_hot from 4.0 to 5.6 GHz (doc/sensitivity.png) |
+| `make sensitivity` | least LO power to lock at tt, on the model fitted on the extracted core: -14.86, -19.08 and -10.29 dBm at 4.5, 4.8 and 5.0 GHz, against -10.62, -16.25 and -8.12 dBm on the transistors (to 1 dB). The model also covers ss_cold and ff_hot from 4.0 to 5.6 GHz (doc/sensitivity.png) |
 
 The lock measurement (tcl/khor_lock) judges each record: the output period must be twice the LO's, the phase
 must stay within 10 degrees of its final value from the lock time to the end, over at least 100 output cycles,
@@ -169,7 +167,8 @@ than below it.
 ## Getting started
 
 The project needs the tools of this machine's chip image on PATH (ngspice 45, OpenVAF, xschem, Icarus Verilog,
-Magic, Netgen, tclsh) with SKY130 under `$PDK_ROOT`, and the sign-off command `signoff`. The Debian packages
+Magic, Netgen, OpenROAD with OpenSTA and Yosys, tclsh) with SKY130 under `$PDK_ROOT`, OpenROAD-flow-scripts
+under `$FLOW_HOME`, and the sign-off command `signoff`. The Debian packages
 that the tests, the demo's plot and CI use (tcl, tcllib, make, rsync, gnuplot-nox, patch) are listed once, in
 the Makefile's `deps` target. `make demo` and `make check` run it first, and it installs with apt-get whatever is
 missing, which needs root only on a machine that lacks a package.
@@ -192,8 +191,8 @@ make wakeup-picture   # doc/wakeup.png
 ```
 
 `make demo` builds the netlists and the sequencer, trims the band and runs the whole circuit from en at tt
-through `signoff sim` (about 6 CPU minutes, since the core is simulated from its extracted layout), prints the lock time, the ready time and the swing, and plots the
-output, en and ready. `make check` runs tests/all.tcl and then `signoff run` on each configuration in signoff/,
+through `signoff sim` (about 2 CPU minutes on the extracted core), prints the lock time, the ready time and
+the swing, and plots the output, en and ready. `make check` runs tests/all.tcl and then `signoff run` on each configuration in signoff/,
 which is what CI runs, and takes far longer.
 
 Four longer runs are kept out of CI and recorded in doc/runs, each file saying which command made it. They
