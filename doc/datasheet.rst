@@ -289,9 +289,9 @@ noise, which gives a far-out floor of
 
    L = 10 log10(v_n^2 / A^2) dBc/Hz.
 
-The bench takes A as 842 mV, the least swing of the lock rows in the sign-off run on commit 887aabb (ff_hot,
+The bench takes A as 854 mV, the least swing of the lock rows in the sign-off run on commit ad41e71 (ss_cold,
 5.0 GHz), so the floor is the highest over the corners. From ``signoff sim signoff/khor.toml outnoise --corner
-tt,ss_cold,ff_hot -j 1`` on the extracted core:
+tt,ss_cold,ff_hot -j 3`` on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -302,16 +302,16 @@ tt,ss_cold,ff_hot -j 1`` on the extracted core:
      - ff_hot
    * - Output noise density at 2.4 GHz (nV/sqrt(Hz))
      - 8.39
-     - 8.28
-     - 7.55
+     - 8.25
+     - 7.53
    * - Highest density from 2.25 to 2.5 GHz (nV/sqrt(Hz))
      - 8.41
      - 8.36
-     - 7.56
-   * - Far-out floor against 842 mV (dBc/Hz)
-     - -160.0
-     - -160.1
-     - -160.9
+     - 7.55
+   * - Far-out floor against 854 mV (dBc/Hz)
+     - -160.2
+     - -160.3
+     - -161.1
 
 At tt the output density changes by less than 7% from 1.5 to 3 GHz, while the passive tank's own noise
 across coil 2 peaks near 2.4 GHz at only 1.7 nV/sqrt(Hz) (design-time .noise runs of the same deck, not kept
