@@ -175,7 +175,7 @@ Verilog-A model, so it is a model figure:
 The wake-up of the whole circuit at tt with a 4.8 GHz LO at 0 dBm shows en, ready and the differential output,
 with the lock and ready times marked. It is the run of ``make demo`` (the lock bench through ``signoff sim
 signoff/khor.toml lock --corner tt --at lo_ghz=4.8 --at lo_dbm=0``, extracted core), plotted by ``make
-wakeup-picture``. In that run the output locked 25.1 ns after en, ready rose 62.9 ns after en and the
+wakeup-picture``. In that run the output locked 25.5 ns after en, ready rose 62.9 ns after en and the
 differential peak output swing was 949 mV.
 
 .. image:: wakeup.png

@@ -40,10 +40,10 @@ Cycle  Action                         After en (200 MHz)
 ready is a fixed count, not a lock detector. Nothing in the sequencer watches the output, so ready rises at
 cycle 11 whether or not the core has locked. The count is chosen so that ready follows lock whenever the LO is
 inside its frequency and power range (4.5 to 5.0 GHz, -10 to 0 dBm). With the LO absent the core free-runs
-and ready still rises on time. In the whole-circuit run of ``make demo`` (tt, 4.8 GHz at 0 dBm, the core extracted from its layout)
-ready rose 62.86 ns after en and the output locked 25.13 ns after en. That run had the counter described
-below. With the chain, ``signoff sim signoff/khor.toml divide --corner tt`` on the same views gave lock
-25.131 ns after en and ready 37.726 ns after lock, the same times.
+and ready still rises on time. In the whole-circuit run of ``make demo`` (tt, 4.8 GHz at 0 dBm, the core
+extracted from its layout, the chain below) ready rose 62.86 ns after en and the output locked 25.55 ns after
+en. With the counter that the chain replaced, and the core extracted finger by finger, ``make demo`` gave
+62.86 and 25.13 ns, and ``signoff sim signoff/khor.toml divide --corner tt`` gave the same times with either.
 
 Stage k of the chain rises at cycle k - 1, so bias_en is stage 1, core_en stage 2, out_en stage 4 and ready
 stage 12, while fast_charge is set by stage 0 and cleared by stage 2. Once the chain is full the outputs hold

@@ -124,7 +124,7 @@ Outside CI, on the extracted core (doc/runs):
 | `make edges` | lock edges at 0 dBm: tt 4.305 to 5.228 GHz, ss_cold 4.164 to 5.202 GHz, ff_hot 4.422 to 5.175 GHz. The least margin beyond the band is 1.7% below 4.5 GHz at ff_hot and 4.0% above 5.0 GHz at ss_cold |
 | `make crossings` | startup, biasstart, powerdown, injop and lock at 4.8 GHz, 0 dBm met every row at six crossings of process, passives, supply and temperature; output common mode 1.269 to 1.413 V |
 | `make mismatch` | lock at 4.8 GHz, -10 dBm, tt: every one of 20 mismatch samples locked, lock time 35.3 to 37.4 ns |
-| `make demo` | whole circuit at tt, 4.8 GHz at 0 dBm, run on the unmerged extraction of the core: locked 25.1 ns after en, ready 62.9 ns after en, swing 949 mV; doc/wakeup.png from `make wakeup-picture` |
+| `make demo` | whole circuit at tt, 4.8 GHz at 0 dBm: locked 25.5 ns after en, ready 62.9 ns after en, swing 949 mV; doc/wakeup.png from `make wakeup-picture` |
 | `signoff sim signoff/khor.toml outnoise --corner tt,ss_cold,ff_hot -j 3` | output noise density at 2.4 GHz from .noise, core tail off: 8.39 nV/sqrt(Hz) at tt, 7.53 to 8.39 over the corners, a far-out floor near -160 dBc/Hz against 854 mV (an estimate, doc/datasheet.rst) |
 | `make sensitivity` | least LO power to lock at tt, on the model fitted on the extracted core: -14.86, -19.08 and -10.29 dBm at 4.5, 4.8 and 5.0 GHz, against -10.62, -16.25 and -8.12 dBm on the transistors (to 1 dB). The model also covers ss_cold and ff_hot from 4.0 to 5.6 GHz (doc/sensitivity.png) |
 
