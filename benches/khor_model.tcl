@@ -511,6 +511,17 @@ proc ::khor::model::sensitivity {parameters lo_ghz {low -40.0} {high 5.0} {resol
 }
 
 # each parameter as a figure, in the units a designer reads it in
+# Band trim, then the model fitted at the trimmed code. Prints both and returns the code and the parameters.
+proc ::khor::model::trimmed {} {
+    lassign [::khor::bench::trim] code found
+    set twice [dict get $found $code]
+    puts "trim_code = $code"
+    puts [format "trim_twice_ghz = %.4f" $twice]
+    set parameters [fit $code $twice]
+    report $parameters
+    return [list $code $parameters]
+}
+
 proc ::khor::model::report {parameters} {
     set units {l1 {nh 1e9} l2 {nh 1e9} k {"" 1} r1 {ohm 1} r2 {ohm 1} c1 {ff 1e15} c2 {ff 1e15} g1 {ms 1e3}
         g2 {ms 1e3} g0a {ms 1e3} isata {ma 1e3} g0b {ms 1e3} isatb {ma 1e3} cc {ff 1e15} beta {ms_per_v 1e3}

@@ -16,13 +16,7 @@ set bracket 0.01
 set resolution 0.01
 set jobs 3
 
-lassign [khor::bench::trim] code found
-set twice [dict get $found $code]
-puts "trim_code = $code"
-puts [format "trim_twice_ghz = %.4f" $twice]
-
-set parameters [khor::model::fit $code $twice]
-khor::model::report $parameters
+lassign [khor::model::trimmed] code parameters
 
 lassign [khor::model::edges $parameters 4.75] model_lower model_upper
 puts [format "lower_ghz = %.4f" $model_lower]

@@ -2,13 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] khor_model.tcl]
 
-lassign [khor::bench::trim] code found
-set twice [dict get $found $code]
-puts "trim_code = $code"
-puts [format "trim_twice_ghz = %.4f" $twice]
-
-set parameters [khor::model::fit $code $twice]
-khor::model::report $parameters
+lassign [khor::model::trimmed] code parameters
 
 set sensitivity [khor::model::sensitivity $parameters 4.8]
 if {$sensitivity eq ""} {
