@@ -43,31 +43,150 @@ proc ::record::cpu_seconds {} {
     return [expr {double([lindex $fields 13] + [lindex $fields 14]) / $ticks}]
 }
 
-# Run signoff sim with ARGUMENTS from the project's root and read what it printed.
-# signoff exits 1 when a row is missed or a run fails, which is a result to record;
-# any other failure, or output with no case in it, stops the run.
-proc ::record::simulate {arguments} {
-    variable root
-    set command [list signoff sim {*}$arguments]
+# Run signoff sim with ARGUMENTS from FOLDER (the project's root unless given) and read
+# what it printed. signoff exits 1 when a row is missed or a run fails, which is a result
+# to record; any other failure, or output with no case in it, stops the run.
+proc ::record::simulate {arguments {folder ""}} {
+    set command [command $arguments $folder]
     puts $command
     set cpu [cpu_seconds]
     set wall [clock seconds]
-    set status [catch {exec -ignorestderr sh -c "cd '$root' && exec \"\$@\" 2>&1" sh {*}$command} output options]
-    puts $output
+    set status [catch {exec -ignorestderr sh -c [shell $folder] sh signoff sim {*}$arguments} output options]
+    set result [outcome $command $output $status $options]
+    dict set result cpu_s [expr {[cpu_seconds] - $cpu}]
+    dict set result wall_s [expr {[clock seconds] - $wall}]
+    return $result
+}
+
+# The command as the results file shows it, with the folder it ran in when that is not the root
+proc ::record::command {arguments folder} {
+    variable root
+    set command [list signoff sim {*}$arguments]
+    if {$folder ne "" && [file normalize $folder] ne $root} {
+        set folder [file normalize $folder]
+        if {[string first $root/ $folder] == 0} {
+            set folder [string range $folder [string length $root]+1 end]
+        }
+        set command "cd $folder && $command"
+    }
+    return $command
+}
+
+proc ::record::shell {folder} {
+    variable root
+    if {$folder eq ""} {
+        set folder $root
+    }
+    return "cd '$folder' && exec \"\$@\" 2>&1"
+}
+
+# What a finished signoff sim printed, with its exit as catch gave it. Tcl appends its own
+# line to the output of a child that exited non-zero, which is no output of signoff's.
+proc ::record::outcome {command output status options} {
     if {$status} {
         set code [lindex [dict get $options -errorcode] end]
         if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS" || $code != 1} {
+            puts $output
             error "record: '$command' failed: [lindex [split $output \n] end]"
         }
+        regsub {\n?child process exited abnormally$} $output "" output
     }
+    puts $output
     set result [read_output $output]
     if {![llength [dict get $result cases]]} {
         error "record: '$command' printed no case"
     }
     dict set result command $command
-    dict set result cpu_s [expr {[cpu_seconds] - $cpu}]
-    dict set result wall_s [expr {[clock seconds] - $wall}]
     return $result
+}
+
+# Several signoff sim calls at once. LANES is a list of lanes, each a list of calls that run
+# one after another; the lanes run side by side. A call is a dict of arguments and folder,
+# and may hold finish, a command prefix that gets the call's result before the next call of
+# its lane starts (a lane that reuses one run folder reads it there) and returns it.
+# Returns the results of each lane in order. After a failure no call starts, the running
+# ones end, and then the error is raised.
+proc ::record::simulate_lanes {lanes} {
+    variable lane_calls [dict create]
+    variable lane_results [dict create]
+    variable running 0
+    variable failure {}
+    variable mark [clock milliseconds]
+    set index 0
+    foreach calls $lanes {
+        dict set lane_calls $index $calls
+        dict set lane_results $index {}
+        incr index
+    }
+    foreach lane [dict keys $lane_calls] {
+        next_call $lane
+    }
+    while {$running} {
+        vwait ::record::running
+    }
+    if {$failure ne ""} {
+        return -options [lindex $failure 1] [lindex $failure 0]
+    }
+    return [dict values $lane_results]
+}
+
+proc ::record::next_call {lane} {
+    variable lane_calls
+    variable running
+    variable failure
+    set calls [dict get $lane_calls $lane]
+    if {![llength $calls] || $failure ne ""} {
+        return
+    }
+    dict set lane_calls $lane [lrange $calls 1 end]
+    set call [lindex $calls 0]
+    set arguments [dict get $call arguments]
+    set folder [expr {[dict exists $call folder] ? [dict get $call folder] : ""}]
+    set command [command $arguments $folder]
+    puts $command
+    set channel [open |[list sh -c [shell $folder] sh signoff sim {*}$arguments] r]
+    fconfigure $channel -blocking 0
+    incr running
+    fileevent $channel readable [list ::record::call_output $lane $channel $call $command ""]
+}
+
+proc ::record::call_output {lane channel call command text} {
+    variable lane_results
+    variable running
+    variable failure
+    variable mark
+    append text [read $channel]
+    if {![eof $channel]} {
+        fileevent $channel readable [list ::record::call_output $lane $channel $call $command $text]
+        return
+    }
+
+    # Closing reaps the child, so its CPU time is counted from here. The lanes overlap, so each
+    # call is given the wall time since the last call ended, and the calls add up to the whole.
+    fileevent $channel readable {}
+    fconfigure $channel -blocking 1
+    set cpu [cpu_seconds]
+    set status [catch {close $channel} message options]
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        append text "\n$message"
+    }
+    set now [clock milliseconds]
+    if {[catch {
+        set result [outcome $command [string trimright $text \n] $status $options]
+        dict set result cpu_s [expr {[cpu_seconds] - $cpu}]
+        dict set result wall_s [expr {($now - $mark) / 1000.0}]
+        if {[dict exists $call finish]} {
+            set result [{*}[dict get $call finish] $result]
+        }
+        dict lappend lane_results $lane $result
+    } message options]} {
+        if {$failure eq ""} {
+            set failure [list $message $options]
+        }
+    }
+    set mark $now
+    incr running -1
+    next_call $lane
 }
 
 # Case lines (BENCH CASE: name=value, ... or an error), row lines, and the view.
