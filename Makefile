@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlists model layout layout-picture demo wakeup-picture datasheet check test signoff pending logic flow edges crossings mismatch sensitivity clean
+.PHONY: all deps netlists model layout layout-picture demo wakeup-picture datasheet check test signoff pending logic flow edges crossings mismatch sensitivity lockrange clean
 all: netlists rtl layout model
 
 # Debian packages that the tests, the benches, the demo's plot and CI need
@@ -96,11 +96,16 @@ logic: deps
 flow: deps
 	tclsh benches/flow.tcl
 
-# Runs outside CI, each recorded in doc/runs. JOBS sets the cores; CORNERS, BENCHES and
-# SAMPLES narrow a run while trying it out, and the results file then shows the narrower command.
+# Runs outside CI, each recorded in doc/runs. JOBS sets the cores; CORNERS, BENCHES, SAMPLES and
+# ATTEMPTS narrow a run while trying it out, and the results file then shows the narrower command.
 JOBS ?= 4
+NARROW = $(if $(CORNERS), --corners $(CORNERS))$(if $(BENCHES), --benches $(BENCHES))$(if $(SAMPLES), --samples $(SAMPLES))$(if $(ATTEMPTS), --attempts $(ATTEMPTS))
 edges crossings mismatch sensitivity: deps all
-	tclsh runs/$@.tcl -j $(JOBS)$(if $(CORNERS), --corners $(CORNERS))$(if $(BENCHES), --benches $(BENCHES))$(if $(SAMPLES), --samples $(SAMPLES))
+	tclsh runs/$@.tcl -j $(JOBS)$(NARROW)
+
+# each entry is built in its own copy under build/lockrange, so the tree's own build is not used
+lockrange: deps
+	tclsh runs/lockrange.tcl -j $(JOBS)$(NARROW)
 
 clean:
 	rm -rf build
