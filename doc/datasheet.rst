@@ -167,8 +167,9 @@ commands.
 Curves
 ------
 
-The sensitivity curve (minimum LO power for lock against LO frequency, 4.0 to 5.6 GHz) comes from the
-Verilog-A model, so it is a model figure:
+The sensitivity curves (minimum LO power for lock against LO frequency, 4.0 to 5.6 GHz) come from the
+Verilog-A model, so they are model figures. The separate marks are transistor points from the same run of
+``make sensitivity``, on the extracted core:
 
 .. image:: sensitivity.png
 

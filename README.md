@@ -204,7 +204,7 @@ so each of its cases takes two cores.
 make edges       # both lock edges at 0 dBm after trim, at tt, ss_cold and ff_hot
 make crossings   # startup, biasstart, powerdown, injop and one lock case at each crossing in runs/crossings.toml
 make mismatch    # lock at 4.8 GHz and -10 dBm over 20 mismatch samples at tt
-make sensitivity # least LO power to lock from 4.0 to 5.6 GHz on the model at three corners, a few transistor points
+make sensitivity # least LO power to lock from 4.0 to 5.6 GHz on the model, and at 4.5, 4.8 and 5.0 GHz on the transistors, at three corners
 make lockrange   # the signed-off design, each lock-range attempt and the current commit, each built in its own copy
 ```
 
