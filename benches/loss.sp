@@ -45,8 +45,10 @@ vx2p c2p x2p 0
 vx2n c2n x2n 0
 vxt ct xt 0
 
-* 1 A into c1p out of c1n
+* 1 A into c1p out of c1n; odd=1 adds 1 A into c2n out of c2p, which drives the odd mode alone
+.param odd=0
 idrive c1n c1p dc 0 ac 1
+iodd c2p c2n dc 0 ac {odd}
 
 * Each part's share is the real power into it through its tank pins at the peak of coil 1's impedance. MI's
 * share is the core's loss with MI on less its loss with MI's gate grounded. The pairs are off, so the tank
@@ -59,6 +61,23 @@ ac lin 401 1.6g 3.2g
 alterparam inj_on=0
 reset
 ac lin 401 1.6g 3.2g
+
+* the transformer's odd mode, which must stay above the LO band
+alterparam inj_on=1
+alterparam odd=1
+reset
+ac lin 451 3.5g 8g
+let zodd = mag(v(c1p) - v(c1n))
+let top = vecmax(zodd)
+let k = 0
+let at = 0
+while k < length(zodd)
+  if zodd[k] eq top
+    let at = k
+  end
+  let k = k + 1
+end
+let f_odd_ghz = real(frequency[at]) / 1e9
 
 * real power into each part, through its pins on c1p, c1n, c2p, c2n and ct
 foreach plot ac1 ac2
@@ -101,7 +120,8 @@ let share_inj_pct = 100 * p_inj / p_total
 let share_core_rest_pct = 100 * ac2.p_core[at] / p_total
 let r_inj_ohm = mag(v(c1p)[at] - v(c1n)[at])^2 / (2 * p_inj)
 let z_peak_inj_off_ohm = vecmax(ac2.z)
-print f_peak_ghz z_peak_ohm z_peak_inj_off_ohm share_xfmr_pct share_band_pct share_inj_pct share_core_rest_pct r_inj_ohm
+let f_odd_ghz = ac3.f_odd_ghz
+print f_peak_ghz f_odd_ghz z_peak_ohm z_peak_inj_off_ohm share_xfmr_pct share_band_pct share_inj_pct share_core_rest_pct r_inj_ohm
 .endc
 
 .end
