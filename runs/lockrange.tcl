@@ -363,11 +363,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach entry $entries {
         lockrange::prepare $entry $benches $jobs
     }
-    set runs {}
+    # Every entry has its own copy and run folders, so all entries run at once, each with JOBS cores.
+    set lanes {}
     foreach entry $entries {
-        foreach lane [record::simulate_lanes [lockrange::lanes $entry $corners $benches $jobs]] {
-            lappend runs {*}$lane
-        }
+        lappend lanes {*}[lockrange::lanes $entry $corners $benches $jobs]
+    }
+    set runs {}
+    foreach lane [record::simulate_lanes $lanes] {
+        lappend runs {*}$lane
     }
 
     set body "Entries\n-------\n\n"
@@ -386,7 +389,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         core's free-running frequency there, doubled, from the bench's log. The margins lie beyond the ends of the\
         4.5 to 5.0 GHz band. The active current is from divide and core_start is the startup bench's tank peak.\
         The least swing and the output common mode are taken over the two lock cases. An edge marked at bound lies\
-        within 40 MHz of its search bound (4.0 or 5.6 GHz), so the true edge may lie beyond it. The stretch figure\
+        within 40 MHz of its search bound (4.0 or 5.6 GHz in the signed-off design's edges bench, 3.6 or 6.2 GHz\
+        from the commit that widened it), so the true edge may lie beyond it. The stretch figure\
         is a lock range of at least 22% at tt."]
     append body [record::table {Entry Corner Code "2 f0 (GHz)" "Lower edge (GHz)" "Upper edge (GHz)" "Range (%)" \
         "Below 4.5 GHz (%)" "Above 5.0 GHz (%)" "Active current (mA)" "core_start (mV)" "Least swing (mV)" \
