@@ -220,7 +220,7 @@ what changed and why. `make lockrange` makes a copy of each entry from `git arch
 (baseline is 44ee9be as it is, each attempt has its patch applied, and as_built is the current commit) and builds
 it with `make netlists rtl layout`. A patch that does not apply stops the run before anything is simulated. Each
 copy then runs edges, divide, startup, lock at 4.5 and 5.0 GHz at 0 dBm, and loss through runs/lockrange.toml,
-one call a corner. That file and benches/loss.sp are copied from the current tree into every copy, since 44ee9be
+one call a corner, with every entry running at once on JOBS cores of its own. That file and benches/loss.sp are copied from the current tree into every copy, since 44ee9be
 has neither. ATTEMPTS picks entries by name, and CORNERS and BENCHES narrow the run as for the others:
 
 ```
