@@ -47,7 +47,7 @@ layout: build/layout/khor_core.gds build/pex/khor_core.spice
 build/layout/khor_core.gds: layout/khor_core.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/khor_core.tcl </dev/null >magic.log 2>&1
-	@test -s $@ && test -s build/layout/khor_core.mag
+	@test -s $@ && test -s build/layout/khor_core.mag && test -s build/layout/khor_core.paths
 
 # the netlist that the benches simulate, parallel fingers merged
 build/pex/khor_core.spice: build/layout/khor_core.gds layout/extract.tcl
