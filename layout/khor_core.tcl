@@ -513,7 +513,7 @@ proc track {net y {width 0.5} args} {
     set high [tcl::mathfunc::max {*}$xs]
     hwire m3 [expr {$low - 0.3}] [expr {$high + 0.3}] $y $need
     if {$current ne ""} {
-        path track.[dict get $options -name] wire metal3 [list $low $y $high $y] $current
+        path track.[dict get $options -name] wire metal3 [list [expr {$low - 0.3}] $y [expr {$high + 0.3}] $y] $current
     }
     dict set ::ends $net [list $low $y]
 }

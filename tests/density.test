@@ -85,6 +85,10 @@ test wire-broken {a wire with a gap is a missing path} -body {
     khor::density::wire_width $rects metal2 {6.5 0.5 6.5 9.5}
 } -returnCodes error -match glob -result {*no metal2 at (6.500, *}
 
+test wire-point {a centre line with no length is refused, since its direction is unknown} -body {
+    khor::density::wire_width $rects metal2 {0.5 5 0.5 5}
+} -returnCodes error -match glob -result {*has no length*}
+
 test wire-absent {a centre line with no metal under it is a missing path} -body {
     khor::density::wire_width $rects metal4 {0.5 0.5 0.5 9.5}
 } -returnCodes error -match glob -result {*no metal4 at*}

@@ -241,6 +241,9 @@ proc ::khor::density::wire_width {rects layer segment} {
         error "khor::density: $layer is not a wiring layer"
     }
     lassign [lmap value $segment {expr {round($value * 1000.0)}}] x1 y1 x2 y2
+    if {$x1 == $x2 && $y1 == $y2} {
+        error "khor::density: the centre line $segment has no length"
+    }
     if {$x1 == $x2} {
         set along 1
         set across 0
