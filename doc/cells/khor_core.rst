@@ -211,7 +211,7 @@ side) and the odd strips on a bar along the top (the drain side), and the altern
 metal1 column on the right. Where the source is a supply or a dummy's terminal, the cell also straps it to its
 ring. The top cell only places these cells and wires each terminal with a straight metal2 drop to a metal3 track
 of its net, or for a MIM plate a metal4 drop, so the script contains no router. The picture comes from
-``make layout-picture``. The cell covers 15,225 um2 (the khor_core.area_um2 figure of ``signoff run
+``make layout-picture``. The cell covers 15,741 um2 (the khor_core.area_um2 figure of ``signoff run
 signoff/khor_core.toml``).
 
 .. image:: ../khor_core_layout.png
@@ -235,50 +235,292 @@ Floorplan, from the bottom up:
   track below and the out_n, out_p, out_g1, out_g2, out_x, out_en and vbr tracks above. RL1, RL2, RO1 and RO2
   stand to the right, under the avdd and vob tracks.
 - The avss tracks are joined by metal4 spines at both edges and in the middle, and the two avdd tracks by a
-  spine on the right edge.
+  spine on the right edge. The right-hand spines carry the output stage's current and are 2.78 um wide.
 
-Every port is a label on metal in the top cell. The MIM sizes of CT1, CT2, CM1 and CM2 are variables at the
-head of the script, and every position is computed from the cells' bounding boxes. CT1 and CT2 are drawn at
-8.15 um, where Magic's and KLayout's DRC and the LVS pass (the sign-off run below). MOT's gate net is named
-once, by ``out_tail_gate``. The layout fault, tests/faults/pair_gate_on_own_drain.patch, ties the gates of MA2
-and MB2 to their own drains, and the sign-off run reports it caught by LVS.
+Every port is a label on metal in the top cell. The finger width, length and count of every device, every MIM
+size and resistor length, and the design currents are variables at the head of the script, and every position
+is computed from the cells' bounding boxes. A tank capacitor whose top plate no longer reaches the positive
+strap is joined to it by a metal4 bridge, and CM2 stands above CM1 where the two are too wide to stand side by
+side. In design-time runs on copies of the script and schematic, Magic's and KLayout's DRC and the LVS passed
+with CT1 and CT2 from 2 to 12 um, CM1 and CM2 from 2 to 12 um, MT at 30 fingers, MI and MID from 8 to 30
+fingers, and tail currents from 2 to 6 mA. MOT's gate net is named once, by ``out_tail_gate``. The layout fault
+tests/faults/pair_gate_on_own_drain.patch ties the gates of MA2 and MB2 to their own drains, and the sign-off
+run reports it caught by LVS.
 
 Sign-off of the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 signoff/khor_core.toml judges the core alone, with DRC in Magic and KLayout, LVS in Netgen, capacitance-only
-extraction and one row of its own, drawn_start: the tank's differential peak 100 ns after core_en must be at
-least 200 mV, as core_start asks of the whole circuit. signoff holds a row only where every cell of its bench
-is drawn, so the row's bench (benches/core_alone.sp) runs the extracted core by itself with the transformer
-model, the seeded start-up noise and no LO. Its bias comes from diode replicas of khor_bias at their design
+extraction and two rows of its own. In drawn_start the tank's differential peak 100 ns after core_en must be
+at least 200 mV, as core_start asks of the whole circuit, and current_density is described in the next
+section. signoff holds a row only where every cell of its bench is drawn, so the drawn_start bench
+(benches/core_alone.sp) runs the extracted core by itself with the transformer model, the seeded start-up
+noise and no LO. Its bias comes from diode replicas of khor_bias at their design
 currents, fed by the bench's current sources, and the output stage is off. With no band bank on the coils, its
 2 f0 lies above every band code. 2 f0 at the default code comes from the whole circuit's startup bench, which
-prints f2_ghz at band 01 with the output stage on, on the extracted core: 4.678, 4.526 and 4.816 GHz at tt,
-ss_cold and ff_hot (``signoff sim signoff/khor.toml startup --corner tt,ss_cold,ff_hot``).
+prints f2_ghz at band 01 with the output stage on, on the extracted core: 4.676, 4.398 and 4.895 GHz at tt,
+ss_cold and ff_hot (``signoff sim signoff/khor.toml startup --corner tt,ss_cold,ff_hot -j 3`` on commit
+667b824). The same bench on the extraction from before the DC paths were sized gave 4.679, 4.401 and
+4.898 GHz, so sizing them moved 2 f0 by -0.06%. The 4.526 and 4.816 GHz given here before at ss_cold and
+ff_hot came from before khor_xfmr followed the kit's cap corner.
 
-``signoff run signoff/khor_core.toml -j 2`` ends SIGNOFF PASS (DRC, LVS, extraction, the row at every corner,
-the layout fault caught, 4.2 CPU minutes):
+``signoff run signoff/khor_core.toml -j 3`` on commit 667b824 ends SIGNOFF PASS (DRC, LVS, extraction, both
+rows at every corner, both layout faults caught, 36 s of wall time and 1.2 CPU minutes):
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (extracted core, core_alone bench)
+   * - Figure (extracted core)
      - tt
      - ss_cold
      - ff_hot
-   * - drawn_start: tank peak 100 ns after core_en (mV, at least 200)
-     - 436.1
-     - 369.5
-     - 474.2
-   * - 2 f0 with no band bank (GHz)
-     - 4.975
-     - 4.809
-     - 5.114
+   * - drawn_start: tank peak 100 ns after core_en (mV, at least 200), core_alone bench
+     - 436.0
+     - 379.2
+     - 468.1
+   * - 2 f0 with no band bank (GHz), core_alone bench
+     - 4.972
+     - 4.655
+     - 5.209
+   * - current_density: worst ratio of a path's current to its allowed current (at most 1), density bench
+     - 0.711
+     - 0.580
+     - 0.848
+
+Current density
+~~~~~~~~~~~~~~~
+
+Every DC path of the core is drawn for 1.5 times its design current at tt, against the electromigration
+limits of the kit's technology LEF at a 90 C junction: 2.8 mA per um of metal1 or metal2, 6.8 mA per um of
+metal3 or metal4, and 0.36, 0.29 and 0.48 mA per mcon, via1, and via2 or via3 cut. The design currents are
+4 mA in MT and MS, a quarter of that in each pair device, 2 mA in MOE and MOT, and half of that in MO1, MO2,
+RL1 and RL2. They sit at the head of the layout script with the finger counts, and every width and cut count
+follows from them:
+
+- The source and drain bars of a transistor cell are as wide as its current needs and at least 1.2 um. The
+  via1 column on each strip is sized for two fingers' share, since an inner strip collects from the fingers on
+  both sides of it. MOE, whose middle strip takes all of its current, has 3.54 um bars for eleven via1 cuts.
+- A drop from a bar lands on its track through a via2 array that takes every row of cuts the track holds,
+  then as few columns as it can. A drop may be no wider than its bar and must keep clear of the cell's gate
+  drop, so where a narrow cell needs more rows the track grows instead (out_s and out_x are 1.57 um wide for
+  MOE's eight cuts).
+- A track is sized for what enters it or what leaves it, whichever is more, so the tail track carries the
+  tail current once.
+- The coil can land on the top of a strap as well as on its pin, so each strap and its via3 foot carries its
+  node's DC.
+
+The current_density row checks the drawn result. Its bench (benches/density.tcl) runs the extracted core by
+itself with the transformer model, every control on and the output stage enabled. vbp and vinj come from the
+diode replicas of the core_alone bench, and vbr from the reference leg of khor_bias (RREF from avdd into a
+10 um diode, with its vob replica), so the output tail current follows the corner's resistance and supply as
+in the real bias. A kick across each coil starts the tank, and each device's drain current is averaged over
+20 tank periods after 20 ns. The extraction renumbers the devices, so the bench finds each one by its model
+and terminal nets (MT is the pfet on vbp between tail and avdd, MO1 the nfet with a channel terminal on out_n,
+MOT the nfet on vbr with one on avss).
+
+The layout script lists every piece of every DC path in build/layout/khor_core.paths, with the devices whose
+currents flow through it, and the bench measures each piece in the saved layout (khor_core.mag and its
+subcells). A wire counts at its least cross section along its centre line. A via array counts the cuts that
+Magic puts into the GDS for its contact, from the cut size, spacing and border of the tech file's GDS style;
+on this layout that agrees with a KLayout count of the GDS for all 76 arrays (design-time check). The limits
+are read from the kit's technology LEF. A piece missing from the layout, a device missing from the netlist, a
+device whose current no listed piece carries, or a failed simulation stops the bench. The figure is the worst
+ratio of a piece's current to its allowed current, which must be at most 1. The fault
+tests/faults/tail_drop_single_cut.patch puts MT's drain drop back on a single via2 cut, and the sign-off run
+reports it caught with ratios of 7.1 to 7.9.
+
+The table comes from the ff_hot run of the density bench in that sign-off run (``signoff run
+signoff/khor_core.toml -j 3`` on commit 667b824, extracted core), the corner with the most current: MT and MS
+carry 3.77 mA, the pair devices 0.94 to 0.95 mA, MOE and MOT 2.57 mA and MO1 and MO2 1.28 mA. A path's current
+is the largest in any of its pieces, its allowed current is the current at which its first piece reaches the
+limit, and a group of paths alike gives its worst. At tt the worst ratio is 0.711 and at ss_cold 0.580, both
+on an MO source drop, as at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Current (mA)
+     - Metal (um)
+     - Cuts
+     - Allowed (mA)
+     - Ratio
+   * - avdd track from the pin to MT and the avdd spine
+     - 6.338
+     - track 1.33
+     - -
+     - 9.04
+     - 0.70
+   * - MT source from the avdd track
+     - 3.773
+     - bar 2.15, drop 2.15
+     - strip 6, array 15
+     - 6.02
+     - 0.63
+   * - MT drain to the tail track
+     - 3.773
+     - bar 2.15, drop 2.77
+     - strip 6, array 14
+     - 6.02
+     - 0.63
+   * - tail track
+     - 3.773
+     - track 0.89
+     - -
+     - 6.06
+     - 0.62
+   * - MS from the tail track
+     - 3.773
+     - bar 2.15, drop 2.77
+     - strip 6, array 14
+     - 6.02
+     - 0.63
+   * - MS to the ct track
+     - 3.773
+     - bar 2.15, drop 2.77
+     - strip 6, array 14
+     - 6.02
+     - 0.63
+   * - ct track to the ct pin
+     - 3.773
+     - track 0.89
+     - -
+     - 6.06
+     - 0.62
+   * - pair unit drains, 16 alike
+     - 0.475
+     - bar 1.2, drop 0.5
+     - strip 3, array 2
+     - 0.96
+     - 0.49
+   * - tank tracks c1p, c1n, c2p, c2n
+     - 0.951
+     - track 0.78
+     - -
+     - 5.31
+     - 0.18
+   * - straps with their feet
+     - 0.951
+     - strap 0.8
+     - foot 4
+     - 1.92
+     - 0.49
+   * - pair unit sources, 16 alike
+     - 0.475
+     - bar 1.2, drop 0.5
+     - strip 3, array 2
+     - 0.96
+     - 0.49
+   * - avss track under the pairs, to the pin
+     - 6.339
+     - track 1.33
+     - -
+     - 9.04
+     - 0.70
+   * - avss spine from the output stage
+     - 2.565
+     - spine 2.78
+     - foot 7
+     - 3.36
+     - 0.76
+   * - avss track of the output stage
+     - 2.565
+     - track 0.5
+     - -
+     - 3.40
+     - 0.75
+   * - MOT source
+     - 2.565
+     - bar 1.2, drop 2.77
+     - strip 3, array 7
+     - 3.36
+     - 0.76
+   * - MOT drain
+     - 2.565
+     - bar 1.2, drop 1.08
+     - strip 3, array 8
+     - 3.02
+     - 0.85
+   * - out_x track
+     - 2.565
+     - track 1.57
+     - -
+     - 10.69
+     - 0.24
+   * - MOE to out_x
+     - 2.565
+     - bar 10.495, drop 1.08
+     - strip 11, array 8
+     - 3.02
+     - 0.85
+   * - MOE from out_s
+     - 2.565
+     - bar 4.045, drop 1.3
+     - strip 11, array 8
+     - 3.19
+     - 0.80
+   * - out_s track
+     - 2.565
+     - track 1.57
+     - -
+     - 10.69
+     - 0.24
+   * - MO1 and MO2 sources
+     - 1.283
+     - bar 1.2, drop 0.54
+     - strip 3, array 4
+     - 1.51
+     - 0.85
+   * - MO1 and MO2 drains
+     - 1.283
+     - bar 1.2, drop 1.57
+     - strip 3, array 4
+     - 1.74
+     - 0.74
+   * - out_n and out_p tracks
+     - 1.283
+     - track 0.5
+     - -
+     - 3.40
+     - 0.38
+   * - RL1 and RL2 at out_n and out_p
+     - 1.283
+     - drop 1.57
+     - mcon 48, via1 6, array 4
+     - 1.74
+     - 0.74
+   * - RL1 and RL2 at avdd
+     - 1.283
+     - drop 1.57
+     - mcon 48, via1 6, array 4
+     - 1.74
+     - 0.74
+   * - avdd track of the load resistors
+     - 2.565
+     - track 0.5
+     - -
+     - 3.40
+     - 0.75
+   * - avdd spine
+     - 2.565
+     - spine 2.78
+     - foot 7
+     - 3.36
+     - 0.76
+
+MOE's bars read wider than drawn because its drops cover them from end to end. MOT's current at ff_hot is 28%
+above its design current, so the output stage's paths have the least margin.
+The bench does not measure what the kit's generators draw along each diffusion strip (li1, its mcon cuts and
+metal1). There MOE is short: its middle strip carries all of MOE's current, and about 1.6 mA at ff_hot crosses
+the 0.23 um of metal1 below the drain bar, where 0.64 mA is allowed (a hand estimate from the drawn strip and
+the simulated current). Nor does it check the RMS limits, which the tank's AC current reaches in the straps
+and tank capacitors.
 
 Extracted loads
 ~~~~~~~~~~~~~~~
 
-``signoff extract signoff/khor_core.toml khor_core`` gives the capacitance below (Magic, parasitics "c"). The
+``signoff extract signoff/khor_core.toml khor_core`` on commit 667b824 gives the capacitance below (Magic,
+parasitics "c"). The
 total is the sum over every coupling capacitor on the net, and the share to avss is given apart. The schematic's
 estimated wire loads, which went when the layout key came in, are given for comparison.
 
@@ -290,12 +532,12 @@ estimated wire loads, which went when the layout key came in, are given for comp
      - To avss (fF)
      - Former schematic estimate (fF)
    * - c1p, c1n
-     - 99.9, 100.8
-     - 23.0, 22.8
+     - 100.2, 101.1
+     - 23.1, 23.0
      - 5, 5
    * - c2p, c2n
-     - 38.3, 40.7
-     - 17.3, 19.0
+     - 38.6, 41.0
+     - 17.3, 19.2
      - 5, 5
    * - inj_d, inj_s
      - 96.9, 93.7
@@ -306,16 +548,18 @@ estimated wire loads, which went when the layout key came in, are given for comp
      - 11.3
      - 2
    * - out_p, out_n
-     - 13.7, 12.1
-     - 2.6, 3.6
+     - 15.0, 13.3
+     - 3.0, 3.9
      - 5, 5
 
 The largest couplings are the fringe of the MIMs between their own plates: 65 fF from c1p to inj_d across CI1
 (and the same from c1n to inj_s across CI2), 11.4 fF from c1p to c1n across CT1 (and from c2p to c2n across
 CT2), and 18 fF from inj_p to inj_g across CG1. They add to the capacitors rather than load a node to ground.
 The tank therefore sees 11.4 fF more across each coil and 17 to 23 fF more to avss on each node than the
-schematic assumed. The totals on coil 1 include the 65 fF across CI1 or CI2. c2n carries 1.7 fF more to avss
-than c2p, since CO1 and CO2 are not mirror images about the straps.
+schematic assumed. The totals on coil 1 include the 65 fF across CI1 or CI2. c2n carries 1.9 fF more to avss
+than c2p, since CO1 and CO2 are not mirror images about the straps. Sizing the DC paths added 0.3 to 0.4 fF
+to each tank node and 1.2 to 1.3 fF to out_p and out_n. The figures of the sections below come from the
+layout before that.
 
 Whole circuit on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -528,3 +772,6 @@ Open items
 - The sign-off does not run the antenna rules on the drawn core.
 - The load-matching check of CM1 and CM2 against the output stage, now that extraction puts about 4 fF more to
   avss on each node of coil 1 than of coil 2, has not been run.
+- MOE's middle diffusion strip carries all of MOE's current in the kit generator's 0.23 um of metal1, about
+  2.5 times the DC limit at ff_hot (Current density). MOE needs more fingers, which is a change to the
+  schematic as well, and the density bench does not measure the generators' strips.

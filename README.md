@@ -147,7 +147,7 @@ than below it.
 | What | Where |
 |---|---|
 | Leaf cells (xschem) | xschem/khor_core.sch, khor_band.sch, khor_inbuf.sch, khor_bias.sch |
-| Core layout (Magic Tcl) | layout/khor_core.tcl (`make layout`), doc/khor_core_layout.png (`make layout-picture`) |
+| Core layout (Magic Tcl) | layout/khor_core.tcl (`make layout`), which also lists the DC paths in build/layout/khor_core.paths; doc/khor_core_layout.png (`make layout-picture`) |
 | Extracted core that the benches simulate (Magic Tcl) | layout/extract.tcl, run by `make layout`: build/pex/khor_core.spice, capacitance only, parallel fingers merged |
 | Parent and transformer model (SPICE) | spice/khor_analog.spice, spice/khor_xfmr.spice |
 | Verilog-A model of the core (OpenVAF, `make model`) | model/khor_ilfd.va; its fit and lock runs in benches/khor_model.tcl, benches model.tcl and modelfit.tcl; tests of the fits in tests/model.test |
@@ -157,8 +157,9 @@ than below it.
 | Whole circuit with the sequencer in d_cosim | benches/khor_whole.spice |
 | Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl, model.tcl, modelfit.tcl (Tcl commands), benches/parts.spice |
 | Lock measurement (Tcl package) | tcl/khor_lock/, tests in tests/lock.test |
+| Current density of the drawn core's DC paths (Tcl package and bench) | tcl/khor_density/, tests in tests/density.test, benches/density.tcl for the current_density row of signoff/khor_core.toml |
 | Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/khor_core.toml (the drawn core alone), signoff/pending |
-| Planted faults (deliberate bugs, each applied to a copy by signoff) | tests/faults/ref_switch_phase.patch (circuit, caught by powerdown), tests/faults/vinj_feed_size.patch (circuit, caught by inj_overdrive and by the model's model_band_high), tests/faults/pair_gate_on_own_drain.patch (layout, caught by LVS), tests/faults/chain_sync_clear.patch (logic, caught by logic_bench) |
+| Planted faults (deliberate bugs, each applied to a copy by signoff) | tests/faults/ref_switch_phase.patch (circuit, caught by powerdown), tests/faults/vinj_feed_size.patch (circuit, caught by inj_overdrive and by the model's model_band_high), tests/faults/pair_gate_on_own_drain.patch (layout, caught by LVS), tests/faults/tail_drop_single_cut.patch (layout, caught by current_density), tests/faults/chain_sync_clear.patch (logic, caught by logic_bench) |
 | Cell notes | doc/cells/ |
 | Design review and failures | doc/design_review.rst, doc/failures.rst |
 | Runs outside CI (Tcl) and their results | runs/edges.tcl, crossings.tcl, mismatch.tcl, sensitivity.tcl with runs/crossings.toml, runs/mismatch.toml and runs/sensitivity.toml; doc/runs/, doc/sensitivity.png |
