@@ -2,9 +2,9 @@
 
 source [file join [file dirname [file normalize [info script]]] khor_bench.tcl]
 
-# each edge to 40 MHz, searched from 4.75 GHz out to 4.0 and 5.6 GHz
+# each edge to 40 MHz, searched from 4.75 GHz out to 3.6 and 6.2 GHz
 set centre 4.75
-set bounds {lower 4.0 upper 5.6}
+set bounds {lower 3.6 upper 6.2}
 set resolution 0.04
 
 # one side, run as a child process: tclsh edges.tcl CODE OUTER

@@ -466,13 +466,13 @@ proc ::khor::model::locks {parameters lo_dbm lo_ghz} {
 }
 
 # Both 0 dBm edges of the model, each bisected to RESOLUTION (a share of frequency)
-# from CENTRE out to 4.0 and 5.6 GHz
+# from CENTRE out to 3.6 and 6.2 GHz
 proc ::khor::model::edges {parameters centre {resolution 0.001}} {
     if {![locks $parameters 0 $centre]} {
         error "khor model: the model does not lock at $centre GHz, 0 dBm"
     }
     set result {}
-    foreach outer {4.0 5.6} {
+    foreach outer {3.6 6.2} {
         set inside $centre
         while {abs($outer - $inside) > $resolution * $inside} {
             set middle [expr {($inside + $outer) / 2.0}]
@@ -482,7 +482,7 @@ proc ::khor::model::edges {parameters centre {resolution 0.001}} {
                 set outer $middle
             }
         }
-        if {$outer == 4.0 || $outer == 5.6} {
+        if {$outer == 3.6 || $outer == 6.2} {
             error "khor model: the model's edge lies at or beyond the search bound $outer GHz"
         }
         lappend result [expr {($inside + $outer) / 2.0}]

@@ -136,8 +136,8 @@ proc collect {channel} {
     dict set edges $side [settle [dict get $edges $side] $ghz $locked]
     foreach end {inside outside} {
         set bound [dict get $edges $side $end]
-        if {$bound < 4.0 || $bound > 5.6} {
-            set failure "model: the transistors' $side edge lies beyond the 4.0 to 5.6 GHz search span"
+        if {$bound < 3.6 || $bound > 6.2} {
+            set failure "model: the transistors' $side edge lies beyond the 3.6 to 6.2 GHz search span"
             set ::done 1
             return
         }

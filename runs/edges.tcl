@@ -26,7 +26,7 @@ foreach case [dict get $run cases] {
 }
 
 set about "The edges bench trims the band with the LO off, then searches each lock edge at 0 dBm by bisection\
-from 4.75 GHz out to 4.0 and 5.6 GHz, to 40 MHz. range_pct is the lock range in per cent of its centre."
+from 4.75 GHz out to 3.6 and 6.2 GHz, to 40 MHz. range_pct is the lock range in per cent of its centre."
 set body "Figures\n-------\n\n[record::figure_tables [list $run]]"
 if {[llength $bounds]} {
     append body [record::paragraph "These edges lie within 40 MHz of their search bound, so the true edge may lie\

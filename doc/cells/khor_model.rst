@@ -380,7 +380,7 @@ Open items
   branch instead moved the model's edges at tt from 4.3237 and 5.2929 to 4.3354 and 5.2796 GHz and its
   sensitivity at 4.8 GHz from -19.08 to -18.73 dBm (model runs with the logged parameters, not a bench).
 - The edge search of the model bench has no tests of its own. tests/model.test covers the fits and the files.
-  A search that walks outside 4.0 to 5.6 GHz stops the bench, and so does a model edge at its search bound.
+  A search that walks outside 3.6 to 6.2 GHz stops the bench, and so does a model edge at its search bound.
 - A fit can land on the bound of its grid without notice (slope stops at 0.12 V, and fpole at 1e12 Hz where
   the gain is flat). The fitted values at the three corners are inside their grids (slope 45 to 75 mV).
 - The model bench stops before the transistor search if the model does not lock at 4.8 GHz even at +5 dBm,
