@@ -60,10 +60,11 @@ xminj2 vinj vinj 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58
 xminj3 vinj vinj 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xminj4 vinj vinj 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xminj5 vinj vinj 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminj6 vinj vinj 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The output tail reference of khor_bias: RREF sets the vbr leg, so MOT's current follows the corner's
 * resistance and supply as in the real bias, and the vob replica copies that leg.
-xrref avdd vbr 0 sky130_fd_pr__res_high_po_2p85 l=30
+xrref avdd vbr 0 sky130_fd_pr__res_high_po_2p85 l=38
 xmnr vbr vbr 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnrs xpr vbr 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmprd xpr xpr avdd avdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -4,22 +4,22 @@
 # MI inj and MID its twin, MO1 and MO2 out, MOE out_switch and MOT out_tail; each of MA1, MA2, MB1
 # and MB2 is two pair cells.
 set fingers {
-    tail        {10 0.5 40}
+    tail        {10 0.5 30}
     switch      {10 0.35 36}
     inv_p       {2 0.15 1}
     inv_n       {1 0.15 1}
     pair        {6 0.15 4}
     pair_dummy  {6 0.15 2}
-    inj         {2 0.15 12}
+    inj         {2 0.15 14}
     inj_dummy   {2 0.15 2}
     out         {5 0.15 4}
     out_dummy   {5 0.15 2}
-    out_switch  {10 0.15 2}
+    out_switch  {3 0.15 8}
     out_tail    {10 0.5 10}
 }
 
 # MIM sides and resistor lengths in um
-set tank_cap {8.15 8.15}
+set tank_cap {3.2 3.2}
 set match_cap {4.0 4.0}
 set inj_cap {27.2 27.2}
 set gate_cap {14 14}
@@ -27,11 +27,11 @@ set out_cap {10 10}
 set inj_res 5.3
 set gate_res 4
 set bias_res 20
-set load_res 2.7
+set load_res 3.7
 
 # design currents at tt in mA
-set tail_ma 4.0
-set out_tail_ma 2.0
+set tail_ma 3.0
+set out_tail_ma 1.6
 set design [dict create MT $tail_ma MS $tail_ma \
     MA1 [expr {$tail_ma / 4}] MA2 [expr {$tail_ma / 4}] MB1 [expr {$tail_ma / 4}] MB2 [expr {$tail_ma / 4}] \
     MO1 [expr {$out_tail_ma / 2}] MO2 [expr {$out_tail_ma / 2}] MOE $out_tail_ma MOT $out_tail_ma]

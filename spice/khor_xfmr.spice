@@ -17,8 +17,8 @@
 * nothing in the wanted mode, so it goes between like ends (cturn / 6 each). The
 * other half is one turn away (a quarter of the coil voltage), which is
 * cturn / 32 across each coil.
-.subckt khor_xfmr c1p c1n ct1 c2p c2n ct2 sub lcoil=6n k=0.75 q=10 fq=2.4g
-+ csub=850f cturn=520f turns=4
+.subckt khor_xfmr c1p c1n ct1 c2p c2n ct2 sub lcoil=8.2n k=0.75 q=10 fq=2.4g
++ csub=940f cturn=630f turns=5
 .param cscale={sw_fox_cap > 1.1 ? 1.23 : (sw_fox_cap < 0.9 ? 0.88 : 1)}
 .param kh=0.5
 .param lhalf={lcoil/(2*(1+kh))}

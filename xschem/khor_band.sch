@@ -11,16 +11,16 @@ C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=c1p}
 C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=c1n}
 C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=c2p}
 C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=c2n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -600 0 0 {name=C10P model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -600 0 0 {name=C10P model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -630 0 0 {name=l8 sig_type=std_logic lab=c1p}
 C {devices/lab_pin.sym} 0 -570 0 0 {name=l9 sig_type=std_logic lab=x10p}
 T {one LSB is about 4 % of frequency} 40 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -600 0 0 {name=C10N model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -600 0 0 {name=C10N model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -630 0 0 {name=l10 sig_type=std_logic lab=c1n}
 C {devices/lab_pin.sym} 240 -570 0 0 {name=l11 sig_type=std_logic lab=x10n}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -600 0 0 {name=M10
 L=0.15
-W=10
+W=7.4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,16 +52,16 @@ mult=1}
 C {devices/lab_pin.sym} 960 -630 0 0 {name=l19 sig_type=std_logic lab=x10n}
 C {devices/lab_pin.sym} 960 -570 0 0 {name=l20 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 940 -600 0 0 {name=l21 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -350 0 0 {name=C11P model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -350 0 0 {name=C11P model=cap_mim_m3_1 W=6.75 L=6.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -380 0 0 {name=l22 sig_type=std_logic lab=c1p}
 C {devices/lab_pin.sym} 0 -320 0 0 {name=l23 sig_type=std_logic lab=x11p}
 T {twice the LSB area} 40 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -350 0 0 {name=C11N model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -350 0 0 {name=C11N model=cap_mim_m3_1 W=6.75 L=6.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -380 0 0 {name=l24 sig_type=std_logic lab=c1n}
 C {devices/lab_pin.sym} 240 -320 0 0 {name=l25 sig_type=std_logic lab=x11n}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -350 0 0 {name=M11
 L=0.15
-W=20
+W=14.8
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,15 +91,15 @@ mult=1}
 C {devices/lab_pin.sym} 960 -380 0 0 {name=l33 sig_type=std_logic lab=x11n}
 C {devices/lab_pin.sym} 960 -320 0 0 {name=l34 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 940 -350 0 0 {name=l35 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C20P model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C20P model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l36 sig_type=std_logic lab=c2p}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l37 sig_type=std_logic lab=x20p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -100 0 0 {name=C20N model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -100 0 0 {name=C20N model=cap_mim_m3_1 W=4.8 L=4.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -130 0 0 {name=l38 sig_type=std_logic lab=c2n}
 C {devices/lab_pin.sym} 240 -70 0 0 {name=l39 sig_type=std_logic lab=x20n}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -100 0 0 {name=M20
 L=0.15
-W=10
+W=7.4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,15 +129,15 @@ mult=1}
 C {devices/lab_pin.sym} 960 -130 0 0 {name=l47 sig_type=std_logic lab=x20n}
 C {devices/lab_pin.sym} 960 -70 0 0 {name=l48 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 940 -100 0 0 {name=l49 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=C21P model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=C21P model=cap_mim_m3_1 W=6.75 L=6.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 120 0 0 {name=l50 sig_type=std_logic lab=c2p}
 C {devices/lab_pin.sym} 0 180 0 0 {name=l51 sig_type=std_logic lab=x21p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 150 0 0 {name=C21N model=cap_mim_m3_1 W=7.9 L=7.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 150 0 0 {name=C21N model=cap_mim_m3_1 W=6.75 L=6.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 120 0 0 {name=l52 sig_type=std_logic lab=c2n}
 C {devices/lab_pin.sym} 240 180 0 0 {name=l53 sig_type=std_logic lab=x21n}
 C {sky130_fd_pr/nfet_01v8.sym} 480 150 0 0 {name=M21
 L=0.15
-W=20
+W=14.8
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -88,11 +88,11 @@ C {devices/lab_pin.sym} 700 -1200 0 0 {name=l31 sig_type=std_logic lab=c2p}
 C {devices/lab_pin.sym} 740 -1170 0 0 {name=l32 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 740 -1200 0 0 {name=l33 sig_type=std_logic lab=avss}
 T {tank capacitors} 1000 -1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -1200 0 0 {name=CT1 model=cap_mim_m3_1 W=8.15 L=8.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -1200 0 0 {name=CT1 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -1230 0 0 {name=l34 sig_type=std_logic lab=c1p}
 C {devices/lab_pin.sym} 1000 -1170 0 0 {name=l35 sig_type=std_logic lab=c1n}
 T {with the coil capacitance of khor_xfmr, puts one band code near 4.70 GHz at each corner} 1040 -1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -1200 0 0 {name=CT2 model=cap_mim_m3_1 W=8.15 L=8.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -1200 0 0 {name=CT2 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -1230 0 0 {name=l36 sig_type=std_logic lab=c2p}
 C {devices/lab_pin.sym} 1240 -1170 0 0 {name=l37 sig_type=std_logic lab=c2n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -1200 0 0 {name=CM1 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
@@ -105,8 +105,8 @@ C {devices/lab_pin.sym} 1720 -1170 0 0 {name=l41 sig_type=std_logic lab=avss}
 T {tail and enable switch} 0 -950 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -850 0 0 {name=MT
 L=0.5
-W=400
-nf=40
+W=300
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 20 -880 0 0 {name=l42 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} -20 -850 0 0 {name=l43 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 -820 0 0 {name=l44 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 -850 0 0 {name=l45 sig_type=std_logic lab=avdd}
-T {4 mA at 10 uA/um from vbp, keeps the swing near 0.5 V with MI loading coil 1} 40 -800 0 0 0.2 0.2 {}
+T {3 mA at 10 uA/um from vbp, a quarter less than the first cut} 40 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -850 0 0 {name=MS
 L=0.35
 W=360
@@ -173,8 +173,8 @@ C {devices/lab_pin.sym} 740 -850 0 0 {name=l57 sig_type=std_logic lab=avss}
 T {injection} 0 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -500 0 0 {name=MI
 L=0.15
-W=24
-nf=12
+W=28
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 20 -530 0 0 {name=l58 sig_type=std_logic lab=inj_d}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l59 sig_type=std_logic lab=inj_g}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l60 sig_type=std_logic lab=inj_s}
 C {devices/lab_pin.sym} 20 -500 0 0 {name=l61 sig_type=std_logic lab=avss}
-T {2 um fingers, the width of the vinj replica. A wider MI loads coil 1 more than the pairs can make up} 40 -450 0 0 0.2 0.2 {}
+T {2 um fingers, the width of the vinj replica. 28 um at the lower vinj loads coil 1 as 24 um did at the first cut's} 40 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -500 0 0 {name=CI1 model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -530 0 0 {name=l62 sig_type=std_logic lab=c1p}
 C {devices/lab_pin.sym} 240 -470 0 0 {name=l63 sig_type=std_logic lab=inj_d}
@@ -227,8 +227,8 @@ C {devices/lab_pin.sym} 1420 -500 0 0 {name=l76 sig_type=std_logic lab=avss}
 T {gate bias from vinj, 3.7k so the gate recovers in about 2 ns from the inj_p step at start-up} 1480 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -250 0 0 {name=MID
 L=0.15
-W=24
-nf=12
+W=28
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -288,16 +288,16 @@ C {devices/lab_pin.sym} 220 150 0 0 {name=l91 sig_type=std_logic lab=out_g2}
 C {devices/lab_pin.sym} 260 180 0 0 {name=l92 sig_type=std_logic lab=out_s}
 C {devices/lab_pin.sym} 260 150 0 0 {name=l93 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 480 150 0 0 {name=RL1
-L=2.7
+L=3.7
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 480 120 0 0 {name=l94 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 480 180 0 0 {name=l95 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 460 150 0 0 {name=l96 sig_type=std_logic lab=avss}
-T {about 450 Ohm, out common mode near 1.35 V at tt} 520 200 0 0 0.2 0.2 {}
+T {about 550 Ohm, out common mode near 1.35 V at tt} 520 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_2p85.sym} 720 150 0 0 {name=RL2
-L=2.7
+L=3.7
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -330,8 +330,8 @@ C {devices/lab_pin.sym} 1680 180 0 0 {name=l108 sig_type=std_logic lab=out_g2}
 C {devices/lab_pin.sym} 1660 150 0 0 {name=l109 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MOE
 L=0.15
-W=20
-nf=2
+W=24
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -344,7 +344,7 @@ C {devices/lab_pin.sym} 20 420 0 0 {name=l110 sig_type=std_logic lab=out_s}
 C {devices/lab_pin.sym} -20 450 0 0 {name=l111 sig_type=std_logic lab=out_en}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l112 sig_type=std_logic lab=out_x}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l113 sig_type=std_logic lab=avss}
-T {out_en switch, about 60 mV drop at 2 mA} 40 500 0 0 0.2 0.2 {}
+T {out_en switch, 3 um fingers so no metal1 strip carries more than a quarter of the tail} 40 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 450 0 0 {name=MOT
 L=0.5
 W=100
@@ -361,4 +361,4 @@ C {devices/lab_pin.sym} 260 420 0 0 {name=l114 sig_type=std_logic lab=out_x}
 C {devices/lab_pin.sym} 220 450 0 0 {name=l115 sig_type=std_logic lab=vbr}
 C {devices/lab_pin.sym} 260 480 0 0 {name=l116 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 260 450 0 0 {name=l117 sig_type=std_logic lab=avss}
-T {2 mA tail at 20 uA/um from vbr, which scales it as 1 / R_L} 280 500 0 0 0.2 0.2 {}
+T {1.6 mA tail at 16 uA/um from vbr, which scales it as 1 / R_L} 280 500 0 0 0.2 0.2 {}
