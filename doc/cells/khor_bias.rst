@@ -77,25 +77,30 @@ Output tail reference
 ---------------------
 
 The output common mode is avdd less half the output tail current times R_L, and R_L (res_high_po_2p85,
-L = 2.7 um) runs from about 371 to 545 Ohm over the corners. The output tail MOT therefore takes its gate from
-vbr, the diode node of a reference leg in which a res_high_po_2p85 of the same body width (RREF, L = 30 um,
-about 3.5 kOhm from the kit's nominal model figures) runs from avdd into MNR, one 10 um finger of MOT. The leg
-carries (avdd - V_GS) / RREF, about 200 uA, and MOT copies it ten times, so the common mode is
+L = 3.7 um) runs from 499 Ohm at ff_hot to 624 Ohm at ss_cold (565 Ohm at tt). The output tail MOT therefore
+takes its gate from vbr, the diode node of a reference leg in which a res_high_po_2p85 of the same body width
+(RREF, L = 38 um, 4.47 kOhm at tt and 3.95 to 4.93 kOhm over the corners) runs from avdd into MNR, one 10 um
+finger of MOT. Both resistances come from operating points of the resistor alone (design-time deck). The leg
+carries (avdd - V_GS) / RREF, 188 uA at tt, and MOT is ten copies of MNR, so the common mode is
 
    avdd - a (avdd - V_GS), with a = I_tail R_L / (2 (avdd - V_GS)),
 
-and a stays near 0.45 because I_tail follows 1 / RREF. A low supply comes with the high V_GS of the slow cold
-corner and a high supply with the low V_GS of the fast hot one, so the two terms largely cancel. MOT runs at
-only 0.17 to 0.36 V of V_DS (operating point of khor_analog with every control on, design-time deck), at the
-edge of triode at the low end, so it carries less than ten times the leg current and RREF was set by
-simulation rather than from the ratio alone. MPRS (20/0.35) opens the leg in power-down and MNPD18 holds vbr
-at avss.
+and a stays near 0.52 at every corner (0.519 to 0.525) because I_tail follows 1 / RREF. A low supply comes with
+the high V_GS of the slow cold corner and a high supply with the low V_GS of the fast hot one, so the two terms
+largely cancel. RL1, RL2 and RREF grew together (L from 2.7 to 3.7 um and from 30 to 38 um), so the output tail
+falls by about the ratio by which R_L rises. MOT runs at only 0.23 to 0.33 V of V_DS, near the edge of triode, so
+it carries about nine times the leg current, 1.70 mA at tt and 1.36 to 2.09 mA over the corners, and RREF was set
+by simulation rather than from the ratio alone. These currents and voltages, and the figures for a, come from the
+injop bench's operating point of khor_analog with every control on (``signoff sim signoff/khor.toml injop``,
+extracted core, commit 057e200), in a copy of its deck that also prints them. The output common mode there is
+1.320 V at tt, 1.284 V at ss_cold and 1.369 V at ff_hot. MPRS (20/0.35) opens the leg in power-down and MNPD18
+holds vbr at avss.
 
-The vob replica is fed from the same reference, so the output devices' gate bias follows the tail. MNRS copies
-MNR into the pfet diode MPRD, and MPF1 copies that into MNO, a 5 um finger like those of MO1 and MO2, at
-200 uA (40 uA/um against their 50 uA/um, so vob sits about 15 mV low, which comes out of the tail's V_DS).
-RSO (1.5 kOhm) keeps the first cut's 0.3 V lift above the tail replica MNOT, which is on vbr and 20% wider
-than a MOT finger so that the feed sets the current.
+The vob replica is fed from the same reference, so the output devices' gate bias follows the tail. MNRS copies MNR
+into the pfet diode MPRD, and MPF1 copies that into MNO, a 5 um finger like those of MO1 and MO2, at 157 uA at tt
+(31 uA/um against their 42 uA/um in the same operating point, so vob sits a little low, which comes out of the
+tail's V_DS). RSO (1.5 kOhm) keeps the first cut's 0.3 V lift above the tail replica MNOT, which is on vbr and 20%
+wider than a MOT finger so that the feed sets the current.
 
 Power-down
 ----------
@@ -112,11 +117,13 @@ helper.
 Replicas
 --------
 
-vinj is the V_GS of five nfet_01v8_lvt fingers (MNI to MNI5, each W = 2, L = 0.15) at 40 uA/um, fed by a
+vinj is the V_GS of six nfet_01v8_lvt fingers (MNI to MNI6, each W = 2, L = 0.15) at 33 uA/um, fed by a
 400 uA pfet mirror (MPF0) and filtered by about 1 kOhm and 0.65 pF. At the core's start the input stage's output
 falls by 0.5 V, and the coupling capacitors of the injection gate and its dummy pull that step out of vinj. With
 the first 80 uA replica vinj then took 60 ns to settle and the free-running frequency drifted by 10% over the
-band trim, so the replica now carries five times the current.
+band trim, so the replica carries five times that current. The sixth finger, which took the density from 40 to
+33 uA/um, puts MI's overdrive at 161, 117 and 197 mV at tt, ss_cold and ff_hot (Simulation results), above the
+100 mV that inj_overdrive asks at ss_cold.
 vob is described under the output tail reference above. vcmi is the same arrangement for the input pair,
 with a W = 6 device, a 1 kOhm lift and a single 10 um finger tail replica, fed with 200 uA by two copies of
 MPVA.
@@ -124,44 +131,47 @@ MPVA.
 Simulation results
 ------------------
 
-Every figure is from the schematic with the kit's models, at tt (1.8 V, 27 C), ss_cold (ss, res and cap high,
-1.71 V, -40 C) and ff_hot (ff, res and cap low, 1.89 V, 85 C).
+Every figure is for the schematic of khor_bias with the kit's models, at tt (1.8 V, 27 C), ss_cold (ss, res and
+cap high, 1.71 V, -40 C) and ff_hot (ff, res and cap low, 1.89 V, 85 C).
 
-========================================================= ======== ======== ========
-Run                                                       tt       ss_cold  ff_hot
-========================================================= ======== ======== ========
-biasstart settle_ns (limit 20)                            17.26    16.23    17.85
-biasstart vcmi_settle_ns, to within 10 mV                 35.1     30.2     37.3
-powerdown inpair_vdg_v, input pair drain to gate (V)      0.201    0.211    0.189
-vbn, 100/0.5 um tail at V_DS = 0.4 V (design 2000 uA)     1955 uA  1857 uA  2016 uA
-vbp, 250/0.5 um tail at V_SD = 0.9 V (design 2500 uA)     2451 uA  2345 uA  2522 uA
-iref delivered by the bench's pfet source                 49.2 uA  48.5 uA  49.7 uA
-Power-down current on avdd, bias cell with its iref source                   1.0 nA
-Power-down current on avdd, inbuf, core and band                             0.27 nA
-Injection overdrive at MI's operating point, injop bench  180 mV   141 mV   210 mV
-========================================================= ======== ======== ========
+============================================================== ======== ======== ========
+Run                                                            tt       ss_cold  ff_hot
+============================================================== ======== ======== ========
+biasstart settle_ns (limit 20)                                 17.42    16.51    17.87
+biasstart vcmi_settle_ns, to within 10 mV                      35.3     30.4     37.5
+powerdown inpair_vdg_v, input pair drain to gate (V)           0.200    0.210    0.187
+vbn, 100/0.5 um tail at V_DS = 0.4 V (design 2000 uA)          1955 uA  1857 uA  2016 uA
+vbp, 250/0.5 um tail at V_SD = 0.9 V (design 2500 uA)          2451 uA  2345 uA  2522 uA
+iref delivered by the bench's pfet source                      49.2 uA  48.5 uA  49.7 uA
+Power-down current on avdd, bias cell with its iref source                       1.0 nA
+Power-down current on avdd, inbuf, core and band                                 0.27 nA
+Injection overdrive at MI's operating point, injop bench       161 mV   117 mV   197 mV
+============================================================== ======== ======== ========
 
-settle_ns, vcmi_settle_ns, inpair_vdg_v and the overdrive come from ``signoff sim signoff/khor.toml BENCH
---corner tt,ss_cold,ff_hot`` (biasstart, powerdown and injop benches) with the project's other cells, after the
-output tail reference and the vcmi pull-up went in. The other rows come from design-time decks, not
-kept as benches, that include the same schematics before that change. The tail figures are operating
-points of khor_bias alone with bias_en high and fast_charge low. Relative to the iref that arrives, the tails
-are within 0.7% at tt, 4.3% low at ss_cold and 1.4% high at ff_hot. The power-down figures are averages from
-20 to 40 ns of a 40 ns transient at ff_hot with every control low and the LO pins at 0 V through 50 Ohm. The
-injop bench takes V_GS less V_th of MI itself from an operating point of the whole khor_analog with every
-control on. The powerdown bench gives 1.9 nA (tt), 2.5 nA (ss_cold) and 16 nA (ff_hot) for the whole circuit. The bias cell drew 0.95 mA at tt when enabled, iref included (design-time deck), before the output
-tail reference went in. The reference leg, the vob feed diode and the vob replica add about 0.6 mA by hand, and
-the divide bench's active current went from 9.66 to 10.23 mA at tt.
+settle_ns, vcmi_settle_ns, inpair_vdg_v and the overdrive come from ``signoff sim signoff/khor.toml BENCH --corner
+tt,ss_cold,ff_hot -j 2`` (biasstart, powerdown and injop benches) on commit 057e200, with khor_core extracted from
+its layout and the other cells from their schematics. The other rows come from design-time decks, not kept as
+benches, that include the schematics from before the output tail reference and the vcmi pull-up went in. They come
+from the design of commit 44ee9be and earlier, and are kept for its history. The tail figures are operating points
+of khor_bias alone with bias_en high and fast_charge low. Relative to the iref that arrives, the tails are within
+0.7% at tt, 4.3% low at ss_cold and 1.4% high at ff_hot. The power-down figures are averages from 20 to 40 ns of a
+40 ns transient at ff_hot with every control low and the LO pins at 0 V through 50 Ohm. The injop bench takes V_GS
+less V_th of MI itself from an operating point of the whole khor_analog with every control on. On commit 057e200
+the powerdown bench gives 2.0 nA (tt), 2.5 nA (ss_cold) and 16.6 nA (ff_hot) for the whole circuit. The bias cell
+drew 0.95 mA at tt when enabled, iref included (design-time deck), before the output tail reference went in. The
+reference leg, the vob feed diode and the vob replica added about 0.6 mA by hand, and the divide bench's active
+current went from 9.66 to 10.23 mA at tt. Those three figures come from the design of commit 44ee9be and earlier,
+with RREF at 30 um.
 
 Open items
 ----------
 
 - vcmi now comes down from avdd, and the boost source and clamp of its leg carry equal currents above the
-  settled value, so only the 1x leg's small imbalance pulls it down after the boost. It takes 30 to 37 ns to
-  come within 10 mV, against landing within the boost when it came up from avss. Lock and ready still hold at
-  every corner (khor_core note). Taking two or three of the eight boost sources away made vcmi undershoot by
-  up to 0.2 V and recover no faster.
-- settle_ns sits between 16.2 and 17.9 ns. What is left is a dip of about 9% on vbn when the boost releases, which
+  settled value, so only the 1x leg's small imbalance pulls it down after the boost. It takes 30 to 38 ns to
+  come within 10 mV, against landing within the boost when it came up from avss. Lock and ready held at every
+  corner on the design of commit 44ee9be (khor_core note), and at tt on the present one. Taking two or three
+  of the eight boost sources away made vcmi undershoot by up to 0.2 V and recover no faster.
+- settle_ns sits between 16.5 and 17.9 ns. What is left is a dip of about 9% on vbn when the boost releases, which
   then recovers through the vbp and vbn diodes in about 4 ns. Switching the boost devices at their gates
   instead of their drains was tried and made it worse, because the gate switches were too slow to keep the
   clamp ratio during the boost.

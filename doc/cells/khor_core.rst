@@ -3,14 +3,14 @@ khor_core
 
 The core is the split transformer-coupled oscillator of *Research on Millimeter-Wave Frequency Dividers and Phase Shifters*, section 2.3. Pair A (MA1, MA2) is cross-coupled across coil 1 and pair B (MB1, MB2) across coil 2, both with sources on avss. A PMOS tail (MT) on vbp feeds the joined centre taps (ct) through MS, which core_en closes through a small inverter, so the tail gate stays on vbp. The tank common mode is one V_GS of the pairs.
 
-The LO enters through MI, an nfet_01v8_lvt across coil 1. Its drain and source are AC-coupled to c1p and c1n by CI1 and CI2 and returned to avss by RI1 and RI2, so its DC V_GS is vinj itself. vinj is the V_GS of a diode-connected replica with the same 2 um finger at 40 uA/um, which gives MI about 0.14 V of overdrive at ss_cold. The gate of MI is AC-coupled from inj_p. MID, on inj_n, has the same gate network so both sides of the input stage see the same load. The output stage is a tailed common-source pair (MO1, MO2) whose gates are AC-coupled from coil 2 and biased from vob. Its tail (MOT, on vbr) is switched by out_en through MOE, so the gate load on coil 2 hardly moves with out_en. vbr comes from a reference leg in khor_bias whose current scales as 1 / R_L, which holds the output common mode inside 1.2 to 1.5 V (khor_bias note). CM1 and CM2 put roughly the same load on coil 1.
+The LO enters through MI, an nfet_01v8_lvt across coil 1. Its drain and source are AC-coupled to c1p and c1n by CI1 and CI2 and returned to avss by RI1 and RI2, so its DC V_GS is vinj itself. vinj is the V_GS of a diode-connected replica with the same 2 um finger at 33 uA/um, which gives MI 117 mV of overdrive at ss_cold (injop bench, below). The gate of MI is AC-coupled from inj_p. MID, on inj_n, has the same gate network so both sides of the input stage see the same load. The output stage is a tailed common-source pair (MO1, MO2) whose gates are AC-coupled from coil 2 and biased from vob. Its tail (MOT, on vbr) is switched by out_en through MOE, so the gate load on coil 2 hardly moves with out_en. vbr comes from a reference leg in khor_bias whose current scales as 1 / R_L, which holds the output common mode inside 1.2 to 1.5 V (khor_bias note). CM1 and CM2 put roughly the same load on coil 1.
 
 Injection sizing
 ----------------
 
-With MI biased above threshold, its channel conductance loads coil 1 (R_inj in section 2.3.3.1 of the dissertation), and it grows with MI's width just as the mixing factor alpha_inj does. The lock range at the gain-condition edge is about 4 alpha_inj V_i / ((1 + k) C), so we widened it in two ways. The transformer went from 3 nH to 6 nH per coil (k from 0.6 to 0.75, see khor_xfmr), which halves the tank capacitance at the same frequency and raises its parallel resistance. MI went from 30 um class-C to 24 um in 2 um fingers at the replica bias, and the tail went from 2.5 mA to 4 mA, so the pairs still hold the swing with MI loading coil 1.
+With MI biased above threshold, its channel conductance loads coil 1 (R_inj in section 2.3.3.1 of the dissertation), and it grows with MI's width just as the mixing factor alpha_inj does. The lock range at the gain-condition edge is about 4 alpha_inj V_i / ((1 + k) C), so the first design widened it in two ways. The transformer went from 3 nH to 6 nH per coil (k from 0.6 to 0.75, see khor_xfmr), which halves the tank capacitance at the same frequency and raises its parallel resistance. MI went from 30 um class-C to 24 um in 2 um fingers at the replica bias, and the tail went from 2.5 mA to 4 mA, so the pairs still held the swing with MI loading coil 1. The present sizes, with 8.2 nH coils, MI at 28 um and a 3 mA tail, are explained under Wider lock at less power below.
 
-The sweep below comes from design-time runs that are not kept as benches (tt, schematic, the real khor_bias and khor_inbuf, 0 dBm). The edges come from one run per direction in which the LO frequency ramps at about 8.5 MHz per ns from 4.75 GHz after 15 ns of lock, and the edge is where the phase first slips by half an LO cycle. These runs used the earlier band units and CT, so the centre was near 4.62 GHz.
+The sweep below comes from design-time runs that are not kept as benches (tt, schematic, the real khor_bias and khor_inbuf, 0 dBm). The edges come from one run per direction in which the LO frequency ramps at about 8.5 MHz per ns from 4.75 GHz after 15 ns of lock, and the edge is where the phase first slips by half an LO cycle. These runs used the earlier band units and CT, so the centre was near 4.62 GHz. The sweep comes from the design of commit 44ee9be and earlier, before the sizes of Wider lock at less power, and is kept for its history.
 
 .. list-table::
    :header-rows: 1
@@ -46,6 +46,13 @@ The sweep below comes from design-time runs that are not kept as benches (tt, sc
 
 A second injection device across coil 2, driven from inj_p, kills the tank at the same bias, because it doubles the loading while the pairs' current stays the same. We kept single injection on coil 1, as in the dissertation's own design.
 
+Wider lock at less power
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At a fixed 2 f0 the lock range follows 1 / C, so a larger coil with less fixed capacitance widens it. Each coil went from 6 nH to 8.2 nH (khor_xfmr), which cuts the capacitance needed at 2.4 GHz by about a quarter. The longer winding brings more capacitance of its own, so CT1 and CT2 went from 8.15 to 3.2 um and the band units shrank to about 0.73 of their area (khor_band). Most of the tank's loss is in the injection branch rather than in the pairs, so the core tail could fall from 4 mA to 3 mA (MT from 40 to 30 fingers). The vinj replica gained a sixth finger, which takes its density from 40 to 33 uA/um, and MI and MID went from 12 to 14 fingers. MI then loads coil 1 about as before, while the LO modulates about a sixth more conductance. In the output stage RL1 and RL2 went from L = 2.7 to 3.7 um and RREF in khor_bias from 30 to 38 um, so the output tail falls by the ratio by which R_L rises and the output common mode holds (1.313 V at tt in the lock bench, see Whole circuit on the extracted core). MOE went to eight 3 um fingers for current density (Current density, below).
+
+Each of the three levers (less core current, stronger injection, less tank capacitance) was first tried alone as a patch on commit 44ee9be. The run record *Lock-range attempts* gives their runs beside the signed-off design and the combined one, in its Entries and Summary.
+
 Sizes
 -----
 
@@ -57,16 +64,16 @@ Sizes
      - Reason
    * - MA1, MA2, MB1, MB2
      - nfet_01v8 48/0.15, nf 8
-     - tank common mode near 0.85 V at ss_cold (0.858 V in the injop bench)
+     - tank common mode under 0.85 V at ss_cold (0.841 V in the injop bench)
    * - CT1, CT2
-     - MIM 8.15 x 8.15
-     - with the coil capacitance of khor_xfmr, puts one band code within 0.9% of 4.70 GHz at each corner
+     - MIM 3.2 x 3.2
+     - with the coil capacitance of khor_xfmr, puts one band code near 4.70 GHz at each corner
    * - CM1, CM2
      - MIM 4 x 4
      - hand estimate of the output stage load on coil 2
    * - MT
-     - pfet_01v8 400/0.5, nf 40
-     - 4 mA at 10 uA/um
+     - pfet_01v8 300/0.5, nf 30
+     - 3 mA at 10 uA/um
    * - MS
      - pfet_01v8 360/0.35, nf 36
      - L = 0.35 as it is off in power-down
@@ -74,8 +81,8 @@ Sizes
      - 2/0.15, 1/0.15
      - switch gate inverter
    * - MI, MID
-     - nfet_01v8_lvt 24/0.15, nf 12
-     - 2 um fingers like the vinj replica
+     - nfet_01v8_lvt 28/0.15, nf 14
+     - 2 um fingers like the vinj replica. At 33 uA/um, 28 um loads coil 1 about as 24 um did at 40 uA/um
    * - CI1, CI2
      - MIM 27.2 x 27.2 (1.5 pF)
      - injection coupling
@@ -93,16 +100,19 @@ Sizes
      - gate bias from vob
    * - MO1, MO2
      - nfet_01v8 20/0.15, nf 4
-     - 1 mA a side at 50 uA/um
+     - 0.8 mA a side at 40 uA/um
    * - RL1, RL2
-     - res_high_po_2p85, L = 2.7 (441 Ohm at tt)
-     - output common mode near 1.39 V at the design tail current
+     - res_high_po_2p85, L = 3.7 (565 Ohm at tt)
+     - output common mode near 1.3 V at tt with the 1.6 mA tail
    * - CO1, CO2
      - MIM 10 x 10
      - output gate coupling
-   * - MOE, MOT
-     - nfet_01v8 20/0.15, 100/0.5 nf 10
-     - out_en switch, 2 mA tail at 20 uA/um from vbr
+   * - MOE
+     - nfet_01v8 24/0.15, nf 8
+     - out_en switch in 3 um fingers, so no diffusion strip carries more than a quarter of the tail
+   * - MOT
+     - nfet_01v8 100/0.5, nf 10
+     - 1.6 mA tail at 16 uA/um from vbr
 
 Bias replicas
 -------------
@@ -118,9 +128,9 @@ Every bias net must come from a replica with the same device type, L and finger 
      - Density
      - Users
    * - vinj
-     - five diode-connected nfet_01v8_lvt fingers, source on avss
+     - six diode-connected nfet_01v8_lvt fingers, source on avss
      - 2, 0.15
-     - 40 uA/um (five fingers, 400 uA)
+     - 33 uA/um (six fingers, 400 uA)
      - MI, MID
    * - vbp
      - pfet_01v8 diode
@@ -135,22 +145,26 @@ Every bias net must come from a replica with the same device type, L and finger 
    * - vbr
      - nfet_01v8 diode fed from avdd through res_high_po_2p85 (RREF)
      - 10, 0.5
-     - about 20 uA/um, scaled as 1 / R_L
+     - 19 uA/um at tt, scaled as 1 / R_L
      - MOT
    * - vob
      - nfet_01v8 on a tail replica on vbr
      - 5, 0.15
-     - 40 uA/um (MO1, MO2 run at 50 uA/um)
+     - 31 uA/um at tt (MO1, MO2 run at 42 uA/um)
      - MO1, MO2
+
+RL1's 565 Ohm comes from an operating point of the resistor alone at tt (design-time deck). The vbr and vob densities come from
+the injop bench's operating point of khor_analog at tt (extracted core), in a copy of its deck that also prints
+the currents of MNR, MNO and MOT. There MOT carries 1.70 mA, about nine times the reference leg.
 
 Seeded start-up noise
 ---------------------
 
-The tanknoise bench (benches/tanknoise.sp, ``signoff sim signoff/khor.toml tanknoise --corner tt``, schematic)
-runs .noise on the whole khor_analog with every control on and no LO, and refers the noise of v(c1p, c1n) to a
-current across coil 1. It gives 18.4 pA/sqrt(Hz) at 2.4 GHz. Held Gaussian samples every 50 ps have a one-sided
-density of 2 sigma^2 T, less their sinc loss at 2.4 GHz, so the transient benches use sigma = 1.9 uA across each
-coil:
+The tanknoise bench (benches/tanknoise.sp, ``signoff sim signoff/khor.toml tanknoise --corner tt``) runs .noise
+on the whole khor_analog with every control on and no LO, and refers the noise of v(c1p, c1n) to a current
+across coil 1. On the schematic of commit 44ee9be it gave 18.4 pA/sqrt(Hz) at 2.4 GHz. Held Gaussian samples
+every 50 ps have a one-sided density of 2 sigma^2 T, less their sinc loss at 2.4 GHz, so the transient benches
+use sigma = 1.9 uA across each coil:
 
 .. code-block:: spice
 
@@ -158,27 +172,31 @@ coil:
    I c2p c2n dc 0 trrandom(2 50p 0 1.9u)
 
 Coil 2 takes the coil 1 figure. The maximum time step must divide the 50 ps sample time, or trrandom stops after
-its first sample.
+its first sample. On commit 057e200, with the extracted core, the bench gives 17.2 pA/sqrt(Hz) and a sigma of
+1.76 uA, so the benches now seed about 8% more noise than the tank makes (Open items).
 
 Band centre and trim
 --------------------
 
-The lock range sits above the free-running 2 f0 rather than around it. After trim the 0 dBm edges lie about
-8% below and 12% above 2 f0 at tt, and 6.5% below and 10% above at ff_hot, where the range is narrowest. At
--10 dBm the range is about 4.5% below and 6% above at tt, and 3% below and 4% above at ff_hot (design-time
-edge searches at -10 dBm, below). The trim therefore aims 2 f0 at 4.70 GHz, under the band centre, where the 4.5 GHz
-and 5.0 GHz ends at 0 dBm and 4.8 GHz at -10 dBm all keep margin at every corner. CT1 and CT2 then place one
-code within 0.9% of 4.70 GHz at each corner on the schematic (10 at tt, 01 at ss_cold, 11 at ff_hot), and
-within 0.9% on the extracted core, which runs about 4% lower (01 at tt, 00 at ss_cold, 10 at ff_hot). That matters most at
-ff_hot, where 2 f0 must lie between about 4.62 and 4.81 GHz for both band ends at 0 dBm and for 4.8 GHz at
--10 dBm. The trim still picks one code for the whole band, the one whose free-running 2 f0 lies nearest the
-target.
+The lock range sits above the free-running 2 f0 rather than around it. On the design of commit 44ee9be the
+0 dBm edges after trim lay about 8% below and 12% above 2 f0 at tt, and 6.5% below and 10% above at ff_hot,
+where the range is narrowest. At -10 dBm the range was about 4.5% below and 6% above at tt, and 3% below and
+4% above at ff_hot (design-time edge searches at -10 dBm, below). These shares come from that design, before
+the sizes of Wider lock at less power, and are kept for its history. The trim therefore aims 2 f0 at 4.70 GHz,
+under the band centre, where the 4.5 GHz and 5.0 GHz ends at 0 dBm and 4.8 GHz at -10 dBm all kept margin at
+every corner. There CT1 and CT2 at 8.15 um placed one code within 0.9% of 4.70 GHz at each corner on the
+schematic (10 at tt, 01 at ss_cold, 11 at ff_hot), and within 0.9% on the extracted core, which ran about 4%
+lower (01 at tt, 00 at ss_cold, 10 at ff_hot). That mattered most at ff_hot, where 2 f0 had to lie between
+about 4.62 and 4.81 GHz for both band ends at 0 dBm and for 4.8 GHz at -10 dBm. With CT1 and CT2 at 3.2 um,
+the trim at tt picks 01, 1.1% under the target (Whole circuit on the extracted core). The trim still picks one
+code for the whole band, the one whose free-running 2 f0 lies nearest the target.
 
 The trim runs khor_analog from its enabled operating point, LO off, and kicks both coils in the wanted mode
 with 1 mA for 200 ps at 0.2 ns, so the tank reaches full swing within a few ns. Each code runs 25 ns, and 2 f0
 is timed over the last 10 ns. Started from power-down instead, 2 f0 falls by about 7% over the first 40 ns
 while vinj and the tank common mode settle, which is why the first cut ran 50 ns per code. The comparison run
-continued the trim deck to 150 ns at tt, code 10 (design-time run, schematic):
+continued the trim deck to 150 ns at tt, code 10 (design-time run, schematic). The table comes from the design
+of commit 44ee9be and earlier, and is kept for its history.
 
 .. list-table::
    :header-rows: 1
@@ -197,8 +215,9 @@ continued the trim deck to 150 ns at tt, code 10 (design-time run, schematic):
      -
 
 One lock case (``signoff sim signoff/khor.toml lock --corner tt --at lo_ghz=4.8 --at lo_dbm=0 -j 1``, timed
-with ``time``) took 198 s of CPU (user and system) with the first cut's trim and 147 s with this one. The
-whole-circuit run of 115 ns is unchanged and is now most of the cost.
+with ``time``) took 198 s of CPU (user and system) with the first cut's trim and 147 s with this one, both on
+the schematic. The whole-circuit run of 115 ns is unchanged and is most of the cost. On commit 057e200, with the
+extracted core, the same case took 80 s of CPU.
 
 Layout
 ------
@@ -211,14 +230,14 @@ side) and the odd strips on a bar along the top (the drain side), and the altern
 metal1 column on the right. Where the source is a supply or a dummy's terminal, the cell also straps it to its
 ring. The top cell only places these cells and wires each terminal with a straight metal2 drop to a metal3 track
 of its net, or for a MIM plate a metal4 drop, so the script contains no router. The picture comes from
-``make layout-picture``. The cell covers 15,741 um2 (the khor_core.area_um2 figure of ``signoff run
-signoff/khor_core.toml``).
+``make layout-picture``. The cell covers 14,881 um2 (the khor_core.area_um2 figure of ``signoff run
+signoff/khor_core.toml -j 2`` on commit 057e200).
 
 .. image:: ../khor_core_layout.png
 
 Floorplan, from the bottom up:
 
-- The tail row holds MT (40 fingers of 10/0.5), MS (36 fingers of 10/0.35) and the switch-gate inverter, with
+- The tail row holds MT (30 fingers of 10/0.5), MS (36 fingers of 10/0.35) and the switch-gate inverter, with
   the ct and avdd tracks below it and the tail, core_enb, core_en and vbp tracks above.
 - A full-width avss track runs under the two pair rows. Pair A is on the left and pair B, drawn exactly alike,
   64 um to the right. Each pair is one row of six cells, dummy, A, B, B, A, dummy, where A and B are halves
@@ -227,20 +246,21 @@ Floorplan, from the bottom up:
 - Above each pair run its two tank tracks, the positive node first, and from them two metal4 straps rise
   8.92 um apart. On coil 1 they pass through CT1 (top plate on c1p, bottom plate on c1n), then CM1 and CM2,
   then CI1 and CI2. On coil 2 they pass through CT2, then CO1 and CO2. Every tank capacitor sits on the
-  straps themselves, with no wire of its own.
-- Above CI1 and CI2, MI and MID sit side by side between two dummies (12 fingers of 2/0.15 each), with the
+  straps themselves. CT1 and CT2 are narrower than the strap pitch, so a short metal4 bridge joins each top
+  plate to its positive strap.
+- Above CI1 and CI2, MI and MID sit side by side between two dummies (14 fingers of 2/0.15 each), with the
   inj_s track below and the inj_d, inj_g and dum_g tracks above. RI2 stands beside the row, RI1, RG1 and RG2
   above it, and CG1 and CG2 at the top with the inj_p and inj_n pins on their top plates.
-- Above CO1 and CO2, MO1 and MO2 sit side by side between two dummies, followed by MOE and MOT, with the out_s
-  track below and the out_n, out_p, out_g1, out_g2, out_x, out_en and vbr tracks above. RL1, RL2, RO1 and RO2
-  stand to the right, under the avdd and vob tracks.
+- Above CO1 and CO2, MO1 and MO2 sit side by side between two dummies, followed by MOE (8 fingers of
+  3/0.15) and MOT (10 fingers of 10/0.5), with the out_s track below and the out_n, out_p, out_g1, out_g2,
+  out_x, out_en and vbr tracks above. RL1, RL2, RO1 and RO2 stand to the right, under the avdd and vob
+  tracks.
 - The avss tracks are joined by metal4 spines at both edges and in the middle, and the two avdd tracks by a
-  spine on the right edge. The right-hand spines carry the output stage's current and are 2.78 um wide.
+  spine on the right edge. The right-hand spines carry the output stage's current and are 1.98 um wide.
 
 Every port is a label on metal in the top cell. The finger width, length and count of every device, every MIM
 size and resistor length, and the design currents are variables at the head of the script, and every position
-is computed from the cells' bounding boxes. A tank capacitor whose top plate no longer reaches the positive
-strap is joined to it by a metal4 bridge, and CM2 stands above CM1 where the two are too wide to stand side by
+is computed from the cells' bounding boxes. CM2 stands above CM1 where the two are too wide to stand side by
 side. In design-time runs on copies of the script and schematic, Magic's and KLayout's DRC and the LVS passed
 with CT1 and CT2 from 2 to 12 um, CM1 and CM2 from 2 to 12 um, MT at 30 fingers, MI and MID from 8 to 30
 fingers, and tail currents from 2 to 6 mA. MOT's gate net is named once, by ``out_tail_gate``. The layout fault
@@ -257,15 +277,14 @@ section. signoff holds a row only where every cell of its bench is drawn, so the
 (benches/core_alone.sp) runs the extracted core by itself with the transformer model, the seeded start-up
 noise and no LO. Its bias comes from diode replicas of khor_bias at their design
 currents, fed by the bench's current sources, and the output stage is off. With no band bank on the coils, its
-2 f0 lies above every band code. 2 f0 at the default code comes from the whole circuit's startup bench, which
-prints f2_ghz at band 01 with the output stage on, on the extracted core: 4.676, 4.398 and 4.895 GHz at tt,
-ss_cold and ff_hot (``signoff sim signoff/khor.toml startup --corner tt,ss_cold,ff_hot -j 3`` on commit
-667b824). The same bench on the extraction from before the DC paths were sized gave 4.679, 4.401 and
-4.898 GHz, so sizing them moved 2 f0 by -0.06%. The 4.526 and 4.816 GHz given here before at ss_cold and
-ff_hot came from before khor_xfmr followed the kit's cap corner.
+2 f0 lies above that of every band code (5.006 GHz at tt, against 4.851 GHz at code 00). 2 f0 at the default
+code comes from the whole circuit's startup bench, which prints f2_ghz at band 01 with the output stage on, on
+the extracted core: 4.657, 4.369 and 4.882 GHz at tt, ss_cold and ff_hot. The same run gives core_start, the
+tank peak 100 ns after core_en, as 303.1, 255.1 and 334.3 mV, and a shift of 2 f0 of 0.62 to 0.66% when
+out_en falls (``signoff sim signoff/khor.toml startup --corner tt,ss_cold,ff_hot -j 2`` on commit 057e200).
 
-``signoff run signoff/khor_core.toml -j 3`` on commit 667b824 ends SIGNOFF PASS (DRC, LVS, extraction, both
-rows at every corner, both layout faults caught, 36 s of wall time and 1.2 CPU minutes):
+``signoff run signoff/khor_core.toml -j 2`` on commit 057e200 ends SIGNOFF PASS (DRC, LVS, extraction, both
+rows at every corner, both layout faults caught):
 
 .. list-table::
    :header-rows: 1
@@ -275,17 +294,17 @@ rows at every corner, both layout faults caught, 36 s of wall time and 1.2 CPU m
      - ss_cold
      - ff_hot
    * - drawn_start: tank peak 100 ns after core_en (mV, at least 200), core_alone bench
-     - 436.0
-     - 379.2
-     - 468.1
+     - 289.5
+     - 254.1
+     - 315.3
    * - 2 f0 with no band bank (GHz), core_alone bench
-     - 4.972
-     - 4.655
-     - 5.209
+     - 5.006
+     - 4.644
+     - 5.260
    * - current_density: worst ratio of a path's current to its allowed current (at most 1), density bench
-     - 0.711
-     - 0.580
-     - 0.848
+     - 0.753
+     - 0.607
+     - 0.922
 
 Current density
 ~~~~~~~~~~~~~~~
@@ -293,17 +312,18 @@ Current density
 Every DC path of the core is drawn for 1.5 times its design current at tt, against the electromigration
 limits of the kit's technology LEF at a 90 C junction: 2.8 mA per um of metal1 or metal2, 6.8 mA per um of
 metal3 or metal4, and 0.36, 0.29 and 0.48 mA per mcon, via1, and via2 or via3 cut. The design currents are
-4 mA in MT and MS, a quarter of that in each pair device, 2 mA in MOE and MOT, and half of that in MO1, MO2,
+3 mA in MT and MS, a quarter of that in each pair device, 1.6 mA in MOE and MOT, and half of that in MO1, MO2,
 RL1 and RL2. They sit at the head of the layout script with the finger counts, and every width and cut count
 follows from them:
 
 - The source and drain bars of a transistor cell are as wide as its current needs and at least 1.2 um. The
   via1 column on each strip is sized for two fingers' share, since an inner strip collects from the fingers on
-  both sides of it. MOE, whose middle strip takes all of its current, has 3.54 um bars for eleven via1 cuts.
+  both sides of it. MOE's eight 3 um fingers share its current over four drain strips, so no strip carries
+  more than a quarter of it and MOE's bars stay at 1.2 um, with three via1 cuts on each strip.
 - A drop from a bar lands on its track through a via2 array that takes every row of cuts the track holds,
   then as few columns as it can. A drop may be no wider than its bar and must keep clear of the cell's gate
-  drop, so where a narrow cell needs more rows the track grows instead (out_s and out_x are 1.57 um wide for
-  MOE's eight cuts).
+  drop, so where a drop has no room for more columns the track grows instead (the tank tracks are 0.78 um
+  wide, so that the 0.8 um foot of each strap takes its four via3 cuts in two rows).
 - A track is sized for what enters it or what leaves it, whichever is more, so the tail track carries the
   tail current once.
 - The coil can land on the top of a strap as well as on its pin, so each strap and its via3 foot carries its
@@ -321,20 +341,22 @@ MOT the nfet on vbr with one on avss).
 The layout script lists every piece of every DC path in build/layout/khor_core.paths, with the devices whose
 currents flow through it, and the bench measures each piece in the saved layout (khor_core.mag and its
 subcells). A wire counts at its least cross section along its centre line. A via array counts the cuts that
-Magic puts into the GDS for its contact, from the cut size, spacing and border of the tech file's GDS style;
-on this layout that agrees with a KLayout count of the GDS for all 76 arrays (design-time check). The limits
-are read from the kit's technology LEF. A piece missing from the layout, a device missing from the netlist, a
-device whose current no listed piece carries, or a failed simulation stops the bench. The figure is the worst
-ratio of a piece's current to its allowed current, which must be at most 1. The fault
+Magic puts into the GDS for its contact, from the cut size, spacing and border of the tech file's GDS style.
+On the layout of commit 667b824 that agreed with a KLayout count of the GDS for all 76 arrays (design-time
+check, not repeated since). The limits are read from the kit's technology LEF. A piece missing from the
+layout, a device missing from the netlist, a device whose current no listed piece carries, or a failed
+simulation stops the bench. The figure is the worst ratio of a piece's current to its allowed current, which
+must be at most 1. The fault
 tests/faults/tail_drop_single_cut.patch puts MT's drain drop back on a single via2 cut, and the sign-off run
-reports it caught with ratios of 7.1 to 7.9.
+reports it caught with ratios of 5.5 to 5.9.
 
 The table comes from the ff_hot run of the density bench in that sign-off run (``signoff run
-signoff/khor_core.toml -j 3`` on commit 667b824, extracted core), the corner with the most current: MT and MS
-carry 3.77 mA, the pair devices 0.94 to 0.95 mA, MOE and MOT 2.57 mA and MO1 and MO2 1.28 mA. A path's current
+signoff/khor_core.toml -j 2`` on commit 057e200, extracted core), the corner with the most current: MT and MS
+carry 2.85 mA, the pair devices 0.71 to 0.72 mA, MOE and MOT 2.21 mA and MO1 and MO2 1.11 mA. A path's current
 is the largest in any of its pieces, its allowed current is the current at which its first piece reaches the
-limit, and a group of paths alike gives its worst. At tt the worst ratio is 0.711 and at ss_cold 0.580, both
-on an MO source drop, as at ff_hot.
+limit, and a group of paths alike gives its worst. At tt the worst ratio is 0.753 and at ss_cold 0.607. At
+every corner it falls on the five-cut arrays that carry the whole output tail (MOE's and MOT's drops, and the
+avss and avdd spines where they meet the output stage's tracks).
 
 .. list-table::
    :header-rows: 1
@@ -346,182 +368,183 @@ on an MO source drop, as at ff_hot.
      - Allowed (mA)
      - Ratio
    * - avdd track from the pin to MT and the avdd spine
-     - 6.338
-     - track 1.33
+     - 5.058
+     - track 1.02
      - -
-     - 9.04
-     - 0.70
+     - 6.94
+     - 0.73
    * - MT source from the avdd track
-     - 3.773
-     - bar 2.15, drop 2.15
-     - strip 6, array 15
-     - 6.02
+     - 2.845
+     - bar 1.61, drop 1.97
+     - strip 4, array 10
+     - 4.51
      - 0.63
    * - MT drain to the tail track
-     - 3.773
-     - bar 2.15, drop 2.77
-     - strip 6, array 14
-     - 6.02
+     - 2.845
+     - bar 1.61, drop 3.97
+     - strip 4, array 10
+     - 4.51
      - 0.63
    * - tail track
-     - 3.773
-     - track 0.89
+     - 2.845
+     - track 0.67
      - -
-     - 6.06
+     - 4.56
      - 0.62
    * - MS from the tail track
-     - 3.773
-     - bar 2.15, drop 2.77
-     - strip 6, array 14
-     - 6.02
+     - 2.845
+     - bar 1.61, drop 3.97
+     - strip 4, array 10
+     - 4.51
      - 0.63
    * - MS to the ct track
-     - 3.773
-     - bar 2.15, drop 2.77
-     - strip 6, array 14
-     - 6.02
+     - 2.845
+     - bar 1.61, drop 3.97
+     - strip 4, array 10
+     - 4.51
      - 0.63
    * - ct track to the ct pin
-     - 3.773
-     - track 0.89
+     - 2.845
+     - track 0.67
      - -
-     - 6.06
+     - 4.56
      - 0.62
-   * - pair unit drains, 16 alike
-     - 0.475
+   * - pair unit drains, 8 alike
+     - 0.358
      - bar 1.2, drop 0.5
      - strip 3, array 2
      - 0.96
-     - 0.49
+     - 0.37
    * - tank tracks c1p, c1n, c2p, c2n
-     - 0.951
+     - 0.716
      - track 0.78
      - -
-     - 5.31
-     - 0.18
+     - 5.30
+     - 0.14
    * - straps with their feet
-     - 0.951
+     - 0.716
      - strap 0.8
      - foot 4
      - 1.92
-     - 0.49
-   * - pair unit sources, 16 alike
-     - 0.475
+     - 0.37
+   * - pair unit sources, 8 alike
+     - 0.358
      - bar 1.2, drop 0.5
      - strip 3, array 2
      - 0.96
-     - 0.49
+     - 0.37
    * - avss track under the pairs, to the pin
-     - 6.339
-     - track 1.33
+     - 5.059
+     - track 1.02
      - -
-     - 9.04
-     - 0.70
+     - 6.94
+     - 0.73
    * - avss spine from the output stage
-     - 2.565
-     - spine 2.78
-     - foot 7
-     - 3.36
-     - 0.76
+     - 2.213
+     - spine 1.98
+     - feet 5 and 6
+     - 2.40
+     - 0.92
    * - avss track of the output stage
-     - 2.565
+     - 2.213
      - track 0.5
      - -
      - 3.40
-     - 0.75
+     - 0.65
    * - MOT source
-     - 2.565
-     - bar 1.2, drop 2.77
-     - strip 3, array 7
-     - 3.36
-     - 0.76
+     - 2.213
+     - bar 1.2, drop 8.24
+     - strip 3, array 5
+     - 2.40
+     - 0.92
    * - MOT drain
-     - 2.565
-     - bar 1.2, drop 1.08
-     - strip 3, array 8
-     - 3.02
-     - 0.85
+     - 2.213
+     - bar 1.2, drop 1.97
+     - strip 3, array 5
+     - 2.40
+     - 0.92
    * - out_x track
-     - 2.565
-     - track 1.57
+     - 2.213
+     - track 0.5
      - -
-     - 10.69
-     - 0.24
+     - 3.40
+     - 0.65
    * - MOE to out_x
-     - 2.565
-     - bar 10.495, drop 1.08
-     - strip 11, array 8
-     - 3.02
-     - 0.85
+     - 2.213
+     - bar 1.2, drop 1.97
+     - strip 3, array 5
+     - 2.40
+     - 0.92
    * - MOE from out_s
-     - 2.565
-     - bar 4.045, drop 1.3
-     - strip 11, array 8
-     - 3.19
-     - 0.80
+     - 2.213
+     - bar 1.2, drop 1.97
+     - strip 3, array 5
+     - 2.40
+     - 0.92
    * - out_s track
-     - 2.565
-     - track 1.57
+     - 2.213
+     - track 0.5
      - -
-     - 10.69
-     - 0.24
+     - 3.40
+     - 0.65
    * - MO1 and MO2 sources
-     - 1.283
-     - bar 1.2, drop 0.54
-     - strip 3, array 4
-     - 1.51
-     - 0.85
+     - 1.107
+     - bar 1.2, drop 1.17
+     - strip 3, array 3
+     - 1.44
+     - 0.77
    * - MO1 and MO2 drains
-     - 1.283
-     - bar 1.2, drop 1.57
-     - strip 3, array 4
-     - 1.74
-     - 0.74
+     - 1.107
+     - bar 1.2, drop 1.17
+     - strip 3, array 3
+     - 1.44
+     - 0.77
    * - out_n and out_p tracks
-     - 1.283
+     - 1.107
      - track 0.5
      - -
      - 3.40
-     - 0.38
+     - 0.33
    * - RL1 and RL2 at out_n and out_p
-     - 1.283
-     - drop 1.57
-     - mcon 48, via1 6, array 4
-     - 1.74
-     - 0.74
+     - 1.107
+     - drop 1.17
+     - mcon 48, via1 5, array 3
+     - 1.44
+     - 0.77
    * - RL1 and RL2 at avdd
-     - 1.283
-     - drop 1.57
-     - mcon 48, via1 6, array 4
-     - 1.74
-     - 0.74
+     - 1.107
+     - drop 1.17
+     - mcon 48, via1 5, array 3
+     - 1.44
+     - 0.77
    * - avdd track of the load resistors
-     - 2.565
+     - 2.213
      - track 0.5
      - -
      - 3.40
-     - 0.75
+     - 0.65
    * - avdd spine
-     - 2.565
-     - spine 2.78
-     - foot 7
-     - 3.36
-     - 0.76
+     - 2.213
+     - spine 1.98
+     - feet 6 and 5
+     - 2.40
+     - 0.92
 
-MOE's bars read wider than drawn because its drops cover them from end to end. MOT's current at ff_hot is 28%
-above its design current, so the output stage's paths have the least margin.
+MOT's current in this bench is 1.81 mA at tt and 2.21 mA at ff_hot, 13% and 38% above its design current, so
+the output stage's paths have the least margin.
+
 The bench does not measure what the kit's generators draw along each diffusion strip (li1, its mcon cuts and
-metal1). There MOE is short: its middle strip carries all of MOE's current, and about 1.6 mA at ff_hot crosses
-the 0.23 um of metal1 below the drain bar, where 0.64 mA is allowed (a hand estimate from the drawn strip and
-the simulated current). Nor does it check the RMS limits, which the tank's AC current reaches in the straps
-and tank capacitors.
+metal1). By hand, from the drawn strips and the currents of the ff_hot run above, each of MOE's drain strips
+carries a quarter of MOE's current, 0.55 mA, and about 0.33 mA of that crosses the 0.23 um of metal1 below the
+drain bar, where 0.64 mA is allowed (ratio 0.51). The busiest strips are now those of MO1 and MO2, where about
+0.42 mA crosses the same 0.23 um (0.65), and MOT's come next at about 0.39 mA (0.61). Nor does the bench check
+the RMS limits, which the tank's AC current reaches in the straps and tank capacitors.
 
 Extracted loads
 ~~~~~~~~~~~~~~~
 
-``signoff extract signoff/khor_core.toml khor_core`` on commit 667b824 gives the capacitance below (Magic,
-parasitics "c"). The
-total is the sum over every coupling capacitor on the net, and the share to avss is given apart. The schematic's
+``signoff extract signoff/khor_core.toml khor_core`` on commit 057e200 gives the capacitance below (Magic,
+parasitics "c"). The total is the sum over every coupling capacitor on the net, and the share to avss is given apart. The schematic's
 estimated wire loads, which went when the layout key came in, are given for comparison.
 
 .. list-table::
@@ -532,34 +555,32 @@ estimated wire loads, which went when the layout key came in, are given for comp
      - To avss (fF)
      - Former schematic estimate (fF)
    * - c1p, c1n
-     - 100.2, 101.1
-     - 23.1, 23.0
+     - 94.8, 94.1
+     - 23.0, 21.4
      - 5, 5
    * - c2p, c2n
-     - 38.6, 41.0
-     - 17.3, 19.2
+     - 33.3, 34.2
+     - 17.3, 17.8
      - 5, 5
    * - inj_d, inj_s
-     - 96.9, 93.7
-     - 18.3, 18.7
+     - 98.0, 94.7
+     - 18.4, 18.7
      - 3, 3
    * - inj_g
-     - 37.7
-     - 11.3
+     - 38.2
+     - 11.7
      - 2
    * - out_p, out_n
-     - 15.0, 13.3
-     - 3.0, 3.9
+     - 14.6, 13.0
+     - 2.8, 3.6
      - 5, 5
 
 The largest couplings are the fringe of the MIMs between their own plates: 65 fF from c1p to inj_d across CI1
-(and the same from c1n to inj_s across CI2), 11.4 fF from c1p to c1n across CT1 (and from c2p to c2n across
-CT2), and 18 fF from inj_p to inj_g across CG1. They add to the capacitors rather than load a node to ground.
-The tank therefore sees 11.4 fF more across each coil and 17 to 23 fF more to avss on each node than the
-schematic assumed. The totals on coil 1 include the 65 fF across CI1 or CI2. c2n carries 1.9 fF more to avss
-than c2p, since CO1 and CO2 are not mirror images about the straps. Sizing the DC paths added 0.3 to 0.4 fF
-to each tank node and 1.2 to 1.3 fF to out_p and out_n. The figures of the sections below come from the
-layout before that.
+(and the same from c1n to inj_s across CI2), 18 fF from inj_p to inj_g across CG1, 9.6 fF from c2p and c2n to
+the output gates across CO1 and CO2, and 6.3 fF from c1p to c1n across CT1 (and from c2p to c2n across CT2).
+They add to the capacitors rather than load a node to ground. The tank therefore sees 6.3 fF more across each
+coil and 17 to 23 fF more to avss on each node than the schematic assumed. The totals on coil 1 include the
+65 fF across CI1 or CI2. c1p carries 1.7 fF more to avss than c1n.
 
 Whole circuit on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -567,7 +588,8 @@ Whole circuit on the extracted core
 signoff/khor.toml gives khor_core its layout, so every bench of the whole circuit simulates the extracted core
 with the other cells from their schematics. The trim lines of the lock bench show the shift of 2 f0
 (``signoff sim signoff/khor.toml lock --corner tt,ss_cold,ff_hot --at lo_ghz=4.5 --at lo_dbm=0 -j 3``, against
-the schematic figures of the next section):
+the schematic figures of the next section). The table comes from the design of commit 44ee9be, before the
+sizes of Wider lock at less power, and is kept for its history.
 
 .. list-table::
    :header-rows: 1
@@ -593,9 +615,14 @@ the schematic figures of the next section):
      - 00 (+0.1%)
      - 10 (-0.9%)
 
-The band has room for this shift, so CT1 and CT2 stay at 8.15 um. At ss_cold the trim now uses the top code,
-so any further loss of frequency there (for example the coil's own capacitance at the kit's high corner) has
-no code left above it.
+The band had room for this shift with CT1 and CT2 at 8.15 um, but at ss_cold the trim used the top code, so
+any further loss of frequency there (for example the coil's own capacitance at the kit's high corner) had no
+code left above it.
+
+On commit 057e200 the trim at tt gives 4.851, 4.649, 4.476 and 4.320 GHz at codes 00 to 11 and picks 01,
+1.1% under the target. At 4.8 GHz and 0 dBm the whole circuit then locks 26.0 ns after en, with 975 mV of
+swing and an output common mode of 1.313 V, and ready follows 36.9 ns after lock (``signoff sim
+signoff/khor.toml lock --corner tt --at lo_ghz=4.8 --at lo_dbm=0``, extracted core).
 
 Magic extracts every finger of a multi-finger device as a transistor of its own, 188 devices against the
 schematic's 25, and with them an extracted lock case took about 6.2 CPU minutes. The benches therefore
@@ -616,16 +643,19 @@ areas, so the extra diffusion of the end fingers is lost: the junction perimeter
 which is harmless because all their terminals are on avss. Wiring capacitance between nets differs by up to
 1.3 fF a pair, 789.80 against 790.15 fF in all. The core_alone bench at tt gave 435.78 mV and 2 f0 of
 4.97563 GHz on the merged netlist against 436.02 mV and 4.97466 GHz on the unmerged one (``signoff sim
-signoff/khor_core.toml core_alone --corner tt`` on each, 17 s of CPU against 84 s).
+signoff/khor_core.toml core_alone --corner tt`` on each, 17 s of CPU against 84 s). The counts, times and
+figures of these two paragraphs come from the design of commit 44ee9be and earlier, and are kept for its
+history.
 
 Schematic results
 -----------------
 
 These figures come from the schematic of every leaf cell, before the core had its layout key, with the real
 bias and input stage, the sequencer in d_cosim where the bench has it, a ground-referenced 100 Ohm LO source
-and the CML latch load. They set the band and the trim target. The commands were ``signoff sim
-signoff/khor.toml BENCH --corner tt,ss_cold,ff_hot`` with the lock cases given by ``--at``. The figures of the
-whole circuit on the extracted core are in the README's Results table, from the sign-off run.
+and the CML latch load. They set the band and the trim target. They come from the design of commit 44ee9be
+and earlier, and are kept for its history. The commands were ``signoff sim signoff/khor.toml BENCH --corner
+tt,ss_cold,ff_hot`` with the lock cases given by ``--at``. The figures of the whole circuit on the extracted
+core are in the README's Results table, from the sign-off run of that design.
 
 .. list-table::
    :header-rows: 1
@@ -710,7 +740,8 @@ Design-time runs
 ----------------
 
 These runs are not kept as benches. The -10 dBm edge searches used a copy of the edges bench with the LO at
--10 dBm and the same trim, on the final design (schematic):
+-10 dBm and the same trim, on the schematic. They come from the design of commit 44ee9be, before the sizes of
+Wider lock at less power, and are kept for its history.
 
 .. list-table::
    :header-rows: 1
@@ -733,7 +764,8 @@ An earlier search at ss_cold, with CT1 and CT2 at 8.0 um and the trim aimed at 4
 2 f0 at tt and -3.0% and +3.8% at ff_hot, which is where the 4.70 GHz target came from.
 
 The lock bench also ran at two crossings defined only for this (``signoff sim`` with a scratch configuration
-that adds the corners, 4.5 GHz at 0 dBm, schematic):
+that adds the corners, 4.5 GHz at 0 dBm, schematic). The table comes from the design of commit 44ee9be and
+earlier, and is kept for its history.
 
 .. list-table::
    :header-rows: 1
@@ -757,21 +789,23 @@ that adds the corners, 4.5 GHz at 0 dBm, schematic):
 An operating point of khor_analog with every control on (design-time deck, schematic) gave an output common
 mode of 1.359 V at tt, 1.312 V at ss_cold and 1.423 V at ff_hot, and 1.34 to 1.38 V at five crossings: ss
 with res and cap low at -40 C and at 85 C, ff with res and cap high at 85 C and at -40 C, and ff at 85 C with
-a 1.71 V supply. The first cut's common mode was 1.21 V at ss_cold and 1.50 V at ff_hot by hand.
+a 1.71 V supply. The first cut's common mode was 1.21 V at ss_cold and 1.50 V at ff_hot by hand. These
+figures come from the design of commit 44ee9be and earlier. On commit 057e200 the injop bench's operating point,
+printed with the outputs in a copy of its deck (extracted core), gives 1.320 V at tt, 1.284 V at ss_cold and
+1.369 V at ff_hot.
 
 Open items
 ----------
 
-- The lock range at 0 dBm is under the 22% stretch figure (doc/runs/edges.rst and the README). The core was
-  not widened, since its devices were frozen for the layout apart from CT1, CT2, CM1 and CM2.
-- The tank common mode at ss_cold is 0.858 V, above the plan's 0.85 V, since the tail went to 4 mA. Wider pairs
-  would lower it at the cost of some capacitance.
-- At ss_cold the extracted core trims to the top code, 00, so the band has no code above it there. With the
-  coil capacitance at the kit's cap high (khor_xfmr note) that code gives 2 f0 of 4.563 GHz, 2.9% under the
-  trim target, and every lock row still holds.
+- On the design of commit 44ee9be the lock range at 0 dBm was under the 22% stretch figure (19.4% at tt, run
+  record *Lock edges at 0 dBm*). The edges bench has not been run on the present design, so whether it now
+  meets the figure is open.
+- At ss_cold 2 f0 at band 01 is 4.369 GHz (startup bench), 7% under the trim target, so the trim there can
+  only pick the top code, 00, and the band has no code above it. On commit 44ee9be, with the coil capacitance
+  at the kit's cap high (khor_xfmr note), that code gave 2 f0 of 4.563 GHz, 2.9% under the target, and every
+  lock row still held. The trim has not been rerun at ss_cold or ff_hot on the present design.
+- The start-up benches seed 1.9 uA across each coil, about 8% more than the 1.76 uA that the tanknoise bench
+  gives on the present design (Seeded start-up noise).
 - The sign-off does not run the antenna rules on the drawn core.
-- The load-matching check of CM1 and CM2 against the output stage, now that extraction puts about 4 fF more to
+- The load-matching check of CM1 and CM2 against the output stage, now that extraction puts 4 to 6 fF more to
   avss on each node of coil 1 than of coil 2, has not been run.
-- MOE's middle diffusion strip carries all of MOE's current in the kit generator's 0.23 um of metal1, about
-  2.5 times the DC limit at ff_hot (Current density). MOE needs more fingers, which is a change to the
-  schematic as well, and the density bench does not measure the generators' strips.
