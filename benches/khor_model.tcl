@@ -116,7 +116,8 @@ print l1 l2 r1 r2 k
 }
 
 # Tank admittance in the wanted mode at F0 (both coils driven alike), with the
-# transformer's own capacitance on a 1 H copy of it that is a short at DC. Then the
+# transformer's own capacitance on a 1 H copy of it that is a short at DC, and coil 1's
+# in the odd mode (coil 2 driven in antiphase). Then the
 # admittance of the injection branch (gate on vinj less gate off), the DC gate bias,
 # and the input stage from the LO pins to the injection gate over 4.0 to 5.6 GHz.
 proc ::khor::model::tank {code f0} {
@@ -142,6 +143,11 @@ let y1_im = imag(-i(vac1))
 let y2_re = real(-i(vac2))
 let y2_im = imag(-i(vac2))
 print y1_re y1_im y2_re y2_im
+alter @vac2[acphase] = 180
+ac lin 1 @f @f
+let odd_im = imag(-i(vac1))
+print odd_im
+alter @vac2[acphase] = 0
 alter rgate = 1m
 alter vgate dc = 0
 ac lin 1 @f @f
@@ -166,7 +172,7 @@ let stage = mag(v(inj_p) / pins)
 wrdata model_input.txt gain ratio stage}]
     set output [::khor::bench::ngspice model_tank [leaf_deck "tank admittance and input stage" $code \
         $coils $body $control]]
-    set values [printed $output {vinj tank_cm y1_re y1_im y2_re y2_im off_re off_im on_re on_im}]
+    set values [printed $output {vinj tank_cm y1_re y1_im y2_re y2_im odd_im off_re off_im on_re on_im}]
     dict set values yinj_re [expr {[dict get $values on_re] - [dict get $values off_re]}]
     dict set values yinj_im [expr {[dict get $values on_im] - [dict get $values off_im]}]
     dict set values input [columns [file join [::khor::bench::setting SIGNOFF_DIR] model_input.txt] 3]
@@ -363,6 +369,12 @@ proc ::khor::model::fit {code twice_ghz} {
     set c2 [expr {[dict get $tank y2_im] / $w}]
     set g2 [expr {[dict get $tank y2_re] + $g0b}]
 
+    # the capacitance between like ends of the coils, which only the odd mode charges
+    set cx [expr {([dict get $tank odd_im] - [dict get $tank y1_im]) / $w}]
+    if {$cx < 0.0} {
+        error "khor model: coil 1 shows less capacitance in the odd mode than in the wanted mode"
+    }
+
     # The input pair's output, inj_p, limits as its tail switches over. Its DC limit is
     # carried to the gate by the share of inj_p that reaches the gate at 4.0 to 5.6 GHz.
     lassign [fit_input [dict get $tank input]] gain fpole gterm share
@@ -376,7 +388,7 @@ proc ::khor::model::fit {code twice_ghz} {
     set vlim [expr {$limit * $share}]
 
     set parameters [dict create l1 [dict get $coils l1] l2 [dict get $coils l2] k [dict get $coils k] \
-        r1 [dict get $coils r1] r2 [dict get $coils r2] c1 $c1 c2 $c2 g1 $g1 g2 $g2 \
+        r1 [dict get $coils r1] r2 [dict get $coils r2] c1 $c1 c2 $c2 g1 $g1 g2 $g2 cx $cx \
         g0a $g0a isata $isata g0b $g0b isatb $isatb cc $cc beta $beta vt $vt slope $slope vinj $vinj \
         gterm $gterm gain $gain fpole $fpole vlim $vlim]
 
@@ -523,8 +535,8 @@ proc ::khor::model::trimmed {} {
 }
 
 proc ::khor::model::report {parameters} {
-    set units {l1 {nh 1e9} l2 {nh 1e9} k {"" 1} r1 {ohm 1} r2 {ohm 1} c1 {ff 1e15} c2 {ff 1e15} g1 {ms 1e3}
-        g2 {ms 1e3} g0a {ms 1e3} isata {ma 1e3} g0b {ms 1e3} isatb {ma 1e3} cc {ff 1e15} beta {ms_per_v 1e3}
+    set units {l1 {nh 1e9} l2 {nh 1e9} k {"" 1} r1 {ohm 1} r2 {ohm 1} c1 {ff 1e15} c2 {ff 1e15} cx {ff 1e15}
+        g1 {ms 1e3} g2 {ms 1e3} g0a {ms 1e3} isata {ma 1e3} g0b {ms 1e3} isatb {ma 1e3} cc {ff 1e15} beta {ms_per_v 1e3}
         vt {v 1} slope {mv 1e3} vinj {v 1} gterm {ms 1e3} gain {"" 1} fpole {ghz 1e-9} vlim {v 1}
         capacitance_scale {"" 1} small_signal_twice_ghz {"" 1}}
     dict for {name value} $parameters {

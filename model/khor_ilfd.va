@@ -25,6 +25,10 @@ module khor_ilfd(lo_p, lo_n, c1p, c1n, c2p, c2n);
     parameter real g1 = 0.0;
     parameter real g2 = 0.0;
 
+    // winding capacitance between like ends of the two coils (c1p to c2p, c1n to c2n), which the wanted
+    // mode does not charge
+    parameter real cx = 0.0 from [0:inf);
+
     // cross-coupled pairs, i = -isat tanh(g0 v / isat)
     parameter real g0a = 10m from (0:inf);
     parameter real isata = 2m from (0:inf);
@@ -77,6 +81,10 @@ module khor_ilfd(lo_p, lo_n, c1p, c1n, c2p, c2n);
         // tanks
         I(c1p, c1n) <+ c1 * ddt(v1) + g1 * v1;
         I(c2p, c2n) <+ c2 * ddt(v2) + g2 * v2;
+
+        // like ends joined by cx each sit at half of v1 - v2 in the odd mode, as one cx / 2 across v1 - v2
+        I(c1p, c1n) <+ 0.5 * cx * ddt(v1 - v2);
+        I(c2p, c2n) <+ 0.5 * cx * ddt(v2 - v1);
 
         // negative conductance of each pair
         I(c1p, c1n) <+ -isata * tanh(g0a * v1 / isata);
