@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan was read against the specification alone, by reviewers who had no part in it, in four passes:
-ordinary operation, limits and mode changes, the budgets, and one pass across all three. A second reading of
-the revised plan added S1 to S3. The first cut as built was then read against the specification, the plan and
-the netlists and checked with short runs, which added T1 to T6. A fourth reading covered three later changes,
-the sequencer's chain of flops with its bench and flow, the merged extraction of the drawn core and the coil
-capacitance at the kit's cap corners, and added U1 to U7. A fifth reading covered the Verilog-A model, its fit
-and its benches, with model runs only, and added V1 to V8. Each finding below was worked as a concrete
-case, and the plan carries its fix. No limit was eased for any of them.
+The plan was read against the specification alone, by reviewers who had no part in it, in four passes: ordinary
+operation, limits and mode changes, the budgets, and one pass across all three. A second reading of the revised
+plan added S1 to S3. The first cut as built was then read against the specification, the plan and the netlists
+and checked with short runs, which added T1 to T6. A fourth reading covered three later changes, the sequencer's
+chain of flops with its bench and flow, the merged extraction of the drawn core and the coil capacitance at the
+kit's cap corners, and added U1 to U7. A fifth reading covered the Verilog-A model, its fit and its benches,
+with model runs only, and added V1 to V8. A sixth reading covered the signed-off design and added W1 to W5, of
+which W4, the antenna check, comes with the macro's top level and is not listed yet. Each finding below was
+worked as a concrete case, and the plan carries its fix. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +275,43 @@ case, and the plan carries its fix. No limit was eased for any of them.
      - Kept. It only starts the oscillator, and the note says that its effect at the other corners has not been
        measured.
      - None.
+   * - W1
+     - major
+     - The core's tail path carries the whole core current, about 4 mA, through metal2 drops of at most 0.5 um
+       and a single via2 cut at each level, about eight times the kit's electromigration limit at a 90 C
+       junction. Each pair unit's drops carry about 0.5 mA through one via2 cut. Nothing checked current
+       density.
+     - Every DC path of the drawn core is sized from its design current with a margin of 1.5: metal width by the
+       kit's mA/um and via arrays by its mA per cut (khor_core note, current density).
+     - The project's own row current_density in signoff/khor_core.toml (density bench: the worst ratio of a
+       path's DC current, from the extracted core at each corner, to its allowed current, from the widths and
+       cuts measured in the layout), and the planted layout fault tests/faults/tail_drop_single_cut.patch,
+       which it catches.
+   * - W2
+     - major
+     - At ff_hot the 0 dBm lock range was 15.7% (4.422 to 5.175 GHz), leaving 1.7% below 4.5 GHz, under the
+       plan's 2%. The stretch row lock_range was missed at 19.4% with no recorded attempt at it.
+     - Three attempts, one lever each (core current, injection strength, tank capacitance), recorded with their
+       loss budgets, then the combination carried into the design and redrawn: 8.2 nH coils with CT1 and CT2 at
+       3.2 um, a 3 mA core tail, and MI at 28 um on a vinj replica of 33 uA/um.
+     - ``make lockrange`` (doc/runs/lockrange.rst); the edges bench at tt, ss_cold and ff_hot (``make edges``,
+       doc/runs/edges.rst), with the margin at each band end; lock_range at tt in the sign-off run.
+   * - W3
+     - minor
+     - After trim, -10 dBm locked only the middle of the band. The transistor points at tt needed -10.6 dBm at
+       4.5 GHz and -8.1 dBm at 5.0 GHz, while the datasheet's features read as if -10 dBm held across the band.
+     - The datasheet gives the least LO power at each band end and at 4.8 GHz at every corner, from transistor
+       runs.
+     - The transistor points of ``make sensitivity`` at tt, ss_cold and ff_hot (doc/runs/sensitivity.rst).
+   * - W5
+     - major
+     - With the pairs off at tt, coil 1's impedance peaked at 196 Ohm with MI at its vinj bias and at 1187 Ohm
+       with its gate grounded. The injection branch acted as roughly 200 Ohm and 0.19 pF across coil 1, so the
+       device meant to inject mostly loaded the tank.
+     - The loss bench measures each part's share of the tank's loss, and the levers of W2 were chosen from it.
+       The branch still takes most of the loss, since its conductance swing and its static loading both follow
+       MI's width. A larger coil cuts the capacitance instead, which the range follows.
+     - The loss bench (benches/loss.sp, run through runs/lockrange.toml) in every entry of ``make lockrange``.
 
 The first review also noted that k = 0.6 places the odd mode of the transformer near the LO frequency. Symmetric
 injection couples 2f only in common mode, and the odd mode's parallel resistance is about a quarter of the wanted

@@ -181,3 +181,48 @@ Model's coil deck stopped at the cap corner
    Once khor_xfmr read the cap corner from the kit's sw_fox_cap, the model's AC deck of the coils alone, which
    included no kit header, stopped with an undefined parameter at every corner (``signoff sim signoff/khor.toml
    model --corner tt``). That deck now includes the corner's header.
+
+Tail current through single via cuts
+   The drawn core's tail path carried the whole core current, about 4 mA, through 0.3 to 0.5 um metal2 drops and
+   one via2 cut at each level, about eight times the kit's electromigration limit at a 90 C junction, and each
+   pair unit's drops put 0.5 mA through one via2 cut. Every DC path is now drawn for 1.5 times its design current,
+   with via arrays, and the current_density row measures the result.
+
+Small tank capacitor off its strap
+   A CT1 or CT2 under about 7.3 um no longer spans the two tank straps, so its top plate lands beside the positive
+   strap. DRC stays clean and only LVS sees the open. The capacitor now reaches the strap through a metal4 bridge.
+
+Match capacitors against each other
+   CM1 and CM2 wider than 5.9 um side by side broke capm.11 (MIM spacing to unrelated metal3). CM2 now sits above
+   CM1.
+
+Injection row into its resistors
+   MI and MID above 12 fingers ran into RI2, and at 30 fingers into RI1, RG1 and RG2. Those resistors are now
+   placed from the end of the row.
+
+Track measured across the wrong axis
+   The density measurement listed the ct track, which has a single drop, as a line of zero length and measured
+   it across the wrong axis (2.77 um in place of 0.89 um). Tracks are now listed over their full length, and a
+   line of zero length is refused.
+
+MOE's middle strip over its metal1 limit
+   With MOE in two 10 um fingers, its middle diffusion strip carried the whole output tail in the generator's
+   0.23 um of metal1, about 1.6 mA at ff_hot against 0.64 mA allowed (a hand estimate, since the density bench
+   does not measure the generators' strips). MOE is now eight fingers of 3 um. Fingers of 2.5 um left bars too
+   narrow for the tail, and the layout script stops on that.
+
+Injection overdrive under its row
+   A first try at a lower injection bias put eight 2 um fingers in the vinj replica (25 uA/um), which left MI
+   with 93 mV of overdrive at ss_cold, under the project's 100 mV row (injop bench, extracted core of 44ee9be
+   with the netlists edited). Six fingers (33 uA/um) give 117 mV.
+
+Upper lock edge past the search bound
+   With 8.2 nH coils the 0 dBm upper edge lay beyond 5.6 GHz, the edges bench's search bound, at tt and ss_cold,
+   so the bench could give only a lower bound for the range, and the model bench would have stopped on a model
+   edge at its bound. Both now search 3.6 to 6.2 GHz.
+
+Density bench's copy of the bias
+   The density bench biases the drawn core from its own copies of khor_bias's replicas, since its row may hold
+   only drawn cells. When RREF went from L = 30 to 38 um and the vinj replica to six fingers, the copies kept the
+   old values, the output tail read 2.6 mA at ff_hot instead of about 2.2 mA, and current_density failed at
+   1.08. The copies in benches/density.tcl and benches/core_alone.sp now follow khor_bias.
