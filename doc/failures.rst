@@ -226,3 +226,12 @@ Density bench's copy of the bias
    only drawn cells. When RREF went from L = 30 to 38 um and the vinj replica to six fingers, the copies kept the
    old values, the output tail read 2.6 mA at ff_hot instead of about 2.2 mA, and current_density failed at
    1.08. The copies in benches/density.tcl and benches/core_alone.sp now follow khor_bias.
+
+Model's lower edge short of the transistors'
+   With 8.2 nH coils the model's 0 dBm lower edge lay at 4.313 GHz against the transistors' 4.141 to 4.184 GHz at
+   tt, so model_agreement read 4.17% (``signoff run signoff/khor.toml`` on 057e200). The model had no
+   capacitance between the coils' like ends, which the wanted mode does not charge but the coils' unequal loading
+   brings in. With the winding's like-end capacitance shorted in the transistors' own transformer, their lower
+   edge rose to between 4.32 and 4.35 GHz, near the model's. The model now has cx, fitted from coil 1's
+   admittance in the odd mode less that in the wanted mode (105 fF at tt), and its lower edge is 4.075 GHz
+   against the transistors' 4.157 to 4.197 GHz, 2.91% (model bench at tt, extracted core).
