@@ -231,7 +231,7 @@ Model's lower edge short of the transistors'
    With 8.2 nH coils the model's 0 dBm lower edge lay at 4.313 GHz against the transistors' 4.141 to 4.184 GHz at
    tt, so model_agreement read 4.17% (``signoff run signoff/khor.toml`` on 057e200). The model had no
    capacitance between the coils' like ends, which the wanted mode does not charge but the coils' unequal loading
-   brings in. With the winding's like-end capacitance shorted in the transistors' own transformer, their lower
+   brings in. With the winding's like-end capacitance taken out of the transistors' transformer, their lower
    edge rose to between 4.32 and 4.35 GHz, near the model's. The model now has cx, fitted from coil 1's
    admittance in the odd mode less that in the wanted mode (105 fF at tt), and its lower edge is 4.075 GHz
    against the transistors' 4.157 to 4.197 GHz, 2.91% (model bench at tt, extracted core).
