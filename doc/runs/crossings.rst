@@ -6,9 +6,9 @@ which CI's three corners (tt, ss_cold, ff_hot) leave out. The rows are those of 
 each crossing as at a corner. The lock case is 4.8 GHz at 0 dBm after band trim. Because --at sets the LO case
 of every row, the lock bench's rows are all judged on that one case, lock_sens among them.
 
-This file was written by runs/crossings.tcl (``make crossings``) at 2026-12-21 02:46 UTC from what signoff
+This file was written by runs/crossings.tcl (``make crossings``) at 2026-12-21 07:36 UTC from what signoff
 printed, with these commands. The views simulated, in signoff's words: Schematic of khor_band, khor_bias,
-khor_inbuf. The runs took 25.0 CPU minutes and 13.4 minutes of wall time.
+khor_inbuf. The runs took 15.1 CPU minutes and 12.5 minutes of wall time.
 
 ::
 
@@ -76,23 +76,23 @@ powerdown bench:
      - iavdd_ua
      - inpair_vdg_v
    * - ss_cold_1v89
-     - 0.0028499
-     - 0.21032
+     - 0.0028387
+     - 0.21025
    * - ff_hot_1v71
-     - 0.015975
-     - 0.18731
+     - 0.016132
+     - 0.18716
    * - ss_rclow_cold_1v71
-     - 0.0010288
-     - 0.18531
+     - 0.0010246
+     - 0.18519
    * - ss_rclow_cold_1v89
-     - 0.0011498
-     - 0.18547
+     - 0.0011017
+     - 0.18535
    * - ff_rchigh_hot_1v71
-     - 0.031559
-     - 0.21133
+     - 0.031694
+     - 0.21128
    * - ff_rchigh_hot_1v89
-     - 0.032363
-     - 0.21146
+     - 0.032475
+     - 0.21142
 
 startup bench:
 
@@ -109,59 +109,59 @@ startup bench:
      - f2_shift_pct
      - f2_ghz
    * - ss_cold_1v89
-     - 840.45
-     - 9.733e-8
-     - 1.0643e-7
-     - 1.2004e-7
-     - 1.2911e-7
-     - 420.23
-     - 0.40992
-     - 4.3933
+     - 577.34
+     - 9.7448e-8
+     - 1.0668e-7
+     - 1.2044e-7
+     - 1.2961e-7
+     - 288.67
+     - 0.66247
+     - 4.334
    * - ff_hot_1v71
-     - 912.89
-     - 9.7391e-8
-     - 1.0554e-7
-     - 1.2015e-7
-     - 1.2827e-7
-     - 456.44
-     - 0.37153
-     - 4.9109
+     - 629.76
+     - 9.7314e-8
+     - 1.0546e-7
+     - 1.2004e-7
+     - 1.2814e-7
+     - 314.88
+     - 0.60826
+     - 4.9123
    * - ss_rclow_cold_1v71
-     - 813.68
-     - 9.7035e-8
-     - 1.0529e-7
-     - 1.2011e-7
-     - 1.2833e-7
-     - 406.84
-     - 0.39282
-     - 4.8441
+     - 582.56
+     - 9.7146e-8
+     - 1.0561e-7
+     - 1.2036e-7
+     - 1.2877e-7
+     - 291.28
+     - 0.61861
+     - 4.7238
    * - ss_rclow_cold_1v89
-     - 914.56
-     - 9.729e-8
-     - 1.0556e-7
-     - 1.204e-7
-     - 1.2864e-7
-     - 457.28
-     - 0.4031
-     - 4.8357
+     - 654.09
+     - 9.7087e-8
+     - 1.0562e-7
+     - 1.2004e-7
+     - 1.2851e-7
+     - 327.05
+     - 0.62414
+     - 4.6901
    * - ff_rchigh_hot_1v71
-     - 836.77
-     - 9.734e-8
-     - 1.063e-7
-     - 1.2015e-7
-     - 1.2909e-7
-     - 418.38
-     - 0.36602
-     - 4.4624
+     - 560.66
+     - 9.7369e-8
+     - 1.0618e-7
+     - 1.2021e-7
+     - 1.2896e-7
+     - 280.33
+     - 0.60977
+     - 4.5399
    * - ff_rchigh_hot_1v89
-     - 887.61
-     - 9.7144e-8
-     - 1.0613e-7
-     - 1.2002e-7
-     - 1.2897e-7
-     - 443.81
-     - 0.3921
-     - 4.4509
+     - 595.4
+     - 9.7403e-8
+     - 1.0627e-7
+     - 1.2037e-7
+     - 1.2917e-7
+     - 297.7
+     - 0.65688
+     - 4.5131
 
 biasstart bench:
 
@@ -177,39 +177,39 @@ biasstart bench:
    * - ss_cold_1v89
      - 0.00018376
      - 0.00010033
-     - 16.955
+     - 17.203
      - 1.4348
-     - 48.47
+     - 48.826
    * - ff_hot_1v71
      - 0.00019
      - 0.00010136
-     - 17.16
+     - 17.467
      - 1.2954
-     - 26.339
+     - 26.748
    * - ss_rclow_cold_1v71
      - 0.00016654
      - 9.364e-5
-     - 15.311
+     - 15.622
      - 1.371
-     - 25.758
+     - 26.24
    * - ss_rclow_cold_1v89
      - 0.00017607
      - 9.8628e-5
-     - 16.155
+     - 16.265
      - 1.4296
-     - 44.286
+     - 44.6
    * - ff_rchigh_hot_1v71
      - 0.00020799
      - 0.00010366
-     - 13.424
+     - 17.697
      - 1.3007
-     - 24.906
+     - 25.875
    * - ff_rchigh_hot_1v89
      - 0.00022029
      - 0.00010795
-     - 16.692
+     - 18.893
      - 1.3289
-     - 31.56
+     - 32.379
 
 injop bench:
 
@@ -220,23 +220,23 @@ injop bench:
      - inj_overdrive_mv
      - tank_cm_v
    * - ss_cold_1v89
-     - 141.63
-     - 0.86939
+     - 123.81
+     - 0.84855
    * - ff_hot_1v71
-     - 212.35
-     - 0.73385
+     - 192.64
+     - 0.70895
    * - ss_rclow_cold_1v71
-     - 132.2
-     - 0.85844
+     - 115.41
+     - 0.83963
    * - ss_rclow_cold_1v89
-     - 139.83
-     - 0.868
+     - 122.21
+     - 0.84727
    * - ff_rchigh_hot_1v71
-     - 214.93
-     - 0.73594
+     - 194.97
+     - 0.71091
    * - ff_rchigh_hot_1v89
-     - 220.12
-     - 0.74202
+     - 199.63
+     - 0.71604
 
 lock bench:
 
@@ -254,51 +254,51 @@ lock bench:
    * - ss_cold_1v89 lo_dbm=0.0 lo_ghz=4.8
      - 0
      - 1
-     - 1070.3
-     - 1.3705
-     - 26.6
+     - 1108.7
+     - 1.35
+     - 26.804
      - 62.858
-     - 36.258
+     - 36.054
    * - ff_hot_1v71 lo_dbm=0.0 lo_ghz=4.8
      - 2
      - 1
-     - 776.06
-     - 1.3211
-     - 25.123
+     - 796.87
+     - 1.2841
+     - 24.706
      - 62.858
-     - 37.734
+     - 38.152
    * - ss_rclow_cold_1v71 lo_dbm=0.0 lo_ghz=4.8
-     - 2
      - 1
-     - 779.37
-     - 1.3415
-     - 23.667
+     - 1
+     - 805.51
+     - 1.3128
+     - 23.037
      - 62.858
-     - 39.19
+     - 39.821
    * - ss_rclow_cold_1v89 lo_dbm=0.0 lo_ghz=4.8
-     - 2
      - 1
-     - 976.6
-     - 1.4128
-     - 23.043
+     - 1
+     - 994.19
+     - 1.3857
+     - 23.04
      - 62.858
-     - 39.815
+     - 39.818
    * - ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8
      - 0
      - 1
-     - 892.67
-     - 1.2686
-     - 27.013
+     - 926.6
+     - 1.2407
+     - 28.882
      - 62.858
-     - 35.845
+     - 33.976
    * - ff_rchigh_hot_1v89 lo_dbm=0.0 lo_ghz=4.8
      - 0
      - 1
-     - 1049.1
-     - 1.3538
-     - 25.971
+     - 1082.4
+     - 1.3231
+     - 28.049
      - 62.858
-     - 36.887
+     - 34.809
 
 Rows
 ----
@@ -311,19 +311,19 @@ Rows
      - Figure
    * - powerdown
      - met on the schematic
-     - 0.03236255 uA (at most 10) at ff_rchigh_hot_1v89; 6 values from 0.0010288 to 0.032363
+     - 0.03247519 uA (at most 10) at ff_rchigh_hot_1v89; 6 values from 0.0010246 to 0.032475
    * - core_start
      - met on the schematic
-     - 406.841 mV (at least 200) at ss_rclow_cold_1v71; 6 values from 406.84 to 457.28
+     - 280.3308 mV (at least 200) at ff_rchigh_hot_1v71; 6 values from 280.33 to 327.05
    * - bias_start
      - met on the schematic
-     - 17.16013 ns (at most 20) at ff_hot_1v71; 6 values from 13.424 to 17.16
+     - 18.89316 ns (at most 20) at ff_rchigh_hot_1v89; 6 values from 15.622 to 18.893
    * - inj_overdrive
      - met on the schematic
-     - 132.2019 mV (at least 100) at ss_rclow_cold_1v71; 6 values from 132.2 to 220.12
+     - 115.4088 mV (at least 100) at ss_rclow_cold_1v71; 6 values from 115.41 to 199.63
    * - inpair_vdg
      - met on the schematic
-     - 0.2114645 V (at most 1.95) at ff_rchigh_hot_1v89; 6 values from 0.18531 to 0.21146
+     - 0.2114166 V (at most 1.95) at ff_rchigh_hot_1v89; 6 values from 0.18519 to 0.21142
    * - lock_band
      - met on the schematic
      - 1 (at least 1) at ss_cold_1v89 lo_dbm=0.0 lo_ghz=4.8; 6 values from 1 to 1
@@ -332,13 +332,13 @@ Rows
      - 1 (at least 1) at ss_cold_1v89 lo_dbm=0.0 lo_ghz=4.8; 6 values from 1 to 1
    * - swing
      - met on the schematic
-     - 776.059 mV (at least 300) at ff_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 776.06 to 1070.3
+     - 796.871 mV (at least 300) at ff_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 796.87 to 1108.7
    * - wake_lock
      - met on the schematic
-     - 27.0126 ns (at most 60) at ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 23.043 to 27.013
+     - 28.8819 ns (at most 60) at ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 23.037 to 28.882
    * - wake_ready
      - met on the schematic
-     - 35.8449 ns (at least 0) at ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 35.845 to 39.815
+     - 33.9756 ns (at least 0) at ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 33.976 to 39.821
    * - out_cm
      - met on the schematic
-     - 1.26858 V (at least 1.2, at most 1.5) at ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 1.2686 to 1.4128
+     - 1.24074 V (at least 1.2, at most 1.5) at ff_rchigh_hot_1v71 lo_dbm=0.0 lo_ghz=4.8; 6 values from 1.2407 to 1.3857
