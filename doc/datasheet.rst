@@ -12,7 +12,7 @@ Features
 
 - Divides 4.5 to 5.0 GHz by two at 0 dBm available LO power from a 100 Ohm differential source, and 4.8 GHz
   down to -10 dBm.
-- No varactor. Two coupled 6 nH coils (k = 0.75), each with its own nfet_01v8 cross-coupled pair, keep the
+- No varactor. Two coupled 8.2 nH coils (k = 0.75), each with its own nfet_01v8 cross-coupled pair, keep the
   capacitance that the injection must pull small.
 - 2-bit switched MIM band code on a static pin, about 4% of frequency a step.
 - One 1.71 to 1.89 V supply on 1.8 V devices, -40 to 85 C.
@@ -35,8 +35,8 @@ Block diagram
     khor_xfmr: lumped coupled coils, Q = 10 at 2.4 GHz, metal5 capacitance, outside the drawn core
 
 khor_core is drawn in Magic (layout/khor_core.tcl). The transformer is a lumped model outside the drawn core,
-so the integrator draws the coils to the geometry in the khor_xfmr note: two interleaved 4-turn metal5 coils
-of 6 nH each, 440 um across.
+so the integrator draws the coils to the geometry in the khor_xfmr note: two interleaved 5-turn metal5 coils
+of 8.2 nH each, 440 um across.
 
 Ports
 -----
@@ -233,7 +233,7 @@ divider is locked has to check the divided frequency itself.
 Band code
 ~~~~~~~~~
 
-The lock range at 0 dBm reaches further above the free-running 2 f0 than below it (about 8% below and 12%
+The lock range at 0 dBm reaches further above the free-running 2 f0 than below it (about 10% below and 21%
 above at tt after trim), so the band code should put 2 f0 a little under the band centre. Our benches trim
 with en high and the LO off. The core then free-runs, and the trim picks the code whose 2 f0 (twice the output
 frequency) lies nearest 4.70 GHz. A part can be trimmed the same way at power-up, by counting the output with
@@ -250,21 +250,21 @@ capacitance at each corner's cap setting (``make edges``, doc/runs/edges.rst):
      - ss_cold (GHz)
      - ff_hot (GHz)
    * - 00
-     - 4.852
-     - 4.563
-     - 5.076
+     - 4.851
+     - 4.548
+     - 5.075
    * - 01
-     - 4.669
-     - 4.384
-     - 4.895
+     - 4.649
+     - 4.353
+     - 4.879
    * - 10
-     - 4.506
-     - 4.231
-     - 4.730
+     - 4.476
+     - 4.190
+     - 4.706
    * - 11
-     - 4.359
-     - 4.089
-     - 4.584
+     - 4.320
+     - 4.040
+     - 4.551
    * - Code picked
      - 01
      - 00
@@ -290,7 +290,7 @@ noise, which gives a far-out floor of
 
    L = 10 log10(v_n^2 / A^2) dBc/Hz.
 
-The bench takes A as 854 mV, the least swing of the lock rows in the sign-off run on commit ad41e71 (ss_cold,
+The bench takes A as 897 mV, the least swing of the lock rows in the sign-off run on commit d0d6aa1 (ff_hot,
 5.0 GHz), so the floor is the highest over the corners. From ``signoff sim signoff/khor.toml outnoise --corner
 tt,ss_cold,ff_hot -j 3`` on the extracted core:
 
@@ -302,21 +302,21 @@ tt,ss_cold,ff_hot -j 3`` on the extracted core:
      - ss_cold
      - ff_hot
    * - Output noise density at 2.4 GHz (nV/sqrt(Hz))
-     - 8.39
-     - 8.25
-     - 7.53
+     - 9.73
+     - 9.60
+     - 8.70
    * - Highest density from 2.25 to 2.5 GHz (nV/sqrt(Hz))
-     - 8.41
-     - 8.36
-     - 7.55
-   * - Far-out floor against 854 mV (dBc/Hz)
-     - -160.2
+     - 9.74
+     - 9.68
+     - 8.71
+   * - Far-out floor against 897 mV (dBc/Hz)
+     - -159.3
+     - -159.3
      - -160.3
-     - -161.1
 
-At tt the output density changes by less than 7% from 1.5 to 3 GHz, while the passive tank's own noise
-across coil 2 peaks near 2.4 GHz at only 1.7 nV/sqrt(Hz) (design-time .noise runs of the same deck, not kept
-as a bench). Most of the output noise therefore comes from the output stage, its res_high_po loads and the
+On the design of commit 44ee9be the output density at tt changed by less than 7% from 1.5 to 3 GHz, while
+the passive tank's own noise across coil 2 peaked near 2.4 GHz at only 1.7 nV/sqrt(Hz) (design-time .noise
+runs of the same deck, not kept as a bench, and not repeated on this design). Most of the output noise therefore comes from the output stage, its res_high_po loads and the
 latch. The tank is this quiet because the injection device loads it heavily while the pairs are off.
 The estimate leaves out the core's own noise while it oscillates, the upconversion of flicker noise, the
 switching of the output stage, which samples the noise at the zero crossings, and the LO's own noise. It gives
@@ -331,12 +331,11 @@ takes over. No run here checks the 6 dB.
 Limits not met
 --------------
 
-- Lock range (stretch). The specification's stretch figure is 22% at tt. The edges bench gives 19.4% at tt
-  (4.305 to 5.228 GHz at 0 dBm, sign-off run) and 15.7% at ff_hot, where the range is narrowest (``make edges``,
-  doc/runs/edges.rst, extracted core). Every binding lock row is met.
+Every binding row and both stretch figures are met (README, Results). Two items remain open:
+
 - Band code at ss_cold. With the coil capacitance at the kit's cap high, the top code, 00, gives 2 f0 of
-  4.563 GHz at ss_cold, 2.9% under the 4.70 GHz target, and no code is left above it. Every lock row still
-  holds there, and the lock edges at 0 dBm are 4.164 and 5.202 GHz (doc/runs/edges.rst).
-- Antenna rules. signoff runs no antenna check on the drawn core. Magic's antennacheck, run once by hand on the
+  4.548 GHz at ss_cold, 3.2% under the 4.70 GHz target, and no code is left above it. Every lock row still
+  holds there, and the lock edges at 0 dBm are 4.031 and 5.679 GHz (doc/runs/edges.rst).
+- Antenna rules. signoff runs no antenna check on the drawn core. Magic's antennacheck, run by hand on the
   flattened core outside CI, printed no violation, but it is not part of CI and no planted case has shown that
   it would report one, so the rules count as unchecked.

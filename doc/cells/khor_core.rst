@@ -51,7 +51,7 @@ Wider lock at less power
 
 At a fixed 2 f0 the lock range follows 1 / C, so a larger coil with less fixed capacitance widens it. Each coil went from 6 nH to 8.2 nH (khor_xfmr), which cuts the capacitance needed at 2.4 GHz by about a quarter. The longer winding brings more capacitance of its own, so CT1 and CT2 went from 8.15 to 3.2 um and the band units shrank to about 0.73 of their area (khor_band). Most of the tank's loss is in the injection branch rather than in the pairs, so the core tail could fall from 4 mA to 3 mA (MT from 40 to 30 fingers). The vinj replica gained a sixth finger, which takes its density from 40 to 33 uA/um, and MI and MID went from 12 to 14 fingers. MI then loads coil 1 about as before, while the LO modulates about a sixth more conductance. In the output stage RL1 and RL2 went from L = 2.7 to 3.7 um and RREF in khor_bias from 30 to 38 um, so the output tail falls by the ratio by which R_L rises and the output common mode holds (1.313 V at tt in the lock bench, see Whole circuit on the extracted core). MOE went to eight 3 um fingers for current density (Current density, below).
 
-Each of the three levers (less core current, stronger injection, less tank capacitance) was first tried alone as a patch on commit 44ee9be. The run record *Lock-range attempts* gives their runs beside the signed-off design and the combined one, in its Entries and Summary.
+Each of the three levers (less core current, stronger injection, less tank capacitance) was first tried alone as a patch on commit 44ee9be, and doc/runs/lockrange.rst (``make lockrange``) gives their runs beside the signed-off design. Only the larger coil moved the range much: 26.8% at tt against 19.4%, where the other two gave 19.9% and 20.0%. The combination, as drawn, gives 4.175 to 5.634 GHz at tt (29.7%), 4.031 to 5.679 GHz at ss_cold and 4.283 to 5.498 GHz at ff_hot, at least 4.8% beyond each band end (``make edges``, doc/runs/edges.rst, extracted core), and the active current at tt fell from 10.31 to 9.00 mA (sign-off run on d0d6aa1).
 
 Sizes
 -----
@@ -797,13 +797,9 @@ printed with the outputs in a copy of its deck (extracted core), gives 1.320 V a
 Open items
 ----------
 
-- On the design of commit 44ee9be the lock range at 0 dBm was under the 22% stretch figure (19.4% at tt, run
-  record *Lock edges at 0 dBm*). The edges bench has not been run on the present design, so whether it now
-  meets the figure is open.
-- At ss_cold 2 f0 at band 01 is 4.369 GHz (startup bench), 7% under the trim target, so the trim there can
-  only pick the top code, 00, and the band has no code above it. On commit 44ee9be, with the coil capacitance
-  at the kit's cap high (khor_xfmr note), that code gave 2 f0 of 4.563 GHz, 2.9% under the target, and every
-  lock row still held. The trim has not been rerun at ss_cold or ff_hot on the present design.
+- At ss_cold the trim picks the top code, 00, which gives 2 f0 of 4.548 GHz, 3.2% under the 4.70 GHz target
+  (``make edges``, doc/runs/edges.rst), so the band has no code above it there. Every lock row holds, and the
+  0 dBm edges at ss_cold are 4.031 and 5.679 GHz.
 - The start-up benches seed 1.9 uA across each coil, about 8% more than the 1.76 uA that the tanknoise bench
   gives on the present design (Seeded start-up noise).
 - The sign-off does not run the antenna rules on the drawn core.

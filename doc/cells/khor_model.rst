@@ -23,13 +23,17 @@ The model has the differential voltages v1 and v2 across coil 1 and coil 2, and 
 
    coils      v1 = l1 di1/dt + M di2/dt + r1 i1        M = k sqrt(l1 l2)
               v2 = l2 di2/dt + M di1/dt + r2 i2
-   tank 1     i1 + c1 dv1/dt + g1 v1 + pair_a(v1) + i_cc = 0
-   tank 2     i2 + c2 dv2/dt + g2 v2 + pair_b(v2) = 0
+   tank 1     i1 + c1 dv1/dt + g1 v1 + cx/2 d(v1 - v2)/dt + pair_a(v1) + i_cc = 0
+   tank 2     i2 + c2 dv2/dt + g2 v2 + cx/2 d(v2 - v1)/dt + pair_b(v2) = 0
    pairs      pair(v) = -isat tanh(g0 v / isat)
    injection  i_cc = cc d(v1 - vx)/dt = F(vg + vx/2) - F(vg - vx/2)
               F(u) = beta slope^2 / 2 * ln^2(1 + exp((u - vt) / slope))
    gate       vg = vinj + a,   a + da/dt / (2 pi fpole) = vlim tanh(gain v_lo / vlim)
    LO pins    i_lo = gterm v_lo
+
+cx is the winding's capacitance between like ends of the two coils (c1p to c2p and c1n to c2n). The wanted
+mode does not charge it, but coil 1 carries the injection branch and coil 2 does not, so v1 and v2 differ and
+cx pulls the tank. Each like-end capacitor then sits at half of v1 - v2, which is one cx / 2 across v1 - v2.
 
 The injection device sits across coil 1 behind its coupling capacitors (cc is CI1 and CI2 in series, with
 their fringe). Its channel current is a forward part less a reverse part, each a function of the gate voltage
@@ -62,6 +66,9 @@ extracted devices are renumbered, everything is measured through node voltages a
        itself that keeps its capacitance and is a short at DC
      - c = Im(Y) / w and g = Re(Y), less the injection branch on coil 1 and plus each pair's own g0,
        since the model adds those back
+   * - cx
+     - the same AC with coil 2 driven in antiphase (the odd mode)
+     - coil 1's Im(Y) in the odd mode less that in the wanted mode, over w
    * - cc
      - the same AC with the injection gate forced to vinj and to 0 V
      - the difference is the injection branch, 1 / Y = 1 / g + 1 / (j w cc)
@@ -132,7 +139,7 @@ Results at tt
 -------------
 
 ``signoff sim signoff/khor.toml model --corner tt -j 1`` (the core extracted, the other cells from their
-schematics) trimmed to code 01, where the transistors' free-running 2 f0 is 4.6691 GHz, and fitted:
+schematics) trimmed to code 01, where the transistors' free-running 2 f0 is 4.6487 GHz, and fitted:
 
 .. list-table::
    :header-rows: 1
@@ -142,51 +149,51 @@ schematics) trimmed to code 01, where the transistors' free-running 2 f0 is 4.66
      - Parameter
      - tt
    * - l1, l2
-     - 6.000 nH
+     - 8.200 nH
      - cc
-     - 702.6 fF
+     - 699.5 fF
    * - k
      - 0.750
      - beta
-     - 34.26 mS/V
+     - 40.53 mS/V
    * - r1, r2
-     - 9.048 Ohm
+     - 12.37 Ohm
      - vt
-     - 0.615 V
+     - 0.620 V
    * - c1
-     - 375.2 fF
+     - 265.0 fF
      - slope
-     - 60 mV
+     - 55 mV
    * - c2
-     - 353.1 fF
+     - 240.5 fF
      - vinj
-     - 0.7886 V
-   * - g1
-     - 0.153 mS
+     - 0.7696 V
+   * - cx
+     - 105.0 fF
      - gterm
      - 10.67 mS (94 Ohm)
-   * - g2
-     - 0.025 mS
+   * - g1
+     - 0.143 mS
      - gain
-     - 1.159
-   * - g0a, g0b
-     - 4.690 mS
+     - 1.146
+   * - g2
+     - 0.020 mS
      - fpole
-     - 7.77 GHz
-   * - isata, isatb
-     - 0.941 mA
+     - 7.47 GHz
+   * - g0a, g0b
+     - 3.921 mS
      - vlim
-     - 0.461 V
-   * - capacitance scale
-     - 0.9507
-     - small-signal 2 f0
-     - 4.5525 GHz
+     - 0.457 V
+   * - isata, isatb
+     - 0.710 mA
+     - capacitance scale, small-signal 2 f0
+     - 0.9845, 4.6126 GHz
 
-The pair's current limit, 0.94 mA, is a quarter of the 4 mA tail, as it should be with two pairs sharing it.
-The injection branch takes 4.1 mS of real admittance from coil 1 at 2.33 GHz, almost as much as pair A gives,
-so coil 1 on its own is barely above its loss and coil 2 carries most of the gain. The model's lock edges at
-0 dBm against the transistors', from the model bench in the sign-off run of ``.ci/run`` on commit ad41e71
-(the same fit, six transistor probes). The error of each edge is taken against the far end of its bracket:
+The pair's current limit, 0.71 mA, is a quarter of the 3 mA tail less the share that the extracted tail path
+drops, as it should be with two pairs sharing it. cx equals the like-end capacitance of khor_xfmr (cturn / 6),
+since nothing else joins the coils. The model's lock edges at 0 dBm against the transistors', from the model
+bench in ``signoff run signoff/khor.toml`` on commit d0d6aa1 (the same fit, seven transistor probes). The error
+of each edge is taken against the far end of its bracket:
 
 .. list-table::
    :header-rows: 1
@@ -196,39 +203,35 @@ so coil 1 on its own is barely above its loss and coil 2 carries most of the gai
      - Transistors
      - Error
    * - Lower edge at 0 dBm (GHz)
-     - 4.3237
-     - 4.3021 (between 4.2805 and 4.3237)
-     - at most 1.01%
+     - 4.0750
+     - 4.1769 (between 4.1565 and 4.1973)
+     - at most 2.91%
    * - Upper edge at 0 dBm (GHz)
-     - 5.2929
-     - 5.2135 (between 5.1870 and 5.2399)
-     - at most 2.04%
+     - 5.6520
+     - 5.6238 (between 5.5955 and 5.6520)
+     - at most 1.01%
    * - edge_error_pct (model_agreement, at most 3%)
      - 
      - 
-     - 2.041, met
+     - 2.913, met
    * - Least power that locks at 4.8 GHz (model_sensitivity, stretch, at most -15 dBm)
-     - -19.08 dBm
+     - -22.42 dBm
      - 
      - met
 
-The transistor edges agree with ``make edges`` (4.305 and 5.228 GHz to 40 MHz, doc/runs/edges.rst), which puts
-the true errors near 0.4% and 1.2%. Earlier runs of the same bench with other brackets put the upper edge
-between 5.2362 and 5.2399 GHz. The figures above are from the merged extraction of the core with the coil
-capacitance at its cap corner (khor_core and khor_xfmr notes). On the unmerged extraction the same bench gave
-the same edges to the last digit, and that run took 920 s of CPU (user and system of signoff
-and every ngspice under it, from ``/usr/bin/time -v``) and 7.9 minutes of wall time, of which the trim was about
-3.5 minutes and five transistor probes the rest. The first cut of the search started 2% either side of each
-model edge and bisected to a bracket of 0.5% of frequency. It needed twelve probes and took 1941 s of CPU and
-17.5 minutes of wall time. Starting 1% either side and stopping at a 1% bracket, with a bracket that holds no
-transition moved by its own width, it took eight probes, 1473 s and 13.8 minutes.
+The transistor edges agree with ``make edges`` (4.175 and 5.634 GHz to 40 MHz, doc/runs/edges.rst). The model
+now reaches about 2.4% further down than the transistors, which is the closest of the rows to its limit.
+Without cx the same fit gave a lower edge of 4.313 GHz, 4.17% above the transistors' (doc/failures.rst). The
+figures of the signed-off design of commit 44ee9be, with 6 nH coils and no cx, were 4.3237 and 5.2929 GHz
+against the transistors' 4.3021 and 5.2135 GHz, 2.04%.
 
 Every corner
 ------------
 
 ``signoff sim signoff/khor.toml modelfit --corner tt,ss_cold,ff_hot -j 3`` fits the model at each corner and
 judges the three rows of its own, in about 4 minutes of wall time for the three corners, most of it in the
-trim. The run below is on the merged extraction, with the coil capacitance at each corner's cap setting.
+trim. The figures below are from the modelfit bench in the same sign-off run on d0d6aa1, on the merged
+extraction with the coil capacitance at each corner's cap setting.
 
 .. list-table::
    :header-rows: 1
@@ -238,58 +241,58 @@ trim. The run below is on the merged extraction, with the coil capacitance at ea
      - ss_cold
      - ff_hot
    * - Trim code, 2 f0 (GHz)
-     - 01, 4.6691
-     - 00, 4.5632
-     - 10, 4.7303
+     - 01, 4.6487
+     - 00, 4.5476
+     - 10, 4.7062
    * - vinj (V)
-     - 0.789
-     - 0.859
-     - 0.708
+     - 0.770
+     - 0.842
+     - 0.688
    * - cc (fF)
-     - 703
-     - 799
-     - 610
-   * - c1, c2 (fF)
-     - 375, 353
-     - 383, 359
-     - 378, 356
+     - 699
+     - 796
+     - 607
+   * - c1, c2, cx (fF)
+     - 265, 241, 105
+     - 265, 239, 129
+     - 270, 246, 92
    * - g0, isat of each pair (mS, mA)
-     - 4.69, 0.941
-     - 4.97, 0.831
-     - 4.16, 1.00
+     - 3.92, 0.710
+     - 4.19, 0.635
+     - 3.48, 0.751
    * - gain, vlim (V)
-     - 1.159, 0.461
-     - 1.428, 0.468
-     - 0.909, 0.425
+     - 1.146, 0.457
+     - 1.414, 0.464
+     - 0.898, 0.420
    * - Capacitance scale
-     - 0.951
-     - 0.934
-     - 0.987
+     - 0.985
+     - 0.956
+     - 1.018
    * - sens_4g8_dbm (model_sens, at most -10)
-     - -19.08
-     - -18.03
-     - -20.14
+     - -22.42
+     - -22.25
+     - -22.07
    * - Edges at 0 dBm (GHz; model_band_low at most 4.5, model_band_high at least 5.0)
-     - 4.3237 to 5.2929
-     - 4.2153 to 5.3194
-     - 4.4146 to 5.1999
+     - 4.0750 to 5.6520
+     - 3.9313 to 5.8177
+     - 4.1851 to 5.4481
    * - Transistor edges at 0 dBm from ``make edges`` (GHz, to 40 MHz)
-     - 4.305 to 5.228
-     - 4.164 to 5.202
-     - 4.422 to 5.175
+     - 4.175 to 5.634
+     - 4.031 to 5.679
+     - 4.283 to 5.498
 
 All three rows are met at every corner. The model is only compared with the transistors at tt, as the
-specification asks. Against ``make edges`` its edges lie 1.2% and 2.3% high at ss_cold and within 0.5% at
-ff_hot, so the model is a little less faithful at ss_cold. The fault's figures in the next section were taken
-before the merged extraction and the coil capacitance corners, on the unmerged netlist.
+specification asks. Against ``make edges`` its lower edge lies 2.4% low at ss_cold and 2.3% low at ff_hot, and
+its upper edge 2.4% high at ss_cold and 0.9% low at ff_hot.
 
 Circuit fault
 -------------
 
 tests/faults/vinj_feed_size.patch draws MPF0 4 um wide where 40 um was meant, so the vinj replica runs at a
-tenth of its current. The figures below come from ``signoff sim signoff/khor.toml injop modelfit --corner
-tt,ss_cold,ff_hot -j 3`` on a scratch clone with the patch applied and ``make netlists`` run, which is what
-signoff does for the two [[fault]] entries.
+tenth of its current. The figures below come from ``signoff sim signoff/khor.toml modelfit --corner
+tt,ss_cold,ff_hot -j 3`` on a scratch copy of the tree at 0b7fcd6 with the patch applied and ``make netlists``
+run, which is what signoff does for the two [[fault]] entries. The sign-off run on d0d6aa1 reports both
+entries caught.
 
 .. list-table::
    :header-rows: 1
@@ -299,36 +302,32 @@ signoff does for the two [[fault]] entries.
      - ss_cold
      - ff_hot
      - Row
-   * - inj_overdrive_mv (at least 100)
-     - 32.6
-     - 4.5
-     - 57.4
-     - inj_overdrive, missed at every corner
    * - vinj (V)
-     - 0.641
-     - 0.729
-     - 0.548
+     - 0.632
+     - 0.722
+     - 0.537
      -
-   * - Trim code, 2 f0 (GHz)
-     - 11, 4.6454
-     - 10, 4.6513
-     - 11, 4.7994
+   * - Trim code
+     - 11
+     - 10
+     - 11
      -
    * - Model edges at 0 dBm (GHz)
-     - 4.3472 to 4.9243
-     - 4.2798 to 4.9708
-     - 4.5581 to 5.0405
-     - model_band_high missed at tt and ss_cold, model_band_low at ff_hot
+     - 4.2570 to 5.1960
+     - 4.0436 to 5.1026
+     - 4.5636 to 5.3915
+     - model_band_low missed at ff_hot
    * - sens_4g8_dbm (at most -10)
-     - -10.47
-     - -15.21
-     - -32.44
-     - model_sens, still met
+     - -31.39
+     - -19.79
+     - -8.71
+     - model_sens, missed at ff_hot
 
 The lower vinj leaves the injection device near its threshold, where its conductance, and with it the mixing,
-is small, so the model's 0 dBm range shrinks to 10 to 15%. Its sensitivity at 4.8 GHz stays under -10 dBm,
-because the device also loads coil 1 less, 2 f0 moves up and the trim picks another code. At ff_hot 2 f0 lands
-on 4.80 GHz itself. So the slip is aimed at model_band_high, which it misses at two corners.
+is small, so the model's 0 dBm range shrinks. It also loads coil 1 less, so 2 f0 moves up and the trim picks
+another code. With the wider range of the 8.2 nH coils the upper edge stays above 5.0 GHz at every corner, so
+the slip is aimed at model_band_low, which it misses at ff_hot by 64 MHz. On the 6 nH design of commit 44ee9be
+the same slip missed model_band_high at tt and ss_cold.
 
 Sensitivity curve
 -----------------

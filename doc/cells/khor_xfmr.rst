@@ -71,13 +71,13 @@ In the wanted mode the centre taps are at AC ground and the voltage along each h
 
 The kit's extraction rules move the metal5 figures by -12% and +23% at their minimum and maximum (5.56 and 7.76 aF/um^2). The model follows that spread with the kit's cap corner: it scales csub and cturn by 0.88 at cap low, 1 at nominal and 1.23 at cap high. SPICE gives the model no corner name, so it reads the corner from sw_fox_cap, the kit's field-oxide factor, which the three parameter files set to 0.81, 1 and 1.19. The sign-off corners pair cap high with ss_cold and cap low with ff_hot, the two ends that move 2 f0 furthest. The kit's process Monte Carlo (MC_PR_SWITCH = 1) would scatter sw_fox_cap and make about 3.5% of samples jump to a whole cap corner, so the model does not support it. No run of the project sets that switch, since signoff's mismatch samples set only MC_MM_SWITCH. A deck without the kit's parameters stops with an undefined-parameter error.
 
-At ss_cold the extra capacitance lowers 2 f0 at the top code from 4.703 to 4.563 GHz, and at ff_hot the code picked, 10, rises from 4.657 to 4.730 GHz (``signoff sim signoff/khor.toml lock --corner ss_cold,ff_hot --at lo_ghz=4.5,5.0 --at lo_dbm=0``, extracted core, one run each). All four cases locked, and at ss_cold so did 4.8 GHz at -10 dBm (lock 39.9 ns after en, ready 22.9 ns later). The sign-off run holds every lock row at these capacitances (README, Results).
+The figures of this paragraph come from the 6 nH coils of commit 44ee9be. At ss_cold the extra capacitance lowered 2 f0 at the top code from 4.703 to 4.563 GHz, and at ff_hot the code picked, 10, rose from 4.657 to 4.730 GHz (``signoff sim signoff/khor.toml lock --corner ss_cold,ff_hot --at lo_ghz=4.5,5.0 --at lo_dbm=0``, extracted core, one run each). All four cases locked, and at ss_cold so did 4.8 GHz at -10 dBm (lock 39.9 ns after en, ready 22.9 ns later). The sign-off run of the present design holds every lock row with the coil capacitance at its cap corners (README, Results).
 
 Choice of L and k
 -----------------
 
-We follow the locking-range analysis of *Research on Millimeter-Wave Frequency Dividers and Phase Shifters*, section 2.3.3.1. At the gain-condition edge the range is about 4 alpha_inj V_i / ((1 + k) C), where C is the total tank capacitance. At a fixed 2 f0, (1 + k) C is fixed by L alone, so k does not move the range, while a larger coil inductance cuts C and widens it in proportion. The first cut had 3 nH and k = 0.6. Going to 6 nH lowered the capacitance per coil by about half and took the lock range at 0 dBm from about 11 % to about 23 % in design-time LO-ramp runs at tt, and the edges bench of the sign-off run reads 18.6 % (see khor_core).
+We follow the locking-range analysis of *Research on Millimeter-Wave Frequency Dividers and Phase Shifters*, section 2.3.3.1. At the gain-condition edge the range is about 4 alpha_inj V_i / ((1 + k) C), where C is the total tank capacitance. At a fixed 2 f0, (1 + k) C is fixed by L alone, so k does not move the range, while a larger coil inductance cuts C and widens it in proportion. The first cut had 3 nH and k = 0.6, and going to 6 nH took the lock range at 0 dBm from about 11% to about 23% in design-time LO-ramp runs at tt.
 
-A larger k raises the wanted mode's parallel resistance, which lets the pairs carry a heavier injection device, and it moves the odd mode away from the LO. With k = 0.6 the odd mode sits at exactly twice the wanted mode, which is the LO frequency. With k = 0.75 the ratio is sqrt(1.75 / 0.25) = 2.65, so the odd mode is near 6.3 GHz while the wanted mode is near 2.37 GHz, well above the 5.0 GHz top of the LO band (hand calculation from the mode inductances, not an AC run).
+The signed-off design of commit 44ee9be still had 6 nH coils, with CT1 and CT2 at 8.15 um to bring 2 f0 down to the band, and reached 19.4% at tt on the extracted core. Going to 8.2 nH let CT1 and CT2 shrink to 3.2 um and the band units to about 0.73 of their area. That was the third of the recorded lock-range attempts, and the only lever that moved the range much: 26.8% at tt (its upper edge at the old search bound of 5.6 GHz), 30.6% at ss_cold and 21.0% at ff_hot, against 19.4%, 22.2% and 15.7% before (``make lockrange``, doc/runs/lockrange.rst, extracted core). The winding's own capacitance is now about 30% of the tank's, so the cap corner moves 2 f0 further than before, and the band codes span the corners with little to spare.
 
-The AC run of the first cut (3 nH, k = 0.6) has not been repeated with the new values, so the parallel resistances of the two modes are not listed here. The capacitance between like ends lowers the odd mode further. An AC run of the model alone, with an ideal capacitor across each coil (350 fF, which puts the wanted mode at 2.35 GHz) standing in for the core, band and MIMs, puts the odd mode at 5.68 GHz, against 6.22 GHz for the first cut's model tuned to the same wanted mode (design-time ngspice deck, not kept). The odd mode's peak impedance there is 321 Ohm, an eighth of the wanted mode's 2.66 kOhm. That is 14% above the 5.0 GHz top of the LO band. The transistors' own capacitance, which is not across the coil alone, has not been included.
+A larger k raises the wanted mode's parallel resistance and moves the odd mode away from the LO. With k = 0.6 the odd mode would sit at exactly twice the wanted mode, which is the LO frequency. With k = 0.75 the ratio of the mode inductances gives sqrt(1.75 / 0.25) = 2.65, but the capacitance between like ends acts in the odd mode only and pulls it down. The loss bench drives the odd mode alone, with antiphase currents across the two coils, on the whole khor_analog with the core extracted and its tail off, and finds it at 5.84 GHz at tt, 5.42 GHz at ss_cold and 6.16 GHz at ff_hot (``signoff sim runs/lockrange.toml loss --corner tt,ss_cold,ff_hot -j 3`` on 057e200), against 6.02 GHz at tt for the 6 nH coils. That stays above the 5.0 GHz top of the LO band at every corner. At ss_cold it lies inside the 0 dBm lock range, which reaches past 5.5 GHz there, and the lock measurement judges those runs as it judges any other.

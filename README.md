@@ -47,11 +47,17 @@ Verilog-A model is fitted at each corner from block simulations of the same netl
 transistors' lock edges at tt. The sequencer has its own self-checking bench and reset test in Icarus and has
 been through the stock OpenROAD flow, and the datasheet is doc/datasheet.rst.
 
-The last `.ci/run` ended SIGNOFF PASS on both configurations, every binding row met at every corner (Results).
-signoff/pending holds only the missed stretch figure.
+The core has since been widened and redrawn. A larger coil (8.2 nH, 5 turns) lets the fixed tank capacitance
+shrink, and the lock range follows 1 / C at a fixed 2 f0. The core tail fell from 4 to 3 mA and the output
+tail from 2 to 1.6 mA. Three attempts, one lever each, are recorded in doc/runs/lockrange.rst (`make
+lockrange`), and the design carries their combination. The lock range at 0 dBm is now 29.7% at tt and at
+least 24.8% at every corner, with at least 4.8% of margin beyond each band end, and the active current at tt
+fell from 10.31 to 9.00 mA (the plan aimed at 8 mA). Every DC path of the drawn core is sized to the kit's
+electromigration limits, which a row of the project's own checks on the layout as drawn.
 
-The lock range at 0 dBm misses the 22% stretch figure: 19.4% at tt, and 15.7% at ff_hot, where it is
-narrowest (doc/runs/edges.rst). signoff runs no antenna check on the drawn core, and none of our own stands in (doc/datasheet.rst).
+Both configurations end SIGNOFF PASS on commit d0d6aa1, every binding row met at every corner and both stretch
+figures met (Results). signoff/pending holds the quadrature variant, which is not built yet, and the antenna
+check. signoff runs no antenna check on the drawn core, and none of our own stands in yet (doc/datasheet.rst).
 
 ### Ports
 
@@ -72,8 +78,8 @@ AC-coupled, so a ground-referenced source can drive them directly.
 
 ## Results
 
-From `signoff run signoff/khor.toml` as `.ci/run` runs it (`make check`), in a fresh clone of commit ad41e71
-with an empty HOME, at tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and
+From `signoff run signoff/khor.toml` and `signoff run signoff/khor_core.toml`, which `make check` runs in CI, on
+commit d0d6aa1, at tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and
 cap low, 1.89 V, 85 C). Every analog bench holds the whole khor_analog, so every transistor figure below comes
 from the core extracted from its layout (Magic, capacitance only, parallel fingers merged) with khor_bias,
 khor_inbuf and khor_band from their schematics. signoff calls such a mixed view "schematic" in its table
@@ -87,46 +93,49 @@ minimum, typical and maximum.
 | divide: the same at every corner | locked | locked | all three | extracted core | divide |
 | lock_band: 4.5 to 5.0 GHz, 0 dBm, after trim | locked | locked in all 18 cases | all | extracted core | lock |
 | lock_sens: 4.8 GHz, -10 dBm, after trim | locked | locked | all three | extracted core | lock |
-| swing: differential peak into the latch | at least 300 mV | 854 mV | ss_cold, 5.0 GHz | extracted core | lock |
-| duty: 20 mismatch samples | 47 to 53% | 49.65 to 50.45% | tt | extracted core | duty |
-| wake_lock: lock after en | at most 60 ns | 30.5 ns | tt, 4.5 GHz | extracted core | lock |
-| wake_ready: ready less lock time | at least 0 ns | 32.4 ns | tt, 4.5 GHz | extracted core | lock |
-| active_current | at most 14 mA | 10.31 mA | tt | extracted core | divide |
-| powerdown | at most 10 µA | 0.016 µA | ff_hot | extracted core | powerdown |
-| core_start: tank peak 100 ns after release | at least 200 mV | 371 mV | ss_cold | extracted core | startup |
-| bias_start: within 2% of settled | at most 20 ns | 17.8 ns | ff_hot | extracted core | biasstart |
-| model_agreement: 0 dBm lock edges, model against transistors | at most 3% | 2.04% | tt | model and extracted core | model |
+| swing: differential peak into the latch | at least 300 mV | 897 mV | ff_hot, 5.0 GHz | extracted core | lock |
+| duty: 20 mismatch samples | 47 to 53% | 49.64 to 50.67% | tt | extracted core | duty |
+| wake_lock: lock after en | at most 60 ns | 28.5 ns | ss_cold, 4.5 GHz | extracted core | lock |
+| wake_ready: ready less lock time | at least 0 ns | 34.4 ns | ss_cold, 4.5 GHz | extracted core | lock |
+| active_current | at most 14 mA | 9.00 mA | tt | extracted core | divide |
+| powerdown | at most 10 µA | 0.017 µA | ff_hot | extracted core | powerdown |
+| core_start: tank peak 100 ns after release | at least 200 mV | 255 mV | ss_cold | extracted core | startup |
+| bias_start: within 2% of settled | at most 20 ns | 17.9 ns | ff_hot | extracted core | biasstart |
+| model_agreement: 0 dBm lock edges, model against transistors | at most 3% | 2.91% | tt | model and extracted core | model |
 | logic_bench: self-checking bench failures | 0 | 0 | | RTL, Icarus | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | | RTL, Icarus | logic |
 | flow_setup: setup slack, 5% derate | at least 0 ns | 0.231 ns | slow Liberty (ss, 1.28 V, -40 C) | routed by the flow | flow |
 | flow_hold: hold slack, 5% derate | at least 0 ns | 0.199 ns | fast Liberty (ff, 1.95 V, -40 C) | routed by the flow | flow |
 | flow_violations: routing DRC, antenna, slew, capacitance and fanout | 0 | 0 | | routed by the flow | flow |
-| lock_range (stretch) | at least 22% | 19.37% (4.305 to 5.228 GHz), missed | tt | extracted core | edges |
-| model_sensitivity (stretch) | at most -15 dBm | -19.08 dBm | tt | model | model |
-| inj_overdrive (the project's own, R1) | at least 100 mV | 134 mV | ss_cold | extracted core | injop |
+| lock_range (stretch) | at least 22% | 29.74% (4.175 to 5.634 GHz) | tt | extracted core | edges |
+| model_sensitivity (stretch) | at most -15 dBm | -22.42 dBm | tt | model | model |
+| inj_overdrive (the project's own, R1) | at least 100 mV | 117 mV | ss_cold | extracted core | injop |
 | lo_dc (the project's own, LO pins at 0 V and avdd) | at most 1 µA | 3e-11 µA, numerically zero | ff_hot | extracted core | lodc |
-| out_cm (the project's own, T2) | 1.2 to 1.5 V | 1.292 to 1.408 V | ss_cold and ff_hot | extracted core | lock |
+| out_cm (the project's own, T2) | 1.2 to 1.5 V | 1.272 to 1.368 V | ss_cold and ff_hot | extracted core | lock |
 | inpair_vdg (the project's own, T3) | at most 1.95 V | 0.210 V | ss_cold | extracted core | powerdown |
-| model_sens (the project's own) | at most -10 dBm | -18.03 dBm | ss_cold | model | modelfit |
-| model_band_low, model_band_high (the project's own) | at most 4.5 GHz, at least 5.0 GHz | 4.415 GHz, 5.200 GHz | ff_hot | model | modelfit |
+| model_sens (the project's own) | at most -10 dBm | -22.07 dBm | ff_hot | model | modelfit |
+| model_band_low, model_band_high (the project's own) | at most 4.5 GHz, at least 5.0 GHz | 4.185 GHz, 5.448 GHz | ff_hot | model | modelfit |
+| drawn_start (the project's own, core alone) | at least 200 mV | 254 mV | ss_cold | extracted core | core_alone |
+| current_density (the project's own, W1) | at most 1 | 0.922 (MOT's source via array) | ff_hot | drawn and extracted core | density |
 
-The run ended SIGNOFF PASS, with the four faults caught: ref_switch_phase by powerdown, vinj_feed_size by
-inj_overdrive and by model_band_high, and chain_sync_clear by logic_bench. The same `.ci/run` then ran
-`signoff run signoff/khor_core.toml`, which also ended SIGNOFF PASS: DRC (Magic and KLayout), LVS (Netgen),
-the merged extraction matched to the schematic, the row drawn_start (tank peak 100 ns after release, core
-alone, at least 200 mV: 371 mV at ss_cold) and the layout fault caught by LVS. The whole `.ci/run` took 1065 s
-of wall time on 8 cores.
+signoff/khor.toml ended SIGNOFF PASS with the four faults caught: ref_switch_phase by powerdown,
+vinj_feed_size by inj_overdrive and by model_band_low, and chain_sync_clear by logic_bench.
+signoff/khor_core.toml also ended SIGNOFF PASS: DRC (Magic and KLayout), LVS (Netgen), the merged extraction
+matched to the schematic, its two rows (drawn_start and current_density) at every corner, and both layout
+faults caught, pair_gate_on_own_drain by LVS and tail_drop_single_cut by current_density. The drawn core covers
+14,881 um2.
 
 Outside CI, on the extracted core (doc/runs):
 
 | Run | Result |
 |---|---|
-| `make edges` | lock edges at 0 dBm: tt 4.305 to 5.228 GHz, ss_cold 4.164 to 5.202 GHz, ff_hot 4.422 to 5.175 GHz. The least margin beyond the band is 1.7% below 4.5 GHz at ff_hot and 4.0% above 5.0 GHz at ss_cold |
-| `make crossings` | startup, biasstart, powerdown, injop and lock at 4.8 GHz, 0 dBm met every row at six crossings of process, passives, supply and temperature; output common mode 1.269 to 1.413 V |
-| `make mismatch` | lock at 4.8 GHz, -10 dBm, tt: every one of 20 mismatch samples locked, lock time 35.3 to 37.4 ns |
-| `make demo` | whole circuit at tt, 4.8 GHz at 0 dBm: locked 25.5 ns after en, ready 62.9 ns after en, swing 949 mV; doc/wakeup.png from `make wakeup-picture` |
-| `signoff sim signoff/khor.toml outnoise --corner tt,ss_cold,ff_hot -j 3` | output noise density at 2.4 GHz from .noise, core tail off: 8.39 nV/sqrt(Hz) at tt, 7.53 to 8.39 over the corners, a far-out floor near -160 dBc/Hz against 854 mV (an estimate, doc/datasheet.rst) |
-| `make sensitivity` | least LO power to lock at tt, on the model fitted on the extracted core: -14.86, -19.08 and -10.29 dBm at 4.5, 4.8 and 5.0 GHz, against -10.62, -16.25 and -8.12 dBm on the transistors (to 1 dB). The model also covers ss_cold and ff_hot from 4.0 to 5.6 GHz (doc/sensitivity.png) |
+| `make lockrange` | the signed-off design of 44ee9be and three attempts on it, each at three corners with its loss budget. Less core current (3 mA) gave 19.9% at tt, stronger injection for the same loading 20.0%, and 8.2 nH coils with less fixed capacitance 26.8% (its upper edge at the old 5.6 GHz search bound), against 19.4% |
+| `make edges` | lock edges at 0 dBm: tt 4.175 to 5.634 GHz, ss_cold 4.031 to 5.679 GHz, ff_hot 4.283 to 5.498 GHz. The least margin beyond the band is 4.8% below 4.5 GHz and 10.0% above 5.0 GHz, both at ff_hot |
+| `make crossings` | startup, biasstart, powerdown, injop and lock at 4.8 GHz, 0 dBm met every row at six crossings of process, passives, supply and temperature; output common mode 1.241 to 1.386 V |
+| `make mismatch` | lock at 4.8 GHz, -10 dBm, tt: every one of 20 mismatch samples locked, lock time 34.9 to 36.6 ns |
+| `make demo` | @DEMO@ |
+| `signoff sim signoff/khor.toml outnoise --corner tt,ss_cold,ff_hot -j 3` | output noise density at 2.4 GHz from .noise, core tail off: 9.73 nV/sqrt(Hz) at tt, 8.70 to 9.73 over the corners, a far-out floor near -159 dBc/Hz against 897 mV (an estimate, doc/datasheet.rst) |
+| `make sensitivity` | @SENS@ |
 
 The lock measurement (tcl/khor_lock) judges each record: the output period must be twice the LO's, the phase
 must stay within 10 degrees of its final value from the lock time to the end, over at least 100 output cycles,
@@ -159,7 +168,7 @@ than below it.
 | Lock measurement (Tcl package) | tcl/khor_lock/, tests in tests/lock.test |
 | Current density of the drawn core's DC paths (Tcl package and bench) | tcl/khor_density/, tests in tests/density.test, benches/density.tcl for the current_density row of signoff/khor_core.toml |
 | Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/khor_core.toml (the drawn core alone), signoff/pending |
-| Planted faults (deliberate bugs, each applied to a copy by signoff) | tests/faults/ref_switch_phase.patch (circuit, caught by powerdown), tests/faults/vinj_feed_size.patch (circuit, caught by inj_overdrive and by the model's model_band_high), tests/faults/pair_gate_on_own_drain.patch (layout, caught by LVS), tests/faults/tail_drop_single_cut.patch (layout, caught by current_density), tests/faults/chain_sync_clear.patch (logic, caught by logic_bench) |
+| Planted faults (deliberate bugs, each applied to a copy by signoff) | tests/faults/ref_switch_phase.patch (circuit, caught by powerdown), tests/faults/vinj_feed_size.patch (circuit, caught by inj_overdrive and by the model's model_band_low), tests/faults/pair_gate_on_own_drain.patch (layout, caught by LVS), tests/faults/tail_drop_single_cut.patch (layout, caught by current_density), tests/faults/chain_sync_clear.patch (logic, caught by logic_bench) |
 | Cell notes | doc/cells/ |
 | Design review and failures | doc/design_review.rst, doc/failures.rst |
 | Runs outside CI (Tcl) and their results | runs/edges.tcl, crossings.tcl, mismatch.tcl, sensitivity.tcl, lockrange.tcl with runs/crossings.toml, runs/mismatch.toml, runs/sensitivity.toml and runs/lockrange.toml; doc/runs/, doc/sensitivity.png |
