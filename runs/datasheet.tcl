@@ -17,13 +17,7 @@ proc ::datasheet::fail {message} {
 }
 
 proc ::datasheet::read_text {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    return $text
+    return [record::read_text $path datasheet]
 }
 
 # TOML subset of the sign-off configuration

@@ -23,13 +23,7 @@ proc ::lockrange::fail {message} {
 }
 
 proc ::lockrange::read_text {path} {
-    if {![file isfile $path]} {
-        fail "no file $path"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    return $text
+    return [record::read_text $path lockrange]
 }
 
 # entries

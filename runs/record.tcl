@@ -7,6 +7,17 @@ namespace eval ::record {
     variable started [clock seconds]
 }
 
+# The whole of a file that must exist, or an error that names WHO
+proc ::record::read_text {path {who record}} {
+    if {![file isfile $path]} {
+        error "$who: no file $path"
+    }
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
 # Options -j N and those in ALLOWED (names without the dashes, each taking one value).
 # Anything else stops the run, so a mistyped option never runs the full sweep.
 proc ::record::options {arguments allowed} {
