@@ -10,8 +10,9 @@ each corner, and a small sequencer on a 200 MHz clock wakes the divider in a fix
 Features
 --------
 
-- Divides 4.5 to 5.0 GHz by two at 0 dBm available LO power from a 100 Ohm differential source, and 4.8 GHz
-  down to -10 dBm.
+- Divides 4.5 to 5.0 GHz by two at 0 dBm available LO power from a 100 Ohm differential source, with a lock
+  range of 29.7% at tt and at least 24.8% at every corner, and the whole band down to -10 dBm at every corner
+  (least LO power below).
 - No varactor. Two coupled 8.2 nH coils (k = 0.75), each with its own nfet_01v8 cross-coupled pair, keep the
   capacitance that the injection must pull small.
 - 2-bit switched MIM band code on a static pin, about 4% of frequency a step.
@@ -144,10 +145,32 @@ Operating conditions
 The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and cap
 low, 1.89 V, 85 C).
 
-The lock rows hold the whole band at 0 dBm, and 4.8 GHz at -10 dBm. At -10 dBm the lock range after trim does
-not reach the band ends. Design-time edge searches on the schematic, not kept as benches, put it at 4.469 to
-4.963 GHz at tt and 4.563 to 4.883 GHz at ff_hot (khor_core note). An LO near either band end therefore needs
-more than -10 dBm, and no run has searched the least power that locks there.
+The lock rows hold the whole band at 0 dBm, and 4.8 GHz at -10 dBm. The least LO power that locks the band
+ends and 4.8 GHz after trim, on the transistors with the core extracted, bisected to about 1 dB between -20 and
+0 dBm (``make sensitivity``, doc/runs/sensitivity.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO (GHz)
+     - tt (dBm)
+     - ss_cold (dBm)
+     - ff_hot (dBm)
+   * - 4.5
+     - -16.9
+     - -18.8
+     - -11.9
+   * - 4.8
+     - -20 or less
+     - -18.8
+     - -20 or less
+   * - 5.0
+     - -13.8
+     - -15.0
+     - -11.3
+
+-20 dBm is the bottom of the search. The band ends need the most power at ff_hot, where the lock range is
+narrowest, and -10 dBm still locks both of them there with at least 1.3 dB to spare.
 
 Electrical characteristics
 --------------------------
@@ -169,15 +192,15 @@ Curves
 
 The sensitivity curves (minimum LO power for lock against LO frequency, 4.0 to 5.6 GHz) come from the
 Verilog-A model, so they are model figures. The separate marks are transistor points from the same run of
-``make sensitivity``, on the extracted core:
+``make sensitivity``, on the extracted core, at each corner:
 
 .. image:: sensitivity.png
 
 The wake-up of the whole circuit at tt with a 4.8 GHz LO at 0 dBm shows en, ready and the differential output,
 with the lock and ready times marked. It is the run of ``make demo`` (the lock bench through ``signoff sim
 signoff/khor.toml lock --corner tt --at lo_ghz=4.8 --at lo_dbm=0``, extracted core), plotted by ``make
-wakeup-picture``. In that run the output locked 25.5 ns after en, ready rose 62.9 ns after en and the
-differential peak output swing was 949 mV.
+wakeup-picture``. In that run the output locked 26.0 ns after en, ready rose 62.9 ns after en and the
+differential peak output swing was 975 mV.
 
 .. image:: wakeup.png
 

@@ -334,7 +334,8 @@ Sensitivity curve
 
 ``make sensitivity`` (runs/sensitivity.tcl, recorded in doc/runs/sensitivity.rst) fits the model at tt,
 ss_cold and ff_hot and bisects the least LO power that locks it at each 100 MHz step from 4.0 to 5.6 GHz. It
-also runs three transistor points at tt, bisected to 1 dB between -20 and 0 dBm.
+also runs transistor points at 4.5, 4.8 and 5.0 GHz at each corner, bisected to about 1 dB between -20 and
+0 dBm.
 
 .. image:: ../sensitivity.png
 
@@ -344,22 +345,38 @@ also runs three transistor points at tt, bisected to 1 dB between -20 and 0 dBm.
    * - LO (GHz)
      - Model, tt (dBm)
      - Transistors, tt (dBm)
+     - Model, ss_cold (dBm)
+     - Transistors, ss_cold (dBm)
+     - Model, ff_hot (dBm)
+     - Transistors, ff_hot (dBm)
    * - 4.5
-     - -14.86
-     - -10.62
+     - -21.54
+     - -16.88
+     - -35.96
+     - -18.75
+     - -14.34
+     - -11.88
    * - 4.8
-     - -19.08
-     - -16.25
+     - -22.42
+     - -20 or less
+     - -22.25
+     - -18.75
+     - -22.07
+     - -20 or less
    * - 5.0
-     - -10.29
-     - -8.12
+     - -15.04
+     - -13.75
+     - -17.15
+     - -15.00
+     - -12.05
+     - -11.25
 
-The model needs 2 to 4 dB less power than the transistors at these points, so it is optimistic at low power,
-while its 0 dBm edges agree within the 2.04% that model_agreement reads. The least power falls to its lowest where the LO is near the trimmed
-2 f0 (4.67 GHz at tt, 4.56 GHz at ss_cold, 4.73 GHz at ff_hot), -34.2 dBm at 4.6 GHz at ss_cold. No point of
-the curve reached the -40 dBm bottom of the search. Below 4.3 GHz the model does not lock at any corner even
-at +5 dBm. Note that its input
-stage limits the gate swing to vlim (0.46 V at tt), so power above 0 dBm adds little injection.
+The model needs 1 to 5 dB less power than the transistors at the band ends, and 17 dB less at 4.5 GHz at
+ss_cold, so it is optimistic at low power, while its 0 dBm edges agree within the 2.91% that model_agreement
+reads. The least power falls to its lowest where the LO is near the trimmed 2 f0 (4.65 GHz at tt, 4.55 GHz at
+ss_cold, 4.71 GHz at ff_hot). At ff_hot the model locks at 4.7 GHz at the -40 dBm bottom of its search, which
+is where the LO sits within 0.2% of the trimmed 2 f0. Note that its input stage limits the gate swing to vlim
+(0.46 V at tt), so power above 0 dBm adds little injection.
 
 Open items
 ----------
@@ -370,14 +387,15 @@ Open items
 - The capacitance scale that matches the model's 2 f0 to the trim's stands in for the devices' large-signal
   capacitance and the harmonics of the swing, which the model does not hold.
 - The model is compared with the transistors at tt only, as the specification asks. At ss_cold its 0 dBm
-  edges lie 1.2% and 2.3% above those of ``make edges``.
+  lower edge lies 2.4% below and its upper edge 2.4% above those of ``make edges``.
 - The transistor edges are known only to a bracket 1% of frequency wide. edge_error_pct is taken against the
   far end of each bracket, so it can read up to 1% high, never low.
-- The injection branch is not fitted consistently. c1 and g1 are what remains after the measured branch
-  (4.083 + j2.009 mS at tt) is taken off, while the model puts back F'(vinj) in series with cc, 4.381 +
-  j2.440 mS, so coil 1 carries 0.30 mS more loss and 29 fF more than measured. Putting back the measured
-  branch instead moved the model's edges at tt from 4.3237 and 5.2929 to 4.3354 and 5.2796 GHz and its
-  sensitivity at 4.8 GHz from -19.08 to -18.73 dBm (model runs with the logged parameters, not a bench).
+- The injection branch is not fitted consistently. On the design of commit 44ee9be, c1 and g1 were what
+  remained after the measured branch (4.083 + j2.009 mS at tt) was taken off, while the model put back
+  F'(vinj) in series with cc, 4.381 + j2.440 mS, so coil 1 carried 0.30 mS more loss and 29 fF more than
+  measured. Putting back the measured branch instead moved the model's edges at tt from 4.3237 and 5.2929 to
+  4.3354 and 5.2796 GHz and its sensitivity at 4.8 GHz from -19.08 to -18.73 dBm (model runs with the logged
+  parameters, not a bench). The present design has not been checked for the same.
 - The edge search of the model bench has no tests of its own. tests/model.test covers the fits and the files.
   A search that walks outside 3.6 to 6.2 GHz stops the bench, and so does a model edge at its search bound.
 - A fit can land on the bound of its grid without notice (slope stops at 0.12 V, and fpole at 1e12 Hz where

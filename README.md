@@ -133,9 +133,9 @@ Outside CI, on the extracted core (doc/runs):
 | `make edges` | lock edges at 0 dBm: tt 4.175 to 5.634 GHz, ss_cold 4.031 to 5.679 GHz, ff_hot 4.283 to 5.498 GHz. The least margin beyond the band is 4.8% below 4.5 GHz and 10.0% above 5.0 GHz, both at ff_hot |
 | `make crossings` | startup, biasstart, powerdown, injop and lock at 4.8 GHz, 0 dBm met every row at six crossings of process, passives, supply and temperature; output common mode 1.241 to 1.386 V |
 | `make mismatch` | lock at 4.8 GHz, -10 dBm, tt: every one of 20 mismatch samples locked, lock time 34.9 to 36.6 ns |
-| `make demo` | @DEMO@ |
+| `make demo` | whole circuit at tt, 4.8 GHz at 0 dBm: locked 26.0 ns after en, ready 62.9 ns after en, swing 975 mV; doc/wakeup.png from `make wakeup-picture` |
 | `signoff sim signoff/khor.toml outnoise --corner tt,ss_cold,ff_hot -j 3` | output noise density at 2.4 GHz from .noise, core tail off: 9.73 nV/sqrt(Hz) at tt, 8.70 to 9.73 over the corners, a far-out floor near -159 dBc/Hz against 897 mV (an estimate, doc/datasheet.rst) |
-| `make sensitivity` | @SENS@ |
+| `make sensitivity` | least LO power to lock on the transistors, to about 1 dB, at 4.5, 4.8 and 5.0 GHz: tt -16.9, -20 or less, -13.8 dBm; ss_cold -18.8, -18.8, -15.0 dBm; ff_hot -11.9, -20 or less, -11.3 dBm. So -10 dBm now locks both band ends at every corner. The model, fitted at each corner, covers 4.0 to 5.6 GHz (doc/sensitivity.png) |
 
 The lock measurement (tcl/khor_lock) judges each record: the output period must be twice the LO's, the phase
 must stay within 10 degrees of its final value from the lock time to the end, over at least 100 output cycles,
