@@ -164,7 +164,7 @@ than below it.
 | Sequencer bench and reset test (Icarus) | tests/logic/, run by benches/logic.tcl (`make logic`) |
 | Sequencer through the stock OpenROAD flow | flow/config.mk, flow/khor_seq.sdc, run and timed by benches/flow.tcl (`make flow`) |
 | Whole circuit with the sequencer in d_cosim | benches/khor_whole.spice |
-| Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl, model.tcl, modelfit.tcl (Tcl commands), benches/parts.spice |
+| Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl, model.tcl, modelfit.tcl, density.tcl (Tcl commands), benches/parts.spice; benches/loss.sp (the tank's loss budget and the transformer's odd mode) runs only in `make lockrange`, through runs/lockrange.toml |
 | Lock measurement (Tcl package) | tcl/khor_lock/, tests in tests/lock.test |
 | Current density of the drawn core's DC paths (Tcl package and bench) | tcl/khor_density/, tests in tests/density.test, benches/density.tcl for the current_density row of signoff/khor_core.toml |
 | Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/khor_core.toml (the drawn core alone), signoff/pending |
