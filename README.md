@@ -123,7 +123,8 @@ vinj_feed_size by inj_overdrive and by model_band_low, and chain_sync_clear by l
 signoff/khor_core.toml also ended SIGNOFF PASS: DRC (Magic and KLayout), LVS (Netgen), the merged extraction
 matched to the schematic, its two rows (drawn_start and current_density) at every corner, and both layout
 faults caught, pair_gate_on_own_drain by LVS and tail_drop_single_cut by current_density. The drawn core covers
-14,881 um2.
+14,881 um2. A `.ci/run` of commit 89f98b6 in a fresh clone with an empty HOME then ended SIGNOFF PASS on both
+configurations with every figure within 0.1% of these, in 717 s of wall time on 8 cores.
 
 Outside CI, on the extracted core (doc/runs):
 
