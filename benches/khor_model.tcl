@@ -13,6 +13,9 @@ namespace eval ::khor::model {
 
     # the injection gate's swing at 0 dBm, about the gain of the input stage times 0.45 V
     variable gate_span 0.5
+
+    # LO span in GHz of every 0 dBm edge search, the model's and the transistors'
+    variable edge_span {3.6 6.2}
 }
 
 # The leaf cells joined as khor_analog joins them, every control on, at band CODE.
@@ -478,13 +481,15 @@ proc ::khor::model::locks {parameters lo_dbm lo_ghz} {
 }
 
 # Both 0 dBm edges of the model, each bisected to RESOLUTION (a share of frequency)
-# from CENTRE out to 3.6 and 6.2 GHz
+# from CENTRE out to the ends of edge_span
 proc ::khor::model::edges {parameters centre {resolution 0.001}} {
+    variable edge_span
     if {![locks $parameters 0 $centre]} {
         error "khor model: the model does not lock at $centre GHz, 0 dBm"
     }
     set result {}
-    foreach outer {3.6 6.2} {
+    foreach bound $edge_span {
+        set outer $bound
         set inside $centre
         while {abs($outer - $inside) > $resolution * $inside} {
             set middle [expr {($inside + $outer) / 2.0}]
@@ -494,7 +499,7 @@ proc ::khor::model::edges {parameters centre {resolution 0.001}} {
                 set outer $middle
             }
         }
-        if {$outer == 3.6 || $outer == 6.2} {
+        if {$outer == $bound} {
             error "khor model: the model's edge lies at or beyond the search bound $outer GHz"
         }
         lappend result [expr {($inside + $outer) / 2.0}]
@@ -522,7 +527,6 @@ proc ::khor::model::sensitivity {parameters lo_ghz {low -40.0} {high 5.0} {resol
     return $high
 }
 
-# each parameter as a figure, in the units a designer reads it in
 # Band trim, then the model fitted at the trimmed code. Prints both and returns the code and the parameters.
 proc ::khor::model::trimmed {} {
     lassign [::khor::bench::trim] code found
@@ -534,6 +538,7 @@ proc ::khor::model::trimmed {} {
     return [list $code $parameters]
 }
 
+# each parameter as a figure, in the units a designer reads it in
 proc ::khor::model::report {parameters} {
     set units {l1 {nh 1e9} l2 {nh 1e9} k {"" 1} r1 {ohm 1} r2 {ohm 1} c1 {ff 1e15} c2 {ff 1e15} cx {ff 1e15}
         g1 {ms 1e3} g2 {ms 1e3} g0a {ms 1e3} isata {ma 1e3} g0b {ms 1e3} isatb {ma 1e3} cc {ff 1e15} beta {ms_per_v 1e3}

@@ -136,8 +136,9 @@ proc collect {channel} {
     dict set edges $side [settle [dict get $edges $side] $ghz $locked]
     foreach end {inside outside} {
         set bound [dict get $edges $side $end]
-        if {$bound < 3.6 || $bound > 6.2} {
-            set failure "model: the transistors' $side edge lies beyond the 3.6 to 6.2 GHz search span"
+        lassign $khor::model::edge_span low high
+        if {$bound < $low || $bound > $high} {
+            set failure "model: the transistors' $side edge lies beyond the $low to $high GHz search span"
             set ::done 1
             return
         }
