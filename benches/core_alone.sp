@@ -1,10 +1,9 @@
 KHOR core_alone: the drawn core by itself with the transformer, free-running from seeded noise, no LO
 
 .param vdd=1.8
-* 18.4 pA/rtHz across coil 1, held for 50 ps (the tanknoise bench at tt)
-.param noise_sigma=1.9u
 
 .include ../spice/khor_xfmr.spice
+.include parts.spice
 
 vavdd avdd 0 {vdd}
 

@@ -2,8 +2,6 @@ KHOR divide: whole circuit from en, 4.8 GHz at 0 dBm, band 01
 
 .param vdd=1.8 dvdd=1.8
 .param lo_ghz=4.8 lo_dbm=0
-* 18.4 pA/rtHz across coil 1, held for 50 ps (the tanknoise bench at tt)
-.param noise_sigma=1.9u
 
 .include khor_whole.spice
 .include parts.spice
@@ -25,7 +23,8 @@ rband1 band1_drive band1 1k
 xiref avdd iref iref_source
 xlo lo_p lo_n lo_source lo_ghz={lo_ghz} lo_dbm={lo_dbm}
 xclock clk clock run=1
-ven en_drive 0 pwl(0 0 5n 0 5.1n {dvdd})
+* en 0.1 ns after a clk rising edge, the synchroniser's slowest case
+ven en_drive 0 pwl(0 0 7.6n 0 7.7n {dvdd})
 ren en_drive en 100
 
 xdut avdd 0 dvdd 0 lo_p lo_n band0 band1 iref clk en ready out_p out_n khor_whole

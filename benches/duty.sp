@@ -3,8 +3,6 @@ KHOR duty: khor_analog enabled and locked at 4.8 GHz, 0 dBm, band 01
 .param vdd=1.8
 .param lo_ghz=4.8 lo_dbm=0
 .csparam lo_hz={lo_ghz * 1e9}
-* 18.4 pA/rtHz across coil 1, held for 50 ps (the tanknoise bench at tt)
-.param noise_sigma=1.9u
 
 .include ../spice/khor_analog.spice
 .include parts.spice

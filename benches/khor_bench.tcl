@@ -7,11 +7,10 @@ namespace eval ::khor::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable names {lo out ready en cm}
 
-    # seeded start-up noise across each coil: 18.4 pA/rtHz (the tanknoise bench at tt), held 50 ps
-    variable noise_sigma 1.9u
+    # en rises 0.1 ns after a clk rising edge, the synchroniser's slowest case
+    variable en_ns 7.6
 
     # run lengths: lock within 60 ns of en, then 100 output cycles
-    variable en_ns 5.0
     variable whole_ns 115.0
     variable trim_ns 25.0
     variable trim_window_ns 10.0
@@ -78,12 +77,11 @@ rband1 band1_src band1 1k
 # CONTROLS gives other sources, with CONTROL as the deck's control block
 proc ::khor::bench::analog_deck {title lo_ghz lo_dbm b0 b1 control {controls ""}} {
     variable root
-    variable noise_sigma
     if {$controls eq ""} {
         set controls [sequenced]
     }
     return [string map [list @title $title @includes [includes] @root $root @common [common] \
-        @noise $noise_sigma @ghz $lo_ghz @dbm $lo_dbm @b0 $b0 @b1 $b1 @control $control @drive $controls] {* @title
+        @ghz $lo_ghz @dbm $lo_dbm @b0 $b0 @b1 $b1 @control $control @drive $controls] {* @title
 @includes
 .include "@root/spice/khor_analog.spice"
 .param b0=@b0 b1=@b1
@@ -92,8 +90,8 @@ xlo lo_p lo_n lo_source lo_ghz=@ghz lo_dbm=@dbm
 
 @drive
 xdut avdd 0 lo_p lo_n band0 band1 iref bias_en fast_charge core_en out_en out_p out_n khor_analog
-inoise1 xdut.c1p xdut.c1n dc 0 trrandom(2 50p 0 @noise)
-inoise2 xdut.c2p xdut.c2n dc 0 trrandom(2 50p 0 @noise)
+inoise1 xdut.c1p xdut.c1n dc 0 trrandom(2 50p 0 {noise_sigma})
+inoise2 xdut.c2p xdut.c2n dc 0 trrandom(2 50p 0 {noise_sigma})
 
 .control
 @control
@@ -199,7 +197,6 @@ proc ::khor::bench::whole {name lo_ghz lo_dbm code} {
     variable root
     variable en_ns
     variable whole_ns
-    variable noise_sigma
     variable names
 
     # ngspice lowers the case of sim_args, so the .vvp is reached by a link in the run folder
@@ -211,7 +208,7 @@ proc ::khor::bench::whole {name lo_ghz lo_dbm code} {
     file delete [file join $folder khor_seq.vvp]
     file link -symbolic [file join $folder khor_seq.vvp] $vvp
 
-    set deck [string map [list @includes [includes] @root $root @common [common] @noise $noise_sigma \
+    set deck [string map [list @includes [includes] @root $root @common [common] \
         @b0 [expr {$code & 1}] @b1 [expr {$code >> 1}] @ghz $lo_ghz @dbm $lo_dbm @en $en_ns @rise [expr {$en_ns + 0.1}] @stop $whole_ns] \
         {* whole circuit from en
 @includes
@@ -226,8 +223,8 @@ ven en_src 0 pwl(0 0 @enn 0 @risen {dvdd})
 ren en_src en 1k
 
 xdut avdd 0 dvdd 0 lo_p lo_n band0 band1 iref clk en ready out_p out_n khor_whole
-inoise1 xdut.xana.c1p xdut.xana.c1n dc 0 trrandom(2 50p 0 @noise)
-inoise2 xdut.xana.c2p xdut.xana.c2n dc 0 trrandom(2 50p 0 @noise)
+inoise1 xdut.xana.c1p xdut.xana.c1n dc 0 trrandom(2 50p 0 {noise_sigma})
+inoise2 xdut.xana.c2p xdut.xana.c2n dc 0 trrandom(2 50p 0 {noise_sigma})
 
 .control
 save lo_p lo_n out_p out_n ready en

@@ -1,8 +1,6 @@
 KHOR startup: khor_analog from power-down with no LO, released in the sequencer's order
 
 .param vdd=1.8
-* 18.4 pA/rtHz across coil 1, held for 50 ps (the tanknoise bench at tt)
-.param noise_sigma=1.9u
 
 .include ../spice/khor_analog.spice
 .include parts.spice
