@@ -181,11 +181,16 @@ proc ::khor::bench::whole_record {record stop_ns name} {
     return $record
 }
 
-# Locked or not at one LO frequency, khor_analog enabled with the LO on
-proc ::khor::bench::locks {code lo_dbm stop_ns lo_ghz} {
+# Locked or not at one LO frequency, khor_analog with the LO on. START is sequenced
+# (from power-down, controls in the sequencer's order) or settled (every control on
+# from the operating point, with the kick of the trim).
+proc ::khor::bench::locks {code lo_dbm stop_ns lo_ghz {start sequenced}} {
+    if {$start ni {sequenced settled}} {
+        error "khor bench: a lock probe starts sequenced or settled, not '$start'"
+    }
     set name [format "probe_%.4f" $lo_ghz]
     set control "save lo_p lo_n out_p out_n\ntran 2p ${stop_ns}n 0 5p\nwrdata $name.txt v(lo_p)-v(lo_n) v(out_p)-v(out_n)"
-    ngspice $name [analog_deck "lock probe" $lo_ghz $lo_dbm [expr {$code & 1}] [expr {$code >> 1}] $control]
+    ngspice $name [analog_deck "lock probe" $lo_ghz $lo_dbm [expr {$code & 1}] [expr {$code >> 1}] $control [$start]]
     set record [whole_record [khor::lock::read_wave [file join [setting SIGNOFF_DIR] $name.txt] {lo out}] $stop_ns $name]
     set result [khor::lock::judge [dict get $record time] [dict get $record lo] [dict get $record out]]
     puts [format "probe: %.4f GHz, %s" $lo_ghz [dict get $result reason]]
