@@ -30,8 +30,11 @@ vinj_n inj_n 0 0
 vcore core_drive 0 pwl(0 0 2n 0 2.1n {vdd})
 rcore core_drive core_en 1k
 vout_en out_en 0 0
+* the tap clamps hold until one sequencer cycle after the release
+vfast fast_drive 0 pwl(0 {vdd} 7n {vdd} 7.1n 0)
+rfast fast_drive fast_charge 1k
 
-xdut avdd 0 vbp vinj vob vbr core_en out_en inj_p inj_n c1p c1n c2p c2n ct out_p out_n khor_core
+xdut avdd 0 vbp vinj vob vbr core_en out_en fast_charge inj_p inj_n c1p c1n c2p c2n ct out_p out_n khor_core
 xxfmr c1p c1n ct c2p c2n ct 0 khor_xfmr
 rout_p avdd out_p 10k
 rout_n avdd out_n 10k

@@ -76,12 +76,13 @@ xmnot xo2 vbr 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.
 * every control on, LO quiet, and a kick across each coil
 vcore core_en 0 {vdd}
 vout out_en 0 {vdd}
+vfast fast_charge 0 0
 vinj_p inj_p 0 0
 vinj_n inj_n 0 0
 ikick1 c1n c1p pulse(0 1m 0.2n 20p 20p 200p 1)
 ikick2 c2n c2p pulse(0 1m 0.2n 20p 20p 200p 1)
 
-xdut avdd 0 vbp vinj vob vbr core_en out_en inj_p inj_n c1p c1n c2p c2n ct out_p out_n khor_core
+xdut avdd 0 vbp vinj vob vbr core_en out_en fast_charge inj_p inj_n c1p c1n c2p c2n ct out_p out_n khor_core
 xxfmr c1p c1n ct c2p c2n ct 0 khor_xfmr
 
 .control

@@ -25,7 +25,7 @@ vout_en out_en 0 0
 xbias avdd 0 iref bias_en fast_charge vbn vbp vinj vob vbr vcmi khor_bias
 xinbuf avdd 0 lo_p lo_n vcmi vbn inj_p inj_n khor_inbuf
 einj vinj_core 0 vinj 0 {inj_on}
-xcore avdd 0 vbp vinj_core vob vbr core_en out_en inj_p inj_n k1p k1n k2p k2n kt out_p out_n khor_core
+xcore avdd 0 vbp vinj_core vob vbr core_en out_en fast_charge inj_p inj_n k1p k1n k2p k2n kt out_p out_n khor_core
 xband 0 band0 band1 b1p b1n b2p b2n khor_band
 xxfmr x1p x1n xt x2p x2n xt 0 khor_xfmr
 xload out_p out_n latch_vdd 0 cml_latch

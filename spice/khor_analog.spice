@@ -9,7 +9,7 @@ xbias avdd avss iref bias_en fast_charge vbn vbp vinj vob vbr vcmi khor_bias
 xinbuf avdd avss lo_p lo_n vcmi vbn inj_p inj_n khor_inbuf
 
 * oscillator, injection and output stage
-xcore avdd avss vbp vinj vob vbr core_en out_en inj_p inj_n c1p c1n c2p c2n ct out_p out_n khor_core
+xcore avdd avss vbp vinj vob vbr core_en out_en fast_charge inj_p inj_n c1p c1n c2p c2n ct out_p out_n khor_core
 
 * band switches on both coils
 xband avss band0 band1 c1p c1n c2p c2n khor_band

@@ -12,6 +12,7 @@ C {devices/ipin.sym} -400 -1000 0 0 {name=p6 lab=vob}
 C {devices/ipin.sym} -400 -980 0 0 {name=p18 lab=vbr}
 C {devices/ipin.sym} -400 -960 0 0 {name=p7 lab=core_en}
 C {devices/ipin.sym} -400 -920 0 0 {name=p8 lab=out_en}
+C {devices/ipin.sym} -400 -900 0 0 {name=p19 lab=fast_charge}
 C {devices/ipin.sym} -400 -880 0 0 {name=p9 lab=inj_p}
 C {devices/ipin.sym} -400 -840 0 0 {name=p10 lab=inj_n}
 C {devices/iopin.sym} -400 -800 0 0 {name=p11 lab=c1p}
@@ -196,16 +197,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -500 0 0 {name=CI2 model=cap_mim_m3_1 W=27
 C {devices/lab_pin.sym} 480 -530 0 0 {name=l64 sig_type=std_logic lab=c1n}
 C {devices/lab_pin.sym} 480 -470 0 0 {name=l65 sig_type=std_logic lab=inj_s}
 C {sky130_fd_pr/res_high_po_0p69.sym} 720 -500 0 0 {name=RI1
-L=5.3
+L=1.25
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 720 -530 0 0 {name=l66 sig_type=std_logic lab=inj_d}
 C {devices/lab_pin.sym} 720 -470 0 0 {name=l67 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 700 -500 0 0 {name=l68 sig_type=std_logic lab=avss}
-T {3 kOhm return to avss, 4.5 ns with CI1} 760 -450 0 0 0.2 0.2 {}
+T {1 kOhm return to avss, 1.5 ns with CI1, so the taps follow the tank common mode closely once released} 760 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 960 -500 0 0 {name=RI2
-L=5.3
+L=1.25
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
@@ -216,15 +217,48 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -500 0 0 {name=CG1 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 1200 -530 0 0 {name=l72 sig_type=std_logic lab=inj_p}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l73 sig_type=std_logic lab=inj_g}
 T {0.4 pF, about 10 times the MI gate} 1240 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1440 -500 0 0 {name=RG1
-L=4
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1440 -500 0 0 {name=RG1
+L=0.75
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1440 -530 0 0 {name=l74 sig_type=std_logic lab=vinj}
 C {devices/lab_pin.sym} 1440 -470 0 0 {name=l75 sig_type=std_logic lab=inj_g}
 C {devices/lab_pin.sym} 1420 -500 0 0 {name=l76 sig_type=std_logic lab=avss}
-T {gate bias from vinj, 3.7k so the gate recovers in about 2 ns from the inj_p step at start-up} 1480 -450 0 0 0.2 0.2 {}
+T {gate bias from vinj, 760 Ohm so the gate settles in about 0.3 ns from any step on inj_p, at no loss of LO swing (the gate itself is 660 Ohm at 4.8 GHz)} 1480 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -500 0 0 {name=MTC1
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 -530 0 0 {name=l200 sig_type=std_logic lab=inj_d}
+C {devices/lab_pin.sym} 1660 -500 0 0 {name=l201 sig_type=std_logic lab=fast_charge}
+C {devices/lab_pin.sym} 1700 -470 0 0 {name=l202 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1700 -500 0 0 {name=l203 sig_type=std_logic lab=avss}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 -500 0 0 {name=MTC2
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1940 -530 0 0 {name=l204 sig_type=std_logic lab=inj_s}
+C {devices/lab_pin.sym} 1900 -500 0 0 {name=l205 sig_type=std_logic lab=fast_charge}
+C {devices/lab_pin.sym} 1940 -470 0 0 {name=l206 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1940 -500 0 0 {name=l207 sig_type=std_logic lab=avss}
+T {tap clamps while fast_charge is high. They hold the taps at avss through the common-mode step of core_en, so MI is at its operating point when they let go. At 2 um the tank still grows to nearly full swing meanwhile} 1680 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -250 0 0 {name=MID
 L=0.15
 W=28
@@ -245,9 +279,9 @@ T {dummy so that inj_n carries the same load as inj_p} 40 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -250 0 0 {name=CG2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -280 0 0 {name=l81 sig_type=std_logic lab=inj_n}
 C {devices/lab_pin.sym} 240 -220 0 0 {name=l82 sig_type=std_logic lab=dum_g}
-C {sky130_fd_pr/res_high_po_0p35.sym} 480 -250 0 0 {name=RG2
-L=4
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 480 -250 0 0 {name=RG2
+L=0.75
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 480 -280 0 0 {name=l83 sig_type=std_logic lab=vinj}
