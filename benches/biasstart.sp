@@ -37,17 +37,20 @@ rloadn out_n avdd 450
 
 xdut avdd 0 lo_p lo_n band0 band1 iref bias_en fast_charge core_en out_en out_p out_n khor_analog
 
-* monitor mirrors on vbn and vbp
+* monitor mirrors on vbn, vbp and vinj
 xmonn mond xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 vmonn monrn mond 0
 vmonrn monrn 0 0.4
 xmonp monpd xdut.vbp avdd avdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 vmonp monpd monrp 0
 vmonrp monrp 0 0.9
+xmoni moni xdut.vinj 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+vmoni monri moni 0
+vmonri monri 0 0.8
 
 .control
 set num_threads=1
-save i(vmonn) i(vmonp) xdut.vcmi
+save i(vmonn) i(vmonp) i(vmoni) xdut.vcmi
 tran 20p 130n 0 50p
 
 * settled value and the last time outside 2 percent
@@ -55,13 +58,15 @@ let final_n = 0
 let final_p = 0
 meas tran final_n avg i(vmonn) from=110n to=130n
 meas tran final_p avg i(vmonp) from=110n to=130n
-if final_n > 1e-5
-  if final_p > 1e-5
-    let late_n = vecmax(time * (abs(i(vmonn) / final_n - 1) gt 0.02))
-    let late_p = vecmax(time * (abs(i(vmonp) / final_p - 1) gt 0.02))
-    let settle_ns = (max(late_n, late_p) - 10n) / 1n
-    print settle_ns
-  end
+let final_i = 0
+meas tran final_i avg i(vmoni) from=110n to=130n
+if final_n > 1e-5 and final_p > 1e-5 and final_i > 1e-5
+  let late_n = vecmax(time * (abs(i(vmonn) / final_n - 1) gt 0.02))
+  let late_p = vecmax(time * (abs(i(vmonp) / final_p - 1) gt 0.02))
+  let late_i = vecmax(time * (abs(i(vmoni) / final_i - 1) gt 0.02))
+  let settle_ns = (max(max(late_n, late_p), late_i) - 10n) / 1n
+  let vinj_settle_ns = (late_i - 10n) / 1n
+  print settle_ns vinj_settle_ns
 end
 
 * vcmi comes down from avdd, where power-down parks it, to within 10 mV of its settled value
