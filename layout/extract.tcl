@@ -1,8 +1,9 @@
 # khor_core extracted for simulation: capacitance only, parallel fingers merged
 #
-# Magic extracts every finger of a multi-finger device as its own transistor (188 in khor_core). Merging
-# the identical parallel ones into m= leaves 34 devices and halves the CPU time of a lock run, with output
-# edges within 0.1 ps of the unmerged netlist. Run from build/layout, where make layout leaves the cells.
+# Magic extracts every finger of a multi-finger device as its own transistor (190 devices in khor_core).
+# Merging the identical parallel ones into m= leaves 36 devices and halves the CPU time of a lock run,
+# with output edges within 0.1 ps of the unmerged netlist. Run from build/layout, where make layout
+# leaves the cells.
 
 crashbackups stop
 drc off

@@ -1,8 +1,8 @@
 # khor_core layout, run by make layout in build/layout
 
 # Device fingers: width and length in um, and count. MT is tail, MS switch, MIP and MIN the inverter,
-# MI inj and MID its twin, MO1 and MO2 out, MOE out_switch and MOT out_tail; each of MA1, MA2, MB1
-# and MB2 is two pair cells.
+# MI inj and MID its twin, MTC1 and MTC2 tap_clamp, MO1 and MO2 out, MOE out_switch and MOT out_tail;
+# each of MA1, MA2, MB1 and MB2 is two pair cells.
 set fingers {
     tail        {10 0.5 30}
     switch      {10 0.35 36}
@@ -12,6 +12,7 @@ set fingers {
     pair_dummy  {6 0.15 2}
     inj         {2 0.15 14}
     inj_dummy   {2 0.15 2}
+    tap_clamp   {2 0.15 1}
     out         {5 0.15 4}
     out_dummy   {5 0.15 2}
     out_switch  {3 0.15 8}
@@ -24,8 +25,8 @@ set match_cap {4.0 4.0}
 set inj_cap {27.2 27.2}
 set gate_cap {14 14}
 set out_cap {10 10}
-set inj_res 5.3
-set gate_res 4
+set inj_res 1.25
+set gate_res 0.75
 set bias_res 20
 set load_res 3.7
 
@@ -341,10 +342,10 @@ proc resistor {name device l {ma 0}} {
     return [dict create name $name x1 $x1 y1 $y1 x2 $x2 y2 $y2 low $pin_low high $pin_high reach $head]
 }
 
-# placement in the top cell: origin of the cell at (x, y)
-proc place {cell x y} {
+# placement in the top cell: origin of the cell at (x, y), h mirrors it about its origin
+proc place {cell x y {orientation ""}} {
     box [q $x]um [q $y]um [q $x]um [q $y]um
-    getcell $cell child 0 0
+    getcell $cell {*}$orientation child 0 0
 }
 
 proc shift {rect x y} {
@@ -353,7 +354,7 @@ proc shift {rect x y} {
 }
 
 # ports in the schematic's order
-set order {avdd avss vbp vinj vob vbr core_en out_en inj_p inj_n c1p c1n c2p c2n ct out_p out_n}
+set order {avdd avss vbp vinj vob vbr core_en out_en fast_charge inj_p inj_n c1p c1n c2p c2n ct out_p out_n}
 
 proc pin {name layer x y} {
     box [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
@@ -373,6 +374,11 @@ dict set cells pair_dummy [mos khor_pair_dummy nfet_01v8 {*}[fingers pair_dummy]
 dict set cells inj [mos khor_inj nfet_01v8_lvt {*}[fingers inj] 0]
 dict set cells inj_twin [mos khor_inj_twin nfet_01v8_lvt {*}[fingers inj] 0 1 0 1]
 dict set cells inj_dummy [mos khor_inj_dummy nfet_01v8_lvt {*}[fingers inj_dummy] 0 0 1]
+dict set cells tap_clamp [mos khor_tap_clamp nfet_01v8 {*}[fingers tap_clamp] 0]
+# the same cell placed mirrored about its origin
+set clamp [dict get $cells tap_clamp]
+dict set cells tap_clamp_mirrored [dict merge $clamp [list orientation h x1 [expr {-[dict get $clamp x2]}] \
+    x2 [expr {-[dict get $clamp x1]}] gate [expr {-[dict get $clamp gate]}]]]
 dict set cells tail [mos khor_tail pfet_01v8 {*}[fingers tail] [ma {{MT 1}}] 1]
 dict set cells switch [mos khor_switch pfet_01v8 {*}[fingers switch] [ma {{MS 1}}]]
 dict set cells inv_p [mos khor_inv_p pfet_01v8 {*}[fingers inv_p] 0 1]
@@ -387,7 +393,7 @@ dict set cells inj_cap [mim khor_inj_cap {*}$inj_cap]
 dict set cells gate_cap [mim khor_gate_cap {*}$gate_cap]
 dict set cells out_cap [mim khor_out_cap {*}$out_cap]
 dict set cells inj_res [resistor khor_inj_res res_high_po_0p69 $inj_res]
-dict set cells gate_res [resistor khor_gate_res res_high_po_0p35 $gate_res]
+dict set cells gate_res [resistor khor_gate_res res_high_po_0p69 $gate_res]
 dict set cells bias_res [resistor khor_bias_res res_high_po_0p35 $bias_res]
 dict set cells load_res [resistor khor_load_res res_high_po_2p85 $load_res [ma {{MO1 1}}]]
 
@@ -540,7 +546,7 @@ proc row {kinds x y {spacing 0.8}} {
     foreach kind $kinds {
         set cell [dict get $cells $kind]
         set origin [expr {$x - [dict get $cell x1]}]
-        place [dict get $cell name] $origin $y
+        place [dict get $cell name] $origin $y [dict get [dict merge {orientation ""} $cell] orientation]
         lappend origins $origin
         set x [expr {$origin + [dict get $cell x2] + $spacing}]
     }
@@ -725,40 +731,53 @@ foreach {net y} [list c1p $y_pos c1n $y_neg] {
     path strap.$net wire metal4 [list $x $y $x $top_ci] [list [list [dict get $owners $net] 1]]
 }
 
-# injection device and its twin, with their bias and coupling
+# Injection row: MI and MID between dummies, and at each end a tap's return resistor and clamp, RI1 and
+# MTC1 on inj_d at the left, RI2 and MTC2 on inj_s at the right. The two ends mirror each other, so both
+# taps see the same load. MTC1 is drawn mirrored, which keeps its gate drop off the inj_d track.
 set inj [dict get $cells inj]
+set inj_res [dict get $cells inj_res]
 set y_inj_s [expr {$y_ci_top + 1.5}]
 set y_inj [expr {$y_inj_s + 0.85 - [dict get $inj y1]}]
-lassign [row {inj_dummy inj inj_twin inj_dummy} 8.0 $y_inj] d1 x_mi x_mid d2
-terminals inj $x_mi $y_inj inj_s inj_d inj_g
-terminals inj_twin $x_mid $y_inj avss "" dum_g
-foreach unit [list $d1 $d2] {terminals inj_dummy $unit $y_inj avss "" ""}
-drop inj_d [expr {$x_ci1 + [dict get $coupling stub]}] $y_ci m4 0.5
-drop inj_s [expr {$x_ci2 + [dict get $coupling stub]}] $y_ci m4 0.5
-set inj_res [dict get $cells inj_res]
-set x_ri2 [expr {max(34.0, $d2 + [dict get $cells inj_dummy x2] + 1.5 - [dict get $inj_res x1])}]
-place khor_inj_res $x_ri2 $y_inj
-drop inj_s $x_ri2 [expr {$y_inj + [lindex [dict get $inj_res low] 1]}] m2 0.5
-track inj_s $y_inj_s
+lassign [row {tap_clamp_mirrored inj_res inj_dummy inj inj_twin inj_dummy inj_res tap_clamp} 3.0 $y_inj] \
+    x_mtc1 x_ri1 d1 x_mi x_mid d2 x_ri2 x_mtc2
 set y [top_of inj $y_inj]
 set y_inj_d [expr {$y + 0.8}]
 set y_inj_g [expr {$y + 1.8}]
 set y_dum_g [expr {$y + 2.8}]
+set y_fast [expr {$y + 3.8}]
 
+# inj_d end, with its avss on a short track to the left spine
+terminals tap_clamp_mirrored $x_mtc1 $y_inj avss inj_d fast_charge
+terminals inj_dummy $d1 $y_inj avss "" ""
+drop inj_d $x_ri1 [expr {$y_inj + [lindex [dict get $inj_res high] 1]}] m2 0.5
+drop avss $x_ri1 [expr {$y_inj + [lindex [dict get $inj_res low] 1]}] m2 0.5
+drop avss 2.0 {} m4 0.8 -wire 0
+track avss $y_inj_s
+
+terminals inj $x_mi $y_inj inj_s inj_d inj_g
+terminals inj_twin $x_mid $y_inj avss "" dum_g
+terminals inj_dummy $d2 $y_inj avss "" ""
+drop inj_d [expr {$x_ci1 + [dict get $coupling stub]}] $y_ci m4 0.5
+drop inj_s [expr {$x_ci2 + [dict get $coupling stub]}] $y_ci m4 0.5
+
+# inj_s end, with its avss up on the top avss track
+terminals tap_clamp $x_mtc2 $y_inj inj_s avss fast_charge
+drop inj_s $x_ri2 [expr {$y_inj + [lindex [dict get $inj_res low] 1]}] m2 0.5
+drop avss $x_ri2 [expr {$y_inj + [lindex [dict get $inj_res high] 1]}] m2 0.5
+track inj_s $y_inj_s
+
+# gate resistors past the row, their low heads above the fast_charge track
 set gate_res [dict get $cells gate_res]
-set y_res [expr {$y_dum_g + 1.2 - [lindex [dict get $inj_res low] 1]}]
-set x_ri1 [expr {max(46.0, $x_ri2 + 12.0)}]
-set x_rg1 [expr {$x_ri1 + 3.0}]
-set x_rg2 [expr {$x_ri1 + 6.0}]
-place khor_inj_res $x_ri1 $y_res
+set y_res [expr {$y_fast + 1.2 - [lindex [dict get $gate_res low] 1]}]
+set x_rg1 [expr {$x_mtc2 + [dict get $clamp x2] + 1.5 - [dict get $gate_res x1]}]
+set x_rg2 [expr {$x_rg1 + 3.0}]
 place khor_gate_res $x_rg1 $y_res
 place khor_gate_res $x_rg2 $y_res
-drop inj_d $x_ri1 [expr {$y_res + [lindex [dict get $inj_res low] 1]}] m2 0.5
 drop inj_g $x_rg1 [expr {$y_res + [lindex [dict get $gate_res low] 1]}] m2 0.5
 drop dum_g $x_rg2 [expr {$y_res + [lindex [dict get $gate_res low] 1]}] m2 0.5
 
 set gate_cap [dict get $cells gate_cap]
-set y_top_avss [expr {$y_res + [dict get $inj_res y2] + 0.8}]
+set y_top_avss [expr {$y_res + [dict get $gate_res y2] + 0.8}]
 set y_vinj [expr {$y_top_avss + 1.0}]
 set y_cg [expr {$y_vinj + 1.85 - [dict get $gate_cap y1]}]
 set x_cg1 16.0
@@ -770,9 +789,8 @@ drop dum_g [expr {$x_cg2 + [dict get $gate_cap stub]}] $y_cg m4 0.5
 track inj_d $y_inj_d
 track inj_g $y_inj_g
 track dum_g $y_dum_g
+track fast_charge $y_fast
 
-drop avss $x_ri1 [expr {$y_res + [lindex [dict get $inj_res high] 1]}] m2 0.5
-drop avss $x_ri2 [expr {$y_inj + [lindex [dict get $inj_res high] 1]}] m2 0.5
 drop avss 2.0 {} m4 0.8 -wire 0
 drop avss 63.5 {} m4 0.8 -wire 0
 track avss $y_top_avss
@@ -865,7 +883,7 @@ spine $x_avdd_spine [list $y_avdd_low $y_avdd_high] $avdd_spine avdd {{MO1 1 MO2
 # ports
 pin avdd m3 2.5 $y_avdd_low
 pin avss m3 2.5 $y_pair_avss
-foreach net [list vbp $out_tail_gate vinj vob core_en out_en ct out_p out_n c1p c1n c2p c2n] {
+foreach net [list vbp $out_tail_gate vinj vob core_en out_en fast_charge ct out_p out_n c1p c1n c2p c2n] {
     pin $net m3 {*}[dict get $ends $net]
 }
 
