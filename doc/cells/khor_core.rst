@@ -87,14 +87,17 @@ Sizes
      - MIM 27.2 x 27.2 (1.5 pF)
      - injection coupling
    * - RI1, RI2
-     - res_high_po_0p69, L = 5.3 (3 kOhm)
-     - 4.5 ns with CI1, so the taps settle soon after core_en
+     - res_high_po_0p69, L = 1.25 (1 kOhm)
+     - 1.5 ns with CI1, so the taps follow the tank common mode closely once MTC1 and MTC2 let go
+   * - MTC1, MTC2
+     - nfet_01v8 2/0.15, nf 1
+     - tap clamps on fast_charge, which hold inj_d and inj_s at avss through the common-mode step of core_en
    * - CG1, CG2
      - MIM 14 x 14 (0.4 pF)
      - gate coupling
    * - RG1, RG2
-     - res_high_po_0p35, L = 4 (3.7 kOhm)
-     - gate bias from vinj, back within about 2 ns of the inj_p step at start-up
+     - res_high_po_0p69, L = 0.75 (760 Ohm)
+     - gate bias from vinj that settles about 0.3 ns after a step on inj_p. MI's gate is 660 Ohm at 4.8 GHz, so the LO swing is kept
    * - RO1, RO2
      - res_high_po_0p35, L = 20
      - gate bias from vob
@@ -230,8 +233,8 @@ side) and the odd strips on a bar along the top (the drain side), and the altern
 metal1 column on the right. Where the source is a supply or a dummy's terminal, the cell also straps it to its
 ring. The top cell only places these cells and wires each terminal with a straight metal2 drop to a metal3 track
 of its net, or for a MIM plate a metal4 drop, so the script contains no router. The picture comes from
-``make layout-picture``. The cell covers 14,881 um2 (the khor_core.area_um2 figure of ``signoff run
-signoff/khor_core.toml -j 2`` on commit 057e200).
+``make layout-picture``. The cell covers 14,416 um2 (the khor_core.area_um2 figure of ``signoff run
+signoff/khor_core.toml -j 2`` on commit f3a0afe).
 
 .. image:: ../khor_core_layout.png
 
@@ -249,8 +252,12 @@ Floorplan, from the bottom up:
   straps themselves. CT1 and CT2 are narrower than the strap pitch, so a short metal4 bridge joins each top
   plate to its positive strap.
 - Above CI1 and CI2, MI and MID sit side by side between two dummies (14 fingers of 2/0.15 each), with the
-  inj_s track below and the inj_d, inj_g and dum_g tracks above. RI2 stands beside the row, RI1, RG1 and RG2
-  above it, and CG1 and CG2 at the top with the inj_p and inj_n pins on their top plates.
+  inj_s track below and the inj_d, inj_g, dum_g and fast_charge tracks above. Each end of the row holds the
+  return resistor and the clamp of one tap, RI1 and MTC1 on inj_d at the left and RI2 and MTC2 on inj_s at
+  the right. The two ends are mirror images (MTC1 is placed mirrored), so each tap reaches its track through
+  drops of the same length, and the gate drop of MTC1 stays clear of the inj_d track. The left end's avss
+  goes down to a short track on the left spine and the right end's up to the avss track above. RG1 and RG2
+  stand past the right end, and CG1 and CG2 at the top with the inj_p and inj_n pins on their top plates.
 - Above CO1 and CO2, MO1 and MO2 sit side by side between two dummies, followed by MOE (8 fingers of
   3/0.15) and MOT (10 fingers of 10/0.5), with the out_s track below and the out_n, out_p, out_g1, out_g2,
   out_x, out_en and vbr tracks above. RL1, RL2, RO1 and RO2 stand to the right, under the avdd and vob
@@ -260,10 +267,13 @@ Floorplan, from the bottom up:
 
 Every port is a label on metal in the top cell. The finger width, length and count of every device, every MIM
 size and resistor length, and the design currents are variables at the head of the script, and every position
-is computed from the cells' bounding boxes. CM2 stands above CM1 where the two are too wide to stand side by
-side. In design-time runs on copies of the script and schematic, Magic's and KLayout's DRC and the LVS passed
-with CT1 and CT2 from 2 to 12 um, CM1 and CM2 from 2 to 12 um, MT at 30 fingers, MI and MID from 8 to 30
-fingers, and tail currents from 2 to 6 mA. MOT's gate net is named once, by ``out_tail_gate``. The layout fault
+is computed from the cells' bounding boxes. The side of CM1 and CM2 is the one line ``set match_cap {4.0 4.0}``,
+and CM2 stands above CM1 where the two are too wide to stand side by side (from 6 um up). We ran copies of the
+script and schematic of commit f3a0afe with one size changed at a time through ``signoff run
+signoff/khor_core.toml --only drc,lvs,pex -j 2`` (design-time runs). Magic's and KLayout's DRC, the LVS and
+the extraction passed with CM1 and CM2 at 2, 3, 5, 6, 7, 8, 10 and 12 um, CT1 and CT2 at 2 and 12 um, MI and
+MID at 8 and 30 fingers, and tail currents of 2 and 6 mA. With CM1 and CM2 at 3 um the cell covers 14,284 um2,
+and at 8 um 16,239 um2. MOT's gate net is named once, by ``out_tail_gate``. The layout fault
 tests/faults/pair_gate_on_own_drain.patch ties the gates of MA2 and MB2 to their own drains, and the sign-off
 run reports it caught by LVS.
 
@@ -276,15 +286,18 @@ at least 200 mV, as core_start asks of the whole circuit, and current_density is
 section. signoff holds a row only where every cell of its bench is drawn, so the drawn_start bench
 (benches/core_alone.sp) runs the extracted core by itself with the transformer model, the seeded start-up
 noise and no LO. Its bias comes from diode replicas of khor_bias at their design
-currents, fed by the bench's current sources, and the output stage is off. With no band bank on the coils, its
-2 f0 lies above that of every band code (5.006 GHz at tt, against 4.851 GHz at code 00). 2 f0 at the default
+currents, fed by the bench's current sources, and the output stage is off. fast_charge falls 5 ns after
+core_en rises, which stands for the sequencer cycle through which MTC1 and MTC2 hold the taps after the
+release. With no band bank on the coils, its 2 f0 lies above that of every band code (4.949 GHz at tt on
+commit f3a0afe, against 4.851 GHz at code 00 in the lock bench on commit 057e200). 2 f0 at the default
 code comes from the whole circuit's startup bench, which prints f2_ghz at band 01 with the output stage on, on
 the extracted core: 4.657, 4.369 and 4.882 GHz at tt, ss_cold and ff_hot. The same run gives core_start, the
 tank peak 100 ns after core_en, as 303.1, 255.1 and 334.3 mV, and a shift of 2 f0 of 0.62 to 0.66% when
 out_en falls (``signoff sim signoff/khor.toml startup --corner tt,ss_cold,ff_hot -j 2`` on commit 057e200).
 
-``signoff run signoff/khor_core.toml -j 2`` on commit 057e200 ends SIGNOFF PASS (DRC, LVS, extraction, both
-rows at every corner, both layout faults caught):
+``signoff run signoff/khor_core.toml -j 2`` on commit f3a0afe ends SIGNOFF PASS (DRC, LVS, extraction, both
+rows at every corner, both layout faults caught). Its lock check was not applicable there, because the work
+tree it ran in had no copy of the lock beside it.
 
 .. list-table::
    :header-rows: 1
@@ -294,17 +307,20 @@ rows at every corner, both layout faults caught):
      - ss_cold
      - ff_hot
    * - drawn_start: tank peak 100 ns after core_en (mV, at least 200), core_alone bench
-     - 289.5
-     - 254.1
-     - 315.3
+     - 279.1
+     - 247.3
+     - 301.1
    * - 2 f0 with no band bank (GHz), core_alone bench
-     - 5.006
-     - 4.644
-     - 5.260
+     - 4.949
+     - 4.594
+     - 5.198
    * - current_density: worst ratio of a path's current to its allowed current (at most 1), density bench
      - 0.753
      - 0.607
      - 0.922
+
+On commit 057e200, before the tap clamps and the present RI1, RI2, RG1 and RG2, the same run gave 289.5, 254.1
+and 315.3 mV, with 2 f0 of 5.006, 4.644 and 5.260 GHz.
 
 Current density
 ~~~~~~~~~~~~~~~
@@ -313,8 +329,8 @@ Every DC path of the core is drawn for 1.5 times its design current at tt, again
 limits of the kit's technology LEF at a 90 C junction: 2.8 mA per um of metal1 or metal2, 6.8 mA per um of
 metal3 or metal4, and 0.36, 0.29 and 0.48 mA per mcon, via1, and via2 or via3 cut. The design currents are
 3 mA in MT and MS, a quarter of that in each pair device, 1.6 mA in MOE and MOT, and half of that in MO1, MO2,
-RL1 and RL2. They sit at the head of the layout script with the finger counts, and every width and cut count
-follows from them:
+RL1 and RL2. MTC1 and MTC2 carry no DC, so the script lists no path for them. The design currents sit at the
+head of the layout script with the finger counts, and every width and cut count follows from them:
 
 - The source and drain bars of a transistor cell are as wide as its current needs and at least 1.2 um. The
   via1 column on each strip is sized for two fingers' share, since an inner strip collects from the fingers on
@@ -348,10 +364,10 @@ layout, a device missing from the netlist, a device whose current no listed piec
 simulation stops the bench. The figure is the worst ratio of a piece's current to its allowed current, which
 must be at most 1. The fault
 tests/faults/tail_drop_single_cut.patch puts MT's drain drop back on a single via2 cut, and the sign-off run
-reports it caught with ratios of 5.5 to 5.9.
+of commit f3a0afe reports it caught with ratios of 5.48 to 5.93.
 
 The table comes from the ff_hot run of the density bench in that sign-off run (``signoff run
-signoff/khor_core.toml -j 2`` on commit 057e200, extracted core), the corner with the most current: MT and MS
+signoff/khor_core.toml -j 2`` on commit f3a0afe, extracted core), the corner with the most current: MT and MS
 carry 2.85 mA, the pair devices 0.71 to 0.72 mA, MOE and MOT 2.21 mA and MO1 and MO2 1.11 mA. A path's current
 is the largest in any of its pieces, its allowed current is the current at which its first piece reaches the
 limit, and a group of paths alike gives its worst. At tt the worst ratio is 0.753 and at ss_cold 0.607. At
@@ -410,25 +426,25 @@ avss and avdd spines where they meet the output stage's tracks).
      - 4.56
      - 0.62
    * - pair unit drains, 8 alike
-     - 0.358
+     - 0.359
      - bar 1.2, drop 0.5
      - strip 3, array 2
      - 0.96
      - 0.37
    * - tank tracks c1p, c1n, c2p, c2n
-     - 0.716
+     - 0.717
      - track 0.78
      - -
      - 5.30
      - 0.14
    * - straps with their feet
-     - 0.716
+     - 0.717
      - strap 0.8
      - foot 4
      - 1.92
      - 0.37
    * - pair unit sources, 8 alike
-     - 0.358
+     - 0.359
      - bar 1.2, drop 0.5
      - strip 3, array 2
      - 0.96
@@ -440,49 +456,49 @@ avss and avdd spines where they meet the output stage's tracks).
      - 6.94
      - 0.73
    * - avss spine from the output stage
-     - 2.213
+     - 2.214
      - spine 1.98
      - feet 5 and 6
      - 2.40
      - 0.92
    * - avss track of the output stage
-     - 2.213
+     - 2.214
      - track 0.5
      - -
      - 3.40
      - 0.65
    * - MOT source
-     - 2.213
+     - 2.214
      - bar 1.2, drop 8.24
      - strip 3, array 5
      - 2.40
      - 0.92
    * - MOT drain
-     - 2.213
+     - 2.214
      - bar 1.2, drop 1.97
      - strip 3, array 5
      - 2.40
      - 0.92
    * - out_x track
-     - 2.213
+     - 2.214
      - track 0.5
      - -
      - 3.40
      - 0.65
    * - MOE to out_x
-     - 2.213
+     - 2.214
      - bar 1.2, drop 1.97
      - strip 3, array 5
      - 2.40
      - 0.92
    * - MOE from out_s
-     - 2.213
+     - 2.214
      - bar 1.2, drop 1.97
      - strip 3, array 5
      - 2.40
      - 0.92
    * - out_s track
-     - 2.213
+     - 2.214
      - track 0.5
      - -
      - 3.40
@@ -518,13 +534,13 @@ avss and avdd spines where they meet the output stage's tracks).
      - 1.44
      - 0.77
    * - avdd track of the load resistors
-     - 2.213
+     - 2.214
      - track 0.5
      - -
      - 3.40
      - 0.65
    * - avdd spine
-     - 2.213
+     - 2.214
      - spine 1.98
      - feet 6 and 5
      - 2.40
@@ -543,7 +559,7 @@ the RMS limits, which the tank's AC current reaches in the straps and tank capac
 Extracted loads
 ~~~~~~~~~~~~~~~
 
-``signoff extract signoff/khor_core.toml khor_core`` on commit 057e200 gives the capacitance below (Magic,
+``signoff extract signoff/khor_core.toml khor_core`` on commit f3a0afe gives the capacitance below (Magic,
 parasitics "c"). The total is the sum over every coupling capacitor on the net, and the share to avss is given apart. The schematic's
 estimated wire loads, which went when the layout key came in, are given for comparison.
 
@@ -555,7 +571,7 @@ estimated wire loads, which went when the layout key came in, are given for comp
      - To avss (fF)
      - Former schematic estimate (fF)
    * - c1p, c1n
-     - 94.8, 94.1
+     - 94.8, 94.2
      - 23.0, 21.4
      - 5, 5
    * - c2p, c2n
@@ -563,12 +579,12 @@ estimated wire loads, which went when the layout key came in, are given for comp
      - 17.3, 17.8
      - 5, 5
    * - inj_d, inj_s
-     - 98.0, 94.7
-     - 18.4, 18.7
+     - 97.9, 95.9
+     - 19.1, 19.9
      - 3, 3
    * - inj_g
-     - 38.2
-     - 11.7
+     - 36.3
+     - 11.2
      - 2
    * - out_p, out_n
      - 14.6, 13.0
@@ -581,6 +597,13 @@ the output gates across CO1 and CO2, and 6.3 fF from c1p to c1n across CT1 (and 
 They add to the capacitors rather than load a node to ground. The tank therefore sees 6.3 fF more across each
 coil and 17 to 23 fF more to avss on each node than the schematic assumed. The totals on coil 1 include the
 65 fF across CI1 or CI2. c1p carries 1.7 fF more to avss than c1n.
+
+The tap clamps load inj_d and inj_s alike. Against a copy of the same layout with MTC1 and MTC2 left
+unconnected (design-time extraction by layout/extract.tcl, commit f3a0afe), their wiring adds 1.56 fF to inj_d
+and 1.13 fF to inj_s, and each tap also carries one clamp's drain junction (ad = 0.58 um2, pd = 4.58 um), which
+the device model adds. inj_d takes the larger share because MTC1's gate drop runs beside its drain drop up to
+the inj_d track, so inj_d couples 0.97 fF to fast_charge and inj_s only 0.18 fF. With the tap resistors moved
+into the injection row, inj_d and inj_s now differ by 2.0 fF in all, against 3.3 fF on commit 057e200.
 
 Whole circuit on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
