@@ -12,7 +12,7 @@ set fingers {
     pair_dummy  {6 0.15 2}
     inj         {2 0.15 14}
     inj_dummy   {2 0.15 2}
-    tap_clamp   {2 0.15 1}
+    tap_clamp   {1.5 0.15 1}
     out         {5 0.15 4}
     out_dummy   {5 0.15 2}
     out_switch  {3 0.15 8}

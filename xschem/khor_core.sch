@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 1420 -500 0 0 {name=l76 sig_type=std_logic lab=avss}
 T {gate bias from vinj, 760 Ohm so the gate settles in about 0.3 ns from any step on inj_p, at no loss of LO swing (the gate itself is 660 Ohm at 4.8 GHz)} 1480 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -500 0 0 {name=MTC1
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 1700 -470 0 0 {name=l202 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 1700 -500 0 0 {name=l203 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 -500 0 0 {name=MTC2
 L=0.15
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 1940 -530 0 0 {name=l204 sig_type=std_logic lab=inj_s}
 C {devices/lab_pin.sym} 1900 -500 0 0 {name=l205 sig_type=std_logic lab=fast_charge}
 C {devices/lab_pin.sym} 1940 -470 0 0 {name=l206 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 1940 -500 0 0 {name=l207 sig_type=std_logic lab=avss}
-T {tap clamps while fast_charge is high. They hold the taps at avss through the common-mode step of core_en, so MI is at its operating point when they let go. At 2 um the tank still grows to nearly full swing meanwhile} 1680 -440 0 0 0.2 0.2 {}
+T {tap clamps while fast_charge is high. They hold the taps at avss through the common-mode step of core_en, so MI is at its operating point when they let go. 1.5 um balances the two errors of the release: a weaker clamp lets the taps rise with the tank common mode, a stronger one loads the tank so that it is still growing, and its common mode still falling, when they let go} 1680 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -250 0 0 {name=MID
 L=0.15
 W=28

@@ -90,7 +90,7 @@ Sizes
      - res_high_po_0p69, L = 1.25 (1 kOhm)
      - 1.5 ns with CI1, so the taps follow the tank common mode closely once MTC1 and MTC2 let go
    * - MTC1, MTC2
-     - nfet_01v8 2/0.15, nf 1
+     - nfet_01v8 1.5/0.15, nf 1
      - tap clamps on fast_charge, which hold inj_d and inj_s at avss through the common-mode step of core_en
    * - CG1, CG2
      - MIM 14 x 14 (0.4 pF)
@@ -600,8 +600,8 @@ coil and 17 to 23 fF more to avss on each node than the schematic assumed. The t
 
 The tap clamps load inj_d and inj_s alike. Against a copy of the same layout with MTC1 and MTC2 left
 unconnected (design-time extraction by layout/extract.tcl, commit f3a0afe), their wiring adds 1.56 fF to inj_d
-and 1.13 fF to inj_s, and each tap also carries one clamp's drain junction (ad = 0.58 um2, pd = 4.58 um), which
-the device model adds. inj_d takes the larger share because MTC1's gate drop runs beside its drain drop up to
+and 1.13 fF to inj_s, and each tap also carries one clamp's drain junction, which the device model adds. These
+figures are for the 2 um clamps of f3a0afe, which have since become 1.5 um. inj_d takes the larger share because MTC1's gate drop runs beside its drain drop up to
 the inj_d track, so inj_d couples 0.97 fF to fast_charge and inj_s only 0.18 fF. With the tap resistors moved
 into the injection row, inj_d and inj_s now differ by 2.0 fF in all, against 3.3 fF on commit 057e200.
 
