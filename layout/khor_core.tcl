@@ -21,7 +21,7 @@ set fingers {
 
 # MIM sides and resistor lengths in um
 set tank_cap {3.2 3.2}
-set match_cap {4.0 4.0}
+set match_cap {4.3 4.3}
 set inj_cap {27.2 27.2}
 set gate_cap {14 14}
 set out_cap {10 10}
@@ -838,7 +838,7 @@ drop out_g2 [expr {$x_co2 + [dict get $out_cap stub]}] $y_co m4 0.5
 
 set bias_res [dict get $cells bias_res]
 set load_res [dict get $cells load_res]
-set out_tracks [list out_n out_p out_g1 out_g2 out_x out_en $out_tail_gate]
+set out_tracks [list out_g2 out_n out_p out_g1 out_x out_en $out_tail_gate]
 set above [stack [top_of out_tail $y_out] 1 $out_tracks]
 set y_res2 [expr {[dict get $above edge] + 0.95 - [lindex [dict get $bias_res low] 1]}]
 set x_res 113.0
@@ -889,7 +889,7 @@ foreach net [list vbp $out_tail_gate vinj vob core_en out_en fast_charge ct out_
 
 # Inner nets that benches probe are labelled, not made ports, so that the merged extraction of make layout
 # keeps their names.
-foreach net {inj_d inj_g inj_s tail} {
+foreach net {inj_d inj_g inj_s tail out_g1 out_g2} {
     lassign [dict get $ends $net] x y
     box [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
     label $net c m3

@@ -96,11 +96,11 @@ T {with the coil capacitance of khor_xfmr, puts one band code near 4.70 GHz at e
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -1200 0 0 {name=CT2 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -1230 0 0 {name=l36 sig_type=std_logic lab=c2p}
 C {devices/lab_pin.sym} 1240 -1170 0 0 {name=l37 sig_type=std_logic lab=c2n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -1200 0 0 {name=CM1 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 -1200 0 0 {name=CM1 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -1230 0 0 {name=l38 sig_type=std_logic lab=c1p}
 C {devices/lab_pin.sym} 1480 -1170 0 0 {name=l39 sig_type=std_logic lab=avss}
-T {hand estimate of the output stage load on coil 2 at tt (CO1 in series with the MO1 gate)} 1520 -1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 -1200 0 0 {name=CM2 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
+T {the output stage load on each node of coil 2 at tt, 41 to 42 fF on the extracted core (tankload bench), less about 2 fF of its own wiring} 1520 -1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 -1200 0 0 {name=CM2 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -1230 0 0 {name=l40 sig_type=std_logic lab=c1n}
 C {devices/lab_pin.sym} 1720 -1170 0 0 {name=l41 sig_type=std_logic lab=avss}
 T {tail and enable switch} 0 -950 0 0 0.3 0.3 {}
