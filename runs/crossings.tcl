@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] record.tcl]
 
-set shortest {startup biasstart powerdown injop lock}
+set shortest {startup biasstart powerdown injop release lock}
 
 # crossings, with the comment above each as its reason
 set stream [open [file join $record::root runs crossings.toml] r]
