@@ -7,9 +7,10 @@ plan added S1 to S3. The first cut as built was then read against the specificat
 and checked with short runs, which added T1 to T6. A fourth reading covered three later changes, the sequencer's
 chain of flops with its bench and flow, the merged extraction of the drawn core and the coil capacitance at the
 kit's cap corners, and added U1 to U7. A fifth reading covered the Verilog-A model, its fit and its benches,
-with model runs only, and added V1 to V8. A sixth reading covered the signed-off design and added W1 to W5, of
-which W4, the antenna check, comes with the macro's top level and is not listed yet. Each finding below was
-worked as a concrete case, and the plan carries its fix. No limit was eased for any of them.
+with model runs only, and added V1 to V8. A sixth reading covered the signed-off design and added W1 to W5. A
+seventh reading covered the wider-lock design, with a fresh clone's CI run and runs at further conditions, and
+added X1 to X6, and a reading of the plan for the fix of X2 added X7 to X10. Each finding below was worked as a
+concrete case, and the plan carries its fix. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +304,13 @@ worked as a concrete case, and the plan carries its fix. No limit was eased for 
      - The datasheet gives the least LO power at each band end and at 4.8 GHz at every corner, from transistor
        runs.
      - The transistor points of ``make sensitivity`` at tt, ss_cold and ff_hot (doc/runs/sensitivity.rst).
+   * - W4
+     - minor
+     - No antenna check ran on any drawn cell, and the coil ports will meet long metal5 at the macro's top level.
+     - An antenna check of the project's own, Magic's antennacheck with the kit's rules, on every drawn cell and
+       the top level, with a planted case. It comes with the top level.
+     - Not covered yet. signoff/pending lists it under a reason that starts with 'tool:', since signoff runs no
+       antenna check on drawn cells.
    * - W5
      - major
      - With the pairs off at tt, coil 1's impedance peaked at 196 Ohm with MI at its vinj bias and at 1187 Ohm
@@ -312,6 +320,85 @@ worked as a concrete case, and the plan carries its fix. No limit was eased for 
        The branch still takes most of the loss, since its conductance swing and its static loading both follow
        MI's width. A larger coil cuts the capacitance instead, which the range follows.
      - The loss bench (benches/loss.sp, run through runs/lockrange.toml) in every entry of ``make lockrange``.
+
+   * - X1
+     - major
+     - The sensitivity record compared unlike experiments: transistor points from 90 ns runs from power-down
+       against a model curve from a settled tank. At ss_cold and 4.5 GHz the transistors read -18.75 dBm in 90 ns
+       but locked at -30 dBm in 300 ns, and several points sat on their -20 dBm search floor.
+     - Two named figures: the least power in steady state (the model's curve, with transistor points from a
+       settled start and a run length shown sufficient by doubling it) and the least power from en within the
+       wake-up limit (transistor points of the whole circuit).
+     - ``make sensitivity`` (doc/runs/sensitivity.rst, doc/sensitivity.png) and the datasheet's sensitivity
+       section.
+   * - X2
+     - major
+     - After core_en the free-running 2 f0 started about 13% high and settled within 0.5% only 40 to 50 ns later,
+       so at -10 dBm the lock waited for the drift (41.9 to 43.6 ns after en, against 23 to 28 ns at 0 dBm).
+     - MI is at its operating point from the release on: vinj comes straight from its replica, RG1 and RG2 are
+       0.9 kOhm, RI1 and RI2 1.1 kOhm, and the tap clamps MTC1 and MTC2 hold MI's taps at avss until fast_charge
+       falls (khor_core note, settled at release).
+     - The project's own rows release_drift (at most 1%, release bench, every corner) and release_drift_aim
+       (stretch, 0.4%), and the planted circuit fault tests/faults/vinj_filter.patch, which release_drift
+       catches.
+   * - X3
+     - minor
+     - model_agreement read 2.913% against its 3% limit, the model's lower edge 2.9% below the transistors' at
+       tt.
+     - The model's low-side error traced from block simulations, and the model compared with the transistors
+       like for like (khor_model note).
+     - model_agreement in CI; the model's edges at ss_cold and ff_hot in the khor_model note.
+   * - X4
+     - minor
+     - Duty over the 20 mismatch samples at tt had a mean of 50.23%, and CM1 and CM2 were still the hand
+       estimate made for an earlier output stage.
+     - CM1 and CM2 are sized from the output stage's measured load on c2p and c2n (tankload bench), and the
+       systematic duty offset is stated with what was found of its cause (khor_core note, duty).
+     - The tankload bench in every sign-off run; the duty row at tt.
+   * - X5
+     - minor
+     - The pending row for the antenna check did not start its reason with 'tool:', though signoff leaves
+       antennas out of its drawn checks by design.
+     - The reason starts with 'tool:'.
+     - signoff/pending as CI prints it.
+   * - X6
+     - minor
+     - The start-up noise (1.9 uA held 50 ps) was typed into five decks and the bench library, from the tanknoise
+       bench on the 6 nH design.
+     - The figure is typed once, in benches/parts.spice, which every deck and the bench library include, with the
+       run that made it.
+     - The comment beside noise_sigma in benches/parts.spice.
+   * - X7
+     - major
+     - MI was off for about 20 ns after the release: the release kicked its gate and taps, and vinj was 0.49 V
+       against 0.842 V settled at ss_cold, since fast_charge boosted vbn and vbp but not vinj. At out_en MI's
+       gate-to-tap voltage was 0.549 V against a threshold near 0.725 V.
+     - vinj, inj_g and the taps were probed and the fix reached khor_bias (X2). biasstart judges vinj too.
+     - biasstart (vinj within 2% inside bias_start's 20 ns); release_overdrive.
+   * - X8
+     - major
+     - A drift judged at out_en did not protect the quadrature variant, which releases its second core one
+       sequencer cycle after the first. Two cores on the old drift would slip about 104 output degrees by 30 ns.
+     - The drift is judged one sequencer cycle after core_en, at most 1% with 0.4% as the aim, with MI's
+       gate-to-tap overdrive at least 100 mV there.
+     - release_drift, release_drift_aim and release_overdrive at every corner.
+   * - X9
+     - major
+     - out_en alone moves 2 f0 by about 0.55%, and the trim's figure for code 01 sat 0.35% under the settled
+       value, so a drift judged against the trim would be off by most of its limit. The drift row also timed no
+       lock.
+     - The ten cycles from the chosen instant are judged against the last 40 cycles of the same run, which lasts
+       85 ns past core_en, and the out_en step is printed apart (outen_step_pct). wake_lock and wake_ready are
+       also judged on the 4.8 GHz, -10 dBm case.
+     - The release bench; the project's own rows wake_lock_sens and wake_ready_sens in the lock bench.
+   * - X10
+     - major
+     - Near the sensitivity floor the lock time grows as about 10^(-P/20), so a run length shown sufficient near
+       -20 dBm proves nothing at -30 to -36 dBm. The benches raised en 2.5 ns before a clk edge, which is not the
+       synchroniser's slowest case.
+     - The run is doubled at each corner's lowest point, with the search floor 6 dB under the model there. The
+       whole-circuit benches raise en 0.1 ns after a clk rising edge.
+     - ``make sensitivity``; wake_lock and wake_ready in every sign-off run.
 
 The first review also noted that k = 0.6 places the odd mode of the transformer near the LO frequency. Symmetric
 injection couples 2f only in common mode, and the odd mode's parallel resistance is about a quarter of the wanted

@@ -235,3 +235,48 @@ Model's lower edge short of the transistors'
    edge rose to between 4.32 and 4.35 GHz, near the model's. The model now has cx, fitted from coil 1's
    admittance in the odd mode less that in the wanted mode (105 fF at tt), and its lower edge is 4.075 GHz
    against the transistors' 4.157 to 4.197 GHz, 2.91% (model bench at tt, extracted core).
+
+Injection device off after the release
+   After core_en the free-running 2 f0 started about 13% high and fell over 40 to 50 ns (5.28 to 4.66 GHz at tt,
+   band 01, extracted core of d0d6aa1), because MI stayed off for about 20 ns. Three things held it off. vinj
+   came through a 2 kOhm series filter from a replica that could only source its own 400 uA, while the input
+   stage's 0.5 V step at start-up pulled charge out of the injection gates. RG1 and RG2 (4.9 kOhm) let MI's gate
+   follow that step for about 2 ns. The tank common mode stepped by about 0.75 V at core_en and reached the
+   taps through CI1 and CI2, which RI1 and RI2 returned with 4.5 ns. A run with inj_g shifted by a bias current
+   showed how steep this is: 7.4 mV of MI's gate voltage moves 2 f0 by 1.9%. vinj is now the replica's own node,
+   RG1 and RG2 are 0.9 kOhm, RI1 and RI2 are 1.1 kOhm, and MTC1 and MTC2 hold the taps at avss until fast_charge
+   falls (release bench, khor_core note).
+
+Boost on vinj overshot at ss_cold
+   A scaled boost on vinj (four copies of MPF0 on xb0 into four copies of the replica, switched in the drain)
+   left vinj 14 mV above its settled value at ss_cold. The drain switch dropped so much of the boost current
+   that the copies left saturation. Once the series filter was gone the replica alone settled vinj well inside
+   the fast-charge window, so the boost was taken out again.
+
+Tap clamps too strong on the extracted core
+   With 2 um clamps the drift on the extracted core read -1.10% at tt and -1.37% at ss_cold (release bench).
+   The clamps loaded coil 1 enough that the tank was still growing when they let go, and its common mode, which
+   falls as the swing grows, pulled the taps negative. 1 um clamps let the taps follow the common-mode step and
+   read +2.29% at ss_cold. 1.5 um gives -0.28 to -0.47% at the three corners.
+
+MTC1's gate left open
+   The first draw of the tap clamps left MTC1's gate unconnected (port fast_charge lacked one nfet gate in LVS).
+   MTC1 is placed mirrored, but its terminals were drawn from the unmirrored cell description, so the gate drop
+   landed on the wrong column. The mirrored clamp now has its own cell description, used both to place it and to
+   draw its terminals.
+
+Output gate tracks coupled unevenly
+   The output stage's metal3 tracks ran out_n, out_p, out_g1, out_g2, so out_g1 coupled 3.3 fF to out_p while
+   out_g2 coupled almost nothing to either output. The tracks now run out_g2, out_n, out_p, out_g1, so each gate
+   lies beside the opposite output, and the stage's load on c2p and c2n is 41.3 and 41.9 fF at tt (tankload
+   bench), against 43.8 and 48.5 fF before. The systematic duty offset moved only from 50.11% to 50.09% at tt
+   (duty deck with no mismatch), so most of it has another cause (khor_core note, duty).
+
+Boost release left vbn and vbp off their values
+   When fast_charge fell, the boost sources stopped at once but the clamps let go on fc_d about 150 ps later.
+   Meanwhile the clamps pulled vbn 20 mV low and left vbp 5 mV high, which took 5 ns or more to recover, and the
+   input stage's output rose 65 mV with the dip. Through the injection gates this pulled vinj and inj_g, so the
+   drift read -0.46 and -0.52% at tt and ss_cold (release bench, extracted core). Moving the clamps onto the
+   undelayed edge turned the dip into a 35 mV overshoot. Widening MPFC and MNFD so that fc_d follows fast_charge
+   within about 50 ps left the drift at -0.10, -0.12 and -0.01%, and bias_start fell from 17.9 to 16.1 ns at
+   ff_hot.

@@ -204,7 +204,7 @@ mult=1}
 C {devices/lab_pin.sym} 720 -530 0 0 {name=l66 sig_type=std_logic lab=inj_d}
 C {devices/lab_pin.sym} 720 -470 0 0 {name=l67 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 700 -500 0 0 {name=l68 sig_type=std_logic lab=avss}
-T {1 kOhm return to avss, 1.5 ns with CI1, so the taps follow the tank common mode closely once released} 760 -450 0 0 0.2 0.2 {}
+T {1.1 kOhm return to avss at tt, 1.7 ns with CI1, so the taps follow the tank common mode closely once released} 760 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 960 -500 0 0 {name=RI2
 L=1.25
 model=res_high_po_0p69
@@ -225,7 +225,7 @@ mult=1}
 C {devices/lab_pin.sym} 1440 -530 0 0 {name=l74 sig_type=std_logic lab=vinj}
 C {devices/lab_pin.sym} 1440 -470 0 0 {name=l75 sig_type=std_logic lab=inj_g}
 C {devices/lab_pin.sym} 1420 -500 0 0 {name=l76 sig_type=std_logic lab=avss}
-T {gate bias from vinj, 760 Ohm so the gate settles in about 0.3 ns from any step on inj_p, at no loss of LO swing (the gate itself is 660 Ohm at 4.8 GHz)} 1480 -450 0 0 0.2 0.2 {}
+T {gate bias from vinj, 0.9 kOhm at tt, so the gate settles in about 0.4 ns from any step on inj_p, at almost no loss of LO swing (the gate itself is about 660 Ohm at 4.8 GHz)} 1480 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -500 0 0 {name=MTC1
 L=0.15
 W=1.5

@@ -118,10 +118,16 @@ Replicas
 --------
 
 vinj is the V_GS of six nfet_01v8_lvt fingers (MNI to MNI6, each W = 2, L = 0.15) at 33 uA/um, fed by a
-400 uA pfet mirror (MPF0) and filtered by about 1 kOhm and 0.65 pF. At the core's start the input stage's output
-falls by 0.5 V, and the coupling capacitors of the injection gate and its dummy pull that step out of vinj. With
-the first 80 uA replica vinj then took 60 ns to settle and the free-running frequency drifted by 10% over the
-band trim, so the replica carries five times that current. The sixth finger, which took the density from 40 to
+400 uA pfet mirror (MPF0), with a 0.65 pF MIM (CFI) on the replica's own node. At the core's start the input
+stage's output falls by 0.5 V, and the coupling capacitors of the injection gate and its dummy pull that step out
+of vinj. With the first 80 uA replica vinj then took 60 ns to settle and the free-running frequency drifted by
+10% over the band trim, so the replica carries five times that current. vinj used to reach the core through a
+series filter resistor (RFI, about 2 kOhm at tt) with CFI behind it. The injection gates then drew their charge
+through that resistor, and vinj was still 0.1 V short when the core was released, which kept MI off and the
+core about 13% fast for tens of ns (doc/failures.rst). Without the resistor vinj has the replica's own
+impedance, about 0.2 kOhm, and the biasstart bench finds it within 2% of its settled current 15 ns after bias_en
+at every corner (schematic core, a1be240). MI's 2 f0 moves by about 0.26% per mV of its gate voltage, which is
+why vinj must land this closely. A boost leg for vinj was tried and taken out again (doc/failures.rst). The sixth finger, which took the density from 40 to
 33 uA/um, puts MI's overdrive at 161, 117 and 197 mV at tt, ss_cold and ff_hot (Simulation results), above the
 100 mV that inj_overdrive asks at ss_cold.
 vob is described under the output tail reference above. vcmi is the same arrangement for the input pair,
@@ -171,10 +177,11 @@ Open items
   come within 10 mV, against landing within the boost when it came up from avss. Lock and ready held at every
   corner on the design of commit 44ee9be (khor_core note), and at tt on the present one. Taking two or three
   of the eight boost sources away made vcmi undershoot by up to 0.2 V and recover no faster.
-- settle_ns sits between 16.5 and 17.9 ns. What is left is a dip of about 9% on vbn when the boost releases, which
-  then recovers through the vbp and vbn diodes in about 4 ns. Switching the boost devices at their gates
-  instead of their drains was tried and made it worse, because the gate switches were too slow to keep the
-  clamp ratio during the boost.
+- settle_ns sits between 12.8 and 16.1 ns (a1be240 with the wider MPFC and MNFD). Before they were widened, the
+  clamps let go about 150 ps after the sources had stopped, vbn dipped by about 9% and recovered through the vbp
+  and vbn diodes, and settle_ns sat between 16.5 and 17.9 ns. Switching the boost devices at their gates instead
+  of their drains was tried and made it worse, because the gate switches were too slow to keep the clamp ratio
+  during the boost.
 - The output stage could remove the out_en step on vbn by steering its tail current to avdd while out_en is
   low, instead of opening a series switch, so that the tail never leaves saturation.
 - At ss_cold the copy of MN0 on vbp and the pfet copies at lower V_SD still leave the tails 4.3% low.

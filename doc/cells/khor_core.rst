@@ -87,8 +87,8 @@ Sizes
      - MIM 27.2 x 27.2 (1.5 pF)
      - injection coupling
    * - RI1, RI2
-     - res_high_po_0p69, L = 1.25 (1 kOhm)
-     - 1.5 ns with CI1, so the taps follow the tank common mode closely once MTC1 and MTC2 let go
+     - res_high_po_0p69, L = 1.25 (1.1 kOhm at tt)
+     - 1.7 ns with CI1, so the taps follow the tank common mode closely once MTC1 and MTC2 let go
    * - MTC1, MTC2
      - nfet_01v8 1.5/0.15, nf 1
      - tap clamps on fast_charge, which hold inj_d and inj_s at avss through the common-mode step of core_en
@@ -96,7 +96,7 @@ Sizes
      - MIM 14 x 14 (0.4 pF)
      - gate coupling
    * - RG1, RG2
-     - res_high_po_0p69, L = 0.75 (760 Ohm)
+     - res_high_po_0p69, L = 0.75 (0.9 kOhm at tt)
      - gate bias from vinj that settles about 0.3 ns after a step on inj_p. MI's gate is 660 Ohm at 4.8 GHz, so the LO swing is kept
    * - RO1, RO2
      - res_high_po_0p35, L = 20
