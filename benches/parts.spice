@@ -1,8 +1,8 @@
 * Bench parts around the divider: LO source, reference current, clock, the latch load and start-up noise
 
-* Seeded start-up noise across each coil, held for 50 ps: 17.2 pA/rtHz at 2.4 GHz
-* (signoff sim signoff/khor.toml tanknoise --corner tt, extracted core of 057e200)
-.param noise_sigma=1.76u
+* Seeded start-up noise across each coil, held for 50 ps: 17.3 pA/rtHz at 2.4 GHz
+* (signoff sim signoff/khor.toml tanknoise --corner tt, extracted core of 2d98dcf)
+.param noise_sigma=1.77u
 
 * Next divider's CML latch, on its own rail so its current never counts as the IP's. Its data input is
 * held static, so out_p/out_n see the clock pair's gates and its moving tail node.

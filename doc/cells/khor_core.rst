@@ -165,18 +165,18 @@ Seeded start-up noise
 
 The tanknoise bench (benches/tanknoise.sp, ``signoff sim signoff/khor.toml tanknoise --corner tt``) runs .noise
 on the whole khor_analog with every control on and no LO, and refers the noise of v(c1p, c1n) to a current
-across coil 1. On the schematic of commit 44ee9be it gave 18.4 pA/sqrt(Hz) at 2.4 GHz. Held Gaussian samples
-every 50 ps have a one-sided density of 2 sigma^2 T, less their sinc loss at 2.4 GHz, so the transient benches
-use sigma = 1.9 uA across each coil:
+across coil 1. Held Gaussian samples every 50 ps have a one-sided density of 2 sigma^2 T, less their sinc loss
+at 2.4 GHz, so the transient benches put sigma = noise_sigma across each coil:
 
 .. code-block:: spice
 
-   I c1p c1n dc 0 trrandom(2 50p 0 1.9u)
-   I c2p c2n dc 0 trrandom(2 50p 0 1.9u)
+   I c1p c1n dc 0 trrandom(2 50p 0 {noise_sigma})
+   I c2p c2n dc 0 trrandom(2 50p 0 {noise_sigma})
 
 Coil 2 takes the coil 1 figure. The maximum time step must divide the 50 ps sample time, or trrandom stops after
-its first sample. On commit 057e200, with the extracted core, the bench gives 17.2 pA/sqrt(Hz) and a sigma of
-1.76 uA, so the benches now seed about 8% more noise than the tank makes (Open items).
+its first sample. The figure is typed once, as noise_sigma in benches/parts.spice, which every transient deck
+and the bench library include. On commit 2d98dcf, with the extracted core, the bench gives 17.3 pA/sqrt(Hz) and
+a sigma of 1.77 uA, which is the figure typed there.
 
 Band centre and trim
 --------------------
@@ -823,8 +823,4 @@ Open items
 - At ss_cold the trim picks the top code, 00, which gives 2 f0 of 4.548 GHz, 3.2% under the 4.70 GHz target
   (``make edges``, doc/runs/edges.rst), so the band has no code above it there. Every lock row holds, and the
   0 dBm edges at ss_cold are 4.031 and 5.679 GHz.
-- The start-up benches seed 1.9 uA across each coil, about 8% more than the 1.76 uA that the tanknoise bench
-  gives on the present design (Seeded start-up noise).
 - The sign-off does not run the antenna rules on the drawn core.
-- The load-matching check of CM1 and CM2 against the output stage, now that extraction puts 4 to 6 fF more to
-  avss on each node of coil 1 than of coil 2, has not been run.
