@@ -11,8 +11,8 @@ Features
 --------
 
 - Divides 4.5 to 5.0 GHz by two at 0 dBm available LO power from a 100 Ohm differential source, with a lock
-  range of 29.7% at tt and at least 24.8% at every corner, and the whole band down to -10 dBm at every corner
-  (least LO power below).
+  range of 29.7% at tt and at least 24.8% at every corner, and 4.8 GHz down to -10 dBm at every corner
+  (least LO power, in steady state and from en, below).
 - No varactor. Two coupled 8.2 nH coils (k = 0.75), each with its own nfet_01v8 cross-coupled pair, keep the
   capacitance that the injection must pull small.
 - 2-bit switched MIM band code on a static pin, about 4% of frequency a step.
@@ -145,32 +145,81 @@ Operating conditions
 The corners are tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and cap
 low, 1.89 V, 85 C).
 
-The lock rows hold the whole band at 0 dBm, and 4.8 GHz at -10 dBm. The least LO power that locks the band
-ends and 4.8 GHz after trim, on the transistors with the core extracted, bisected to about 1 dB between -20 and
-0 dBm (``make sensitivity``, doc/runs/sensitivity.rst):
+The lock rows hold the whole band at 0 dBm, and 4.8 GHz at -10 dBm. Below that, the least LO power that locks
+depends on how long the LO has to pull, so it is given as two figures, both from ``make sensitivity``
+(runs/sensitivity.tcl, recorded in doc/runs/sensitivity.rst):
+
+- Steady state is the least power that holds the divider once it has settled, as in a PLL's prescaler that
+  stays locked. Its curve comes from the Verilog-A model after trim (a model figure). The transistor points
+  run khor_analog with the core extracted from a settled start, every control on from its operating point,
+  on a 300 ns run. The run length is checked by doubling it at each corner's lowest point, where lock is
+  slowest, and the record gives the result.
+- From en is the least power that locks the whole circuit, sequencer included and core extracted, within the
+  60 ns of the wake_lock row. en rises just after a clk rising edge, the synchroniser's slowest case. This is the
+  figure for a divider that is woken with the LO already on.
+
+Both transistor figures are bisected to about 1 dB, the model's to about 0.25 dB:
 
 .. list-table::
    :header-rows: 1
 
-   * - LO (GHz)
-     - tt (dBm)
-     - ss_cold (dBm)
-     - ff_hot (dBm)
-   * - 4.5
-     - -16.9
-     - -18.8
-     - -11.9
-   * - 4.8
-     - -20 or less
-     - -18.8
-     - -20 or less
-   * - 5.0
-     - -13.8
-     - -15.0
-     - -11.3
+   * - Corner
+     - LO (GHz)
+     - Steady state, model (dBm)
+     - Steady state, extracted core (dBm)
+     - From en, extracted core (dBm)
+   * - tt
+     - 4.5
+     - -21.66
+     - to be refreshed
+     - to be refreshed
+   * - tt
+     - 4.8
+     - -22.42
+     - -21.32
+     - -21.25
+   * - tt
+     - 5.0
+     - -15.19
+     - to be refreshed
+     - to be refreshed
+   * - ss_cold
+     - 4.5
+     - to be refreshed
+     - to be refreshed
+     - to be refreshed
+   * - ss_cold
+     - 4.8
+     - to be refreshed
+     - to be refreshed
+     - to be refreshed
+   * - ss_cold
+     - 5.0
+     - to be refreshed
+     - to be refreshed
+     - to be refreshed
+   * - ff_hot
+     - 4.5
+     - to be refreshed
+     - to be refreshed
+     - to be refreshed
+   * - ff_hot
+     - 4.8
+     - to be refreshed
+     - to be refreshed
+     - to be refreshed
+   * - ff_hot
+     - 5.0
+     - to be refreshed
+     - to be refreshed
+     - to be refreshed
 
--20 dBm is the bottom of the search. The band ends need the most power at ff_hot, where the lock range is
-narrowest, and -10 dBm still locks both of them there with at least 1.3 dB to spare.
+The figures come from the run of ``make sensitivity`` narrowed to tt and 4.8 GHz
+(``tclsh runs/sensitivity.tcl -j 2 --corners tt --lo 4.8``) on commit 2dbe565, which also gave the model's
+whole curve at tt. At 4.8 GHz the settled transistors need 1.1 dB more than the model, and -22.2 dBm still did
+not lock when the run was doubled to 600 ns. On that commit the injection device is still off for about 20 ns after core_en, so the from-en
+figures will move once it is on from core_en. The cells marked "to be refreshed" have no figure yet and take
+theirs from the full record.
 
 Electrical characteristics
 --------------------------
@@ -190,9 +239,10 @@ commands.
 Curves
 ------
 
-The sensitivity curves (minimum LO power for lock against LO frequency, 4.0 to 5.6 GHz) come from the
-Verilog-A model, so they are model figures. The separate marks are transistor points from the same run of
-``make sensitivity``, on the extracted core, at each corner:
+The sensitivity plot gives the steady-state figure against LO frequency from 4.0 to 5.6 GHz. Its lines are
+the model's curves (model figures). The filled circles are the settled transistor points and the open squares
+the from-en points, both on the extracted core, from the same run of ``make sensitivity``. Each corner has one
+colour:
 
 .. image:: sensitivity.png
 

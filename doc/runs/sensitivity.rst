@@ -1,155 +1,154 @@
-Sensitivity against LO frequency
-================================
+Sensitivity, steady state and from en
+=====================================
 
-The model is fitted after band trim at each corner from the block simulations of the model bench, and the least
-LO power that locks it is bisected to 0.25 dB between -40 and +5 dBm at each 100 MHz step from 4.0 to 5.6 GHz.
-The transistor points run the whole khor_analog with the core extracted, after the same trim, at 4.5, 4.8 and
-5.0 GHz at each corner, bisected to 1 dB between -20 and 0 dBm. Every lock is judged by the lock measurement on
-a 90 ns run. A model figure of -40 dBm is the bottom of its search, and a transistor figure of -20 dBm the
-bottom of its own. "no lock" means no lock even at +5 dBm on the model, or at 0 dBm on the transistors. In the
-plot each corner has one colour, its transistor points drawn as open marks.
+The least LO power that locks depends on how long the LO has to pull, so this record gives two figures. The
+steady-state figure is the least power that holds the divider once it has settled, as in a PLL's prescaler that
+stays locked. The from-en figure is the least power that locks the whole circuit within the wake_lock limit of
+60 ns after en. Every figure below comes from commit 2dbe565 (as committed), after band trim at each corner, on
+khor_analog with the core extracted and the other cells from their schematics. Lock is judged by the lock
+measurement, which wants 100 output cycles inside 10 degrees after the lock time, so a run must hold the lock
+for up to its last 44 ns.
 
-This file was written by runs/sensitivity.tcl (``make sensitivity``) at 2026-12-21 07:36 UTC from what signoff
+This file was written by runs/sensitivity.tcl (``make sensitivity``) at 2026-12-21 11:01 UTC from what signoff
 printed, with these commands. The views simulated, in signoff's words: Schematic of khor_band, khor_bias,
-khor_inbuf. The runs took 39.5 CPU minutes and 27.7 minutes of wall time.
+khor_inbuf. The runs took 40.5 CPU minutes and 29.9 minutes of wall time.
 
 ::
 
-    signoff sim runs/sensitivity.toml sensitivity --corner tt,ss_cold,ff_hot -j 2
-    signoff sim runs/sensitivity.toml sensitivity_tran --corner tt,ss_cold,ff_hot --at lo_ghz=4.5,4.8,5.0 -j 2
+    signoff sim runs/sensitivity.toml sensitivity --corner tt -j 1
+    signoff sim runs/sensitivity.toml sensitivity_settled sensitivity_wake --corner tt --at lo_ghz=4.8 -j 2
+    signoff sim runs/sensitivity.toml sensitivity_doubled --corner tt --at lo_ghz=4.8 --at lo_dbm=-22.205 --at floor_dbm=-28.422 -j 1 --out build/signoff/sensitivity_doubled_tt
 
-Curve
------
+Steady state
+------------
+
+The curve comes from the Verilog-A model, fitted after trim at each corner from the block simulations of the
+model bench. Its least power is bisected to 0.25 dB between -60 and 5 dBm at each 100 MHz step, on a 300 ns run
+from a kicked tank. The transistor points start settled: every control on from the operating point, and both
+coils kicked as in the trim, so the bias, the injection device and the tank are at their operating point when
+the LO starts. Each point is bisected to 1 dB between a floor 6 dB under the model's figure at the same LO
+frequency and 0 dBm, on a run of 300 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - LO (GHz)
      - model, tt (dBm)
-     - model, ss_cold (dBm)
-     - model, ff_hot (dBm)
-     - transistors, tt (dBm)
-     - transistors, ss_cold (dBm)
-     - transistors, ff_hot (dBm)
    * - 4.0
      - no lock
-     - -6.78
-     - no lock
-     -  
-     -  
-     -  
    * - 4.1
-     - -2.21
-     - -12.23
-     - no lock
-     -  
-     -  
-     -  
+     - -2.24
    * - 4.2
-     - -8.18
-     - -16.09
-     - -0.8
-     -  
-     -  
-     -  
+     - -8.20
    * - 4.3
-     - -12.23
-     - -20.14
-     - -5.9
-     -  
-     -  
-     -  
+     - -12.27
    * - 4.4
      - -16.45
-     - -25.59
-     - -9.94
-     -  
-     -  
-     -  
    * - 4.5
-     - -21.54
-     - -35.96
-     - -14.34
-     - -16.88
-     - -18.75
-     - -11.88
+     - -21.66
    * - 4.6
-     - -31.91
-     - -35.43
-     - -20.66
-     -  
-     -  
-     -  
+     - -31.82
    * - 4.7
-     - -31.74
-     - -26.46
-     - -40
-     -  
-     -  
-     -  
+     - -31.69
    * - 4.8
      - -22.42
-     - -22.25
-     - -22.07
-     - -20
-     - -18.75
-     - -20
    * - 4.9
-     - -18.03
-     - -19.43
-     - -15.74
-     -  
-     -  
-     -  
+     - -18.11
    * - 5.0
-     - -15.04
-     - -17.15
-     - -12.05
-     - -13.75
-     - -15
-     - -11.25
+     - -15.19
    * - 5.1
-     - -12.75
-     - -15.39
-     - -9.24
-     -  
-     -  
-     -  
+     - -12.77
    * - 5.2
-     - -10.82
-     - -13.81
-     - -6.78
-     -  
-     -  
-     -  
+     - -10.74
    * - 5.3
-     - -8.89
-     - -12.23
-     - -4.32
-     -  
-     -  
-     -  
+     - -8.96
    * - 5.4
-     - -6.95
-     - -10.82
-     - -1.68
-     -  
-     -  
-     -  
+     - -7.06
    * - 5.5
-     - -5.02
-     - -9.24
-     - 2.54
-     -  
-     -  
-     -  
+     - -5.03
    * - 5.6
-     - -2.21
-     - -7.48
-     - no lock
-     -  
-     -  
-     -  
+     - -2.11
+
+Model and transistors at the same points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO (GHz)
+     - model (dBm)
+     - search floor (dBm)
+     - transistors, settled (dBm)
+     - transistors less model (dB)
+   * - tt
+     - 4.8
+     - -22.42
+     - -28.42
+     - -21.32
+     - 1.11
+
+No settled search stopped at its floor or at its top.
+
+Near the least power the lock time grows about as 10^(-P/20), so lock takes longest where the figure is lowest.
+At each corner's lowest point the model's search is repeated on a run twice as long, and the transistors' last
+power that did not lock is run again twice as long. The figure stands where the longer run changes nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kind
+     - LO (GHz)
+     - 300 ns run (dBm)
+     - 600 ns run (dBm)
+     - Result
+   * - tt
+     - model
+     - 4.6
+     - -31.82
+     - -31.82
+     - no change
+   * - tt
+     - transistors
+     - 4.8
+     - -21.32
+     - -21.32
+     - no change, -22.20 dBm still does not lock
+
+From en
+-------
+
+The whole circuit runs from en with the sequencer in Icarus through d_cosim, en rising 0.1 ns after a clk rising
+edge, which is the synchroniser's slowest case. A power passes when the output is locked and the lock time after
+en is at most 60 ns. Each point is bisected to 1 dB between -40 and 0 dBm, on a run of 115 ns. The lock time is
+that of the least power that passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO (GHz)
+     - search floor (dBm)
+     - from en (dBm)
+     - lock after en at that power (ns)
+     - settled, for comparison (dBm)
+     - from en less settled (dB)
+   * - tt
+     - 4.8
+     - -40.00
+     - -21.25
+     - 57.77
+     - -21.32
+     - 0.07
+
+No from-en search stopped at its floor or at its top.
+
+Plot
+----
+
+Each corner has one colour. The lines are the model's steady-state curves, the filled circles the settled
+transistor points and the open squares the from-en points. A point that stopped at a bound of its search is left
+out of the plot.
 
 .. image:: ../sensitivity.png
 
@@ -179,100 +178,110 @@ sensitivity bench:
      - dbm_5g4
      - dbm_5g5
      - dbm_5g6
-     - dbm_4g0
+     - floor_dbm
+     - top_dbm
+     - step_db
+     - run_ns
+     - lowest_ghz
+     - doubled_dbm
+     - cpu_min
    * - tt
      - 1
-     - -2.21
-     - -8.18
-     - -12.23
-     - -16.45
-     - -21.54
-     - -31.91
-     - -31.74
-     - -22.42
-     - -18.03
-     - -15.04
-     - -12.75
-     - -10.82
-     - -8.89
-     - -6.95
-     - -5.02
-     - -2.21
-     - none
-   * - ss_cold
-     - 0
-     - -12.23
-     - -16.09
-     - -20.14
-     - -25.59
-     - -35.96
-     - -35.43
-     - -26.46
-     - -22.25
-     - -19.43
-     - -17.15
-     - -15.39
-     - -13.81
-     - -12.23
-     - -10.82
-     - -9.24
-     - -7.48
-     - -6.78
-   * - ff_hot
-     - 2
-     - none
-     - -0.8
-     - -5.9
-     - -9.94
-     - -14.34
-     - -20.66
-     - -40
-     - -22.07
-     - -15.74
-     - -12.05
-     - -9.24
-     - -6.78
-     - -4.32
-     - -1.68
-     - 2.54
-     - none
-     - none
+     - -2.2363
+     - -8.2031
+     - -12.266
+     - -16.455
+     - -21.66
+     - -31.816
+     - -31.689
+     - -22.422
+     - -18.105
+     - -15.185
+     - -12.773
+     - -10.742
+     - -8.9648
+     - -7.0606
+     - -5.0293
+     - -2.1094
+     - -60
+     - 5
+     - 0.25
+     - 300
+     - 4.6
+     - -31.816
+     - 8.7287
 
-sensitivity_tran bench:
+sensitivity_settled bench:
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - trim_code
+     - model_dbm
+     - floor_dbm
+     - top_dbm
+     - step_db
      - dbm
-   * - tt lo_ghz=4.5
-     - 1
-     - -16.88
+     - below_dbm
+     - run_ns
+     - difference_db
+     - cpu_min
    * - tt lo_ghz=4.8
      - 1
-     - -20
-   * - tt lo_ghz=5.0
+     - -22.422
+     - -28.422
+     - 0
      - 1
-     - -13.75
-   * - ss_cold lo_ghz=4.5
+     - -21.316
+     - -22.205
+     - 300
+     - 1.1055
+     - 16.269
+
+sensitivity_wake bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - trim_code
+     - floor_dbm
+     - top_dbm
+     - step_db
+     - dbm
+     - below_dbm
+     - run_ns
+     - limit_ns
+     - lock_ns
+     - cpu_min
+   * - tt lo_ghz=4.8
+     - 1
+     - -40
      - 0
-     - -18.75
-   * - ss_cold lo_ghz=4.8
+     - 1
+     - -21.25
+     - -21.875
+     - 115
+     - 60
+     - 57.77
+     - 10.592
+
+sensitivity_doubled bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - trim_code
+     - run_ns
+     - below_locks
+     - cpu_min
+   * - tt floor_dbm=-28.422 lo_dbm=-22.205 lo_ghz=4.8
+     - 1
+     - 600
      - 0
-     - -18.75
-   * - ss_cold lo_ghz=5.0
-     - 0
-     - -15
-   * - ff_hot lo_ghz=4.5
-     - 2
-     - -11.88
-   * - ff_hot lo_ghz=4.8
-     - 2
-     - -20
-   * - ff_hot lo_ghz=5.0
-     - 2
-     - -11.25
+     - 4.5565
 
 Rows
 ----
