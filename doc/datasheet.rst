@@ -155,8 +155,8 @@ depends on how long the LO has to pull, so it is given as two figures, both from
   on a 300 ns run. The run length is checked by doubling it at each corner's lowest point, where lock is
   slowest, and the record gives the result.
 - From en is the least power that locks the whole circuit, sequencer included and core extracted, within the
-  60 ns of the wake_lock row. en rises just after a clk rising edge, the synchroniser's slowest case. This is the
-  figure for a divider that is woken with the LO already on.
+  60 ns of the wake_lock row. en rises just after a clk rising edge, the synchroniser's slowest case. This is
+  the figure for a divider that is woken with the LO already on.
 
 Both transistor figures are bisected to about 1 dB, the model's to about 0.25 dB:
 
