@@ -217,9 +217,9 @@ Both transistor figures are bisected to about 1 dB, the model's to about 0.25 dB
 The figures come from the run of ``make sensitivity`` narrowed to tt and 4.8 GHz
 (``tclsh runs/sensitivity.tcl -j 2 --corners tt --lo 4.8``) on commit 2dbe565, which also gave the model's
 whole curve at tt. At 4.8 GHz the settled transistors need 1.1 dB more than the model, and -22.2 dBm still did
-not lock when the run was doubled to 600 ns. On that commit the injection device is still off for about 20 ns after core_en, so the from-en
-figures will move once it is on from core_en. The cells marked "to be refreshed" have no figure yet and take
-theirs from the full record.
+not lock when the run was doubled to 600 ns. On that commit the injection device is still off for about 20 ns
+after core_en, so the from-en figures will move once it is on from core_en. The cells marked "to be refreshed"
+have no figure yet and take theirs from the full record.
 
 Electrical characteristics
 --------------------------
