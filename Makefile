@@ -96,10 +96,10 @@ logic: deps
 flow: deps
 	tclsh benches/flow.tcl
 
-# Runs outside CI, each recorded in doc/runs. JOBS sets the cores; CORNERS, BENCHES, SAMPLES and
+# Runs outside CI, each recorded in doc/runs. JOBS sets the cores; CORNERS, BENCHES, SAMPLES, LO and
 # ATTEMPTS narrow a run while trying it out, and the results file then shows the narrower command.
 JOBS ?= 4
-NARROW = $(if $(CORNERS), --corners $(CORNERS))$(if $(BENCHES), --benches $(BENCHES))$(if $(SAMPLES), --samples $(SAMPLES))$(if $(ATTEMPTS), --attempts $(ATTEMPTS))
+NARROW = $(if $(CORNERS), --corners $(CORNERS))$(if $(BENCHES), --benches $(BENCHES))$(if $(SAMPLES), --samples $(SAMPLES))$(if $(ATTEMPTS), --attempts $(ATTEMPTS))$(if $(LO), --lo $(LO))
 edges crossings mismatch sensitivity: deps all
 	tclsh runs/$@.tcl -j $(JOBS)$(NARROW)
 

@@ -3,7 +3,7 @@ khor_core
 
 The core is the split transformer-coupled oscillator of *Research on Millimeter-Wave Frequency Dividers and Phase Shifters*, section 2.3. Pair A (MA1, MA2) is cross-coupled across coil 1 and pair B (MB1, MB2) across coil 2, both with sources on avss. A PMOS tail (MT) on vbp feeds the joined centre taps (ct) through MS, which core_en closes through a small inverter, so the tail gate stays on vbp. The tank common mode is one V_GS of the pairs.
 
-The LO enters through MI, an nfet_01v8_lvt across coil 1. Its drain and source are AC-coupled to c1p and c1n by CI1 and CI2 and returned to avss by RI1 and RI2, so its DC V_GS is vinj itself. vinj is the V_GS of a diode-connected replica with the same 2 um finger at 33 uA/um, which gives MI 117 mV of overdrive at ss_cold (injop bench, below). The gate of MI is AC-coupled from inj_p. MID, on inj_n, has the same gate network so both sides of the input stage see the same load. The output stage is a tailed common-source pair (MO1, MO2) whose gates are AC-coupled from coil 2 and biased from vob. Its tail (MOT, on vbr) is switched by out_en through MOE, so the gate load on coil 2 hardly moves with out_en. vbr comes from a reference leg in khor_bias whose current scales as 1 / R_L, which holds the output common mode inside 1.2 to 1.5 V (khor_bias note). CM1 and CM2 put roughly the same load on coil 1.
+The LO enters through MI, an nfet_01v8_lvt across coil 1. Its drain and source are AC-coupled to c1p and c1n by CI1 and CI2 and returned to avss by RI1 and RI2, so its DC V_GS is vinj itself. vinj is the V_GS of a diode-connected replica with the same 2 um finger at 33 uA/um, which gives MI 117 mV of overdrive at ss_cold (injop bench, below). The gate of MI is AC-coupled from inj_p. MID, on inj_n, has the same gate network so both sides of the input stage see the same load. While fast_charge is high, MTC1 and MTC2 clamp MI's taps to avss, so the tank's common-mode step at core_en does not reach MI (Settled at release, below). The output stage is a tailed common-source pair (MO1, MO2) whose gates are AC-coupled from coil 2 and biased from vob. Its tail (MOT, on vbr) is switched by out_en through MOE, so the gate load on coil 2 hardly moves with out_en. vbr comes from a reference leg in khor_bias whose current scales as 1 / R_L, which holds the output common mode inside 1.2 to 1.5 V (khor_bias note). CM1 and CM2 put the same load on coil 1 as the output stage puts on coil 2.
 
 Injection sizing
 ----------------
@@ -53,6 +53,73 @@ At a fixed 2 f0 the lock range follows 1 / C, so a larger coil with less fixed c
 
 Each of the three levers (less core current, stronger injection, less tank capacitance) was first tried alone as a patch on commit 44ee9be, and doc/runs/lockrange.rst (``make lockrange``) gives their runs beside the signed-off design. Only the larger coil moved the range much: 26.8% at tt against 19.4%, where the other two gave 19.9% and 20.0%. The combination, as drawn, gives 4.175 to 5.634 GHz at tt (29.7%), 4.031 to 5.679 GHz at ss_cold and 4.283 to 5.498 GHz at ff_hot, at least 4.8% beyond each band end (``make edges``, doc/runs/edges.rst, extracted core), and the active current at tt fell from 10.31 to 9.00 mA (sign-off run on d0d6aa1).
 
+Settled at release
+------------------
+
+The core must run at its settled frequency from the moment it is released, because the quadrature variant
+releases its second core one sequencer cycle (5 ns) after the first and seeds it from the first. Until this
+change it did not. With the LO off and the controls in the sequencer's order, 2 f0 started about 13% high and fell
+over 40 to 50 ns (5.28 to 4.66 GHz at tt, band 01, commit d0d6aa1), because MI stayed off for about 20 ns after
+core_en. The free-running frequency is very steep in MI's bias: shifting inj_g by 7.4 mV with a bias current moves
+2 f0 by 1.9% at tt, about 0.26% per mV. The channel of MI sits in series with CI1 and CI2 across coil 1, and at
+2.4 GHz its resistance is close to their reactance, so the tank capacitance that the branch adds follows the
+channel conductance.
+
+Three things kept MI off, and each is now settled before the window that matters.
+
+- vinj came through a series filter resistor from a replica that can only source its own 400 uA. When the input
+  stage turns on, its output falls by 0.5 V and CG1 and CG2 pull that charge out of vinj. vinj is now the
+  replica's own node (khor_bias note).
+- MI's gate followed inj_p through CG1 for about 2 ns (RG1 at 4.9 kOhm). RG1 and RG2 are now 0.9 kOhm, which
+  settles the gate in about 0.4 ns and costs almost none of the LO swing, since the gate itself is about 660 Ohm
+  at 4.8 GHz.
+- At core_en the tank common mode steps from avss to about 0.75 V, and CI1 and CI2 carried the step onto MI's
+  taps, which RI1 and RI2 returned with 4.5 ns. MTC1 and MTC2 now hold the taps at avss while fast_charge is
+  high, that is through the step and until one sequencer cycle after core_en, and RI1 and RI2 are 1.1 kOhm, so
+  the taps follow the common mode's later small moves within 1.7 ns.
+
+The clamps must be weak. Stronger ones load coil 1 while they hold, so the tank is still growing when they let
+go, and its common mode, which falls as the swing grows, then pulls the taps below avss. With 2 um clamps the
+drift read -1.10% at tt and -1.37% at ss_cold. With 1 um the taps rose with the step at ss_cold and the drift read
++2.29%. 1.5 um sits between the two. Since fast_charge also ends the bias boost, the boost must release cleanly at
+the same edge (khor_bias note).
+
+The release bench (benches/release.sp) runs khor_analog from power-down with the LO off and the controls 5 ns
+apart in the sequencer's order. It times 2 f0 over the ten tank cycles from the first rising crossing one cycle
+after core_en, against the 40 cycles before the output stage is dropped 85 ns after core_en, and then times the
+step that the output stage makes. MI's overdrive over the same ten cycles is read from a one-finger monitor fed
+with MI's gate and the mean of its taps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - drift of 2 f0 one cycle after core_en (%, row at most 1, aim 0.4)
+     - -0.10
+     - -0.12
+     - -0.01
+   * - MI's overdrive there (mV, row at least 100)
+     - 166
+     - 121
+     - 203
+   * - step of 2 f0 when the output stage turns off (%)
+     - 0.59
+     - 0.57
+     - 0.58
+   * - settled 2 f0, band 01 (GHz)
+     - 4.606
+     - 4.324
+     - 4.825
+
+These come from ``signoff sim signoff/khor.toml release --corner tt,ss_cold,ff_hot`` on commit 2d98dcf, extracted
+core. The output stage's step is inside the drift: the ten cycles run with out_en low and the settled mean with
+it high, so without it the drift would read about 0.6% lower at each corner. The lock from en shows the same
+change. At 4.8 GHz and -10 dBm it came 41.9 to 43.6 ns after en at two held-out conditions, and it now comes
+about 25.5 ns after en at every corner, the same as at 0 dBm (Whole circuit on the extracted core).
+
 Sizes
 -----
 
@@ -69,8 +136,9 @@ Sizes
      - MIM 3.2 x 3.2
      - with the coil capacitance of khor_xfmr, puts one band code near 4.70 GHz at each corner
    * - CM1, CM2
-     - MIM 4 x 4
-     - hand estimate of the output stage load on coil 2
+     - MIM 4.3 x 4.3
+     - the output stage's load on c2p and c2n, 41.3 and 41.9 fF at tt on the extracted core, against 39.6 fF for
+       this MIM and about 2 fF for its wiring (tankload bench)
    * - MT
      - pfet_01v8 300/0.5, nf 30
      - 3 mA at 10 uA/um
