@@ -143,8 +143,9 @@ cap high, 1.71 V, -40 C) and ff_hot (ff, res and cap low, 1.89 V, 85 C).
 ============================================================== ======== ======== ========
 Run                                                            tt       ss_cold  ff_hot
 ============================================================== ======== ======== ========
-biasstart settle_ns (limit 20)                                 17.42    16.51    17.87
-biasstart vcmi_settle_ns, to within 10 mV                      35.3     30.4     37.5
+biasstart settle_ns (limit 20)                                 13.56    12.76    16.10
+biasstart vinj_settle_ns, to within 2% of its current          11.11    10.91    13.67
+biasstart vcmi_settle_ns, to within 10 mV                      33.5     29.3     35.4
 powerdown inpair_vdg_v, input pair drain to gate (V)           0.200    0.210    0.187
 vbn, 100/0.5 um tail at V_DS = 0.4 V (design 2000 uA)          1955 uA  1857 uA  2016 uA
 vbp, 250/0.5 um tail at V_SD = 0.9 V (design 2500 uA)          2451 uA  2345 uA  2522 uA
@@ -154,9 +155,10 @@ Power-down current on avdd, inbuf, core and band                                
 Injection overdrive at MI's operating point, injop bench       161 mV   117 mV   197 mV
 ============================================================== ======== ======== ========
 
-settle_ns, vcmi_settle_ns, inpair_vdg_v and the overdrive come from ``signoff sim signoff/khor.toml BENCH --corner
-tt,ss_cold,ff_hot -j 2`` (biasstart, powerdown and injop benches) on commit 057e200, with khor_core extracted from
-its layout and the other cells from their schematics. The other rows come from design-time decks, not kept as
+The three biasstart rows come from ``signoff sim signoff/khor.toml biasstart --corner tt,ss_cold,ff_hot -j 3`` on
+commit 2d98dcf, where the bench also watches a monitor finger on vinj. inpair_vdg_v and the overdrive come from
+``signoff sim signoff/khor.toml BENCH --corner tt,ss_cold,ff_hot -j 2`` (powerdown and injop benches) on commit
+057e200. Both use khor_core extracted from its layout and the other cells from their schematics. The other rows come from design-time decks, not kept as
 benches, that include the schematics from before the output tail reference and the vcmi pull-up went in. They come
 from the design of commit 44ee9be and earlier, and are kept for its history. The tail figures are operating points
 of khor_bias alone with bias_en high and fast_charge low. Relative to the iref that arrives, the tails are within
@@ -177,7 +179,7 @@ Open items
   come within 10 mV, against landing within the boost when it came up from avss. Lock and ready held at every
   corner on the design of commit 44ee9be (khor_core note), and at tt on the present one. Taking two or three
   of the eight boost sources away made vcmi undershoot by up to 0.2 V and recover no faster.
-- settle_ns sits between 12.8 and 16.1 ns (a1be240 with the wider MPFC and MNFD). Before they were widened, the
+- settle_ns sits between 12.8 and 16.1 ns (2d98dcf, with the wider MPFC and MNFD). Before they were widened, the
   clamps let go about 150 ps after the sources had stopped, vbn dipped by about 9% and recovered through the vbp
   and vbn diodes, and settle_ns sat between 16.5 and 17.9 ns. Switching the boost devices at their gates instead
   of their drains was tried and made it worse, because the gate switches were too slow to keep the clamp ratio
