@@ -1,6 +1,7 @@
 # sensitivity: least LO power that locks, in steady state (model, settled transistors) or from en
 
 source [file join [file dirname [file normalize [info script]]] khor_model.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] runs record.tcl]
 
 namespace eval ::sensitivity {
     # steady state: every lock judged on a run this long from a settled start, model and transistors alike
@@ -78,19 +79,6 @@ proc ::sensitivity::wake_locks {code lo_ghz dbm} {
         puts [format "wake: %.2f dBm, %s" $dbm [dict get $figures reason]]
     }
     return $passed
-}
-
-# CPU minutes of the bench and every finished child, ngspice included
-proc ::sensitivity::cpu_minutes {} {
-    set stream [open /proc/self/stat r]
-    set text [read $stream]
-    close $stream
-    set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
-    set ticks 0
-    foreach index {11 12 13 14} {
-        incr ticks [lindex $fields $index]
-    }
-    return [expr {double($ticks) / [exec getconf CLK_TCK] / 60.0}]
 }
 
 proc ::sensitivity::figure {name value} {
@@ -213,4 +201,4 @@ switch -- [lindex $argv 0] {
         error "sensitivity: say model, settled, doubled or wake"
     }
 }
-sensitivity::figure cpu_min [sensitivity::cpu_minutes]
+sensitivity::figure cpu_min [expr {[record::cpu_seconds 1] / 60.0}]

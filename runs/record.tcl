@@ -44,14 +44,18 @@ proc ::record::options {arguments allowed} {
     return $options
 }
 
-# CPU seconds of every finished child process, ngspice under signoff included
-proc ::record::cpu_seconds {} {
+# CPU seconds of every finished child process, ngspice under signoff included, and with OWN set this
+# process's own time too
+proc ::record::cpu_seconds {{own 0}} {
     set stream [open /proc/self/stat r]
     set text [read $stream]
     close $stream
     set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
-    set ticks [exec getconf CLK_TCK]
-    return [expr {double([lindex $fields 13] + [lindex $fields 14]) / $ticks}]
+    set ticks 0
+    foreach index [expr {$own ? {11 12 13 14} : {13 14}}] {
+        incr ticks [lindex $fields $index]
+    }
+    return [expr {double($ticks) / [exec getconf CLK_TCK]}]
 }
 
 # Run signoff sim with ARGUMENTS from FOLDER (the project's root unless given) and read
