@@ -2,18 +2,21 @@
 
 source [file join [file dirname [file normalize [info script]]] khor_model.tcl]
 
-# one transistor probe, run as a child process: tclsh model.tcl probe CODE GHZ
+# One transistor probe, run as a child process: tclsh model.tcl probe CODE GHZ. The model
+# starts from its operating point with a kick across coil 1, so the transistors start
+# settled too, with the trim's kick, and both run as long.
 if {[lindex $argv 0] eq "probe"} {
     lassign $argv - code lo_ghz
-    puts "locked = [khor::bench::locks $code 0 90 $lo_ghz]"
+    puts "locked = [khor::bench::locks $code 0 $khor::model::probe_ns $lo_ghz settled]"
     exit 0
 }
 
 # The transistor search starts this far inside and outside each model edge, and stops
-# when its bracket is at most 1% wide. Both are shares of the model edge. The error is
-# taken against the bracket's far end, so it can read high by up to 1%, never low.
+# when its bracket is at most a quarter of a per cent wide. Both are shares of the model
+# edge. The error is taken against the bracket's far end, so it can read high by up to
+# the resolution, never low.
 set bracket 0.01
-set resolution 0.01
+set resolution 0.0025
 set jobs 3
 
 lassign [khor::model::trimmed] code parameters
@@ -28,7 +31,7 @@ if {$sensitivity eq ""} {
 puts [format "sens_4g8_dbm = %.2f" $sensitivity]
 
 # Each edge keeps a bracket, inside (locked) and outside (not locked). A bracket that
-# does not hold a transition moves inward or outward by the resolution, so a model
+# does not hold a transition moves inward or outward by the starting share, so a model
 # edge that is off by a little more than the bracket costs one probe more.
 proc start_edge {model sign} {
     global bracket
@@ -60,11 +63,11 @@ proc wanted {edge} {
 }
 
 proc settle {edge ghz locked} {
-    global resolution
+    global bracket
     dict set edge known $ghz $locked
     set inside [dict get $edge inside]
     set outside [dict get $edge outside]
-    set width [expr {$resolution * [dict get $edge model]}]
+    set width [expr {$bracket * [dict get $edge model]}]
     set sign [dict get $edge sign]
     if {$ghz == [format %.4f $inside] && !$locked} {
         # not locked even inside: the edge lies further in

@@ -36,11 +36,14 @@ module khor_ilfd(lo_p, lo_n, c1p, c1n, c2p, c2n);
     parameter real isatb = 2m from (0:inf);
 
     // injection device behind the coupling capacitance, its channel current the forward less the reverse
-    // part, each 0.5 beta s^2 ln^2(1 + exp((vg - v - vt) / s)) with v the terminal's voltage
+    // part. Each part is gmax od^2 / (vk + od), square-law below the overdrive vk and linear above it, with
+    // the overdrive od = slope ln(1 + exp((vg - n v - vt) / slope)) and v the terminal's voltage.
     parameter real cc = 0.75p from (0:inf);
-    parameter real beta = 40m from [0:inf);
+    parameter real gmax = 20m from [0:inf);
+    parameter real vk = 0.2 from (0:inf);
     parameter real vt = 0.4;
     parameter real slope = 0.05 from (0:inf);
+    parameter real n = 1.0 from (0:inf);
     parameter real vinj = 0.6;
 
     // input stage: termination, then gain with one pole from the pins to the injection gate, limited
@@ -52,17 +55,17 @@ module khor_ilfd(lo_p, lo_n, c1p, c1n, c2p, c2n);
 
     real mutual, v1, v2, vx, vg;
 
-    // one direction of the channel current at a gate-to-terminal voltage
+    // one direction of the channel current, at the gate voltage less n times the terminal's
     analog function real channel;
         input v;
-        real v, u, soft;
+        real v, u, overdrive;
         begin
             u = (v - vt) / slope;
             if (u > 40.0)
-                soft = u;
+                overdrive = slope * u;
             else
-                soft = ln(1.0 + exp(u));
-            channel = 0.5 * beta * slope * slope * soft * soft;
+                overdrive = slope * ln(1.0 + exp(u));
+            channel = gmax * overdrive * overdrive / (vk + overdrive);
         end
     endfunction
 
@@ -97,6 +100,6 @@ module khor_ilfd(lo_p, lo_n, c1p, c1n, c2p, c2n);
         // injection mixing: the channel's current at the gate voltage and the voltage across it
         vg = vinj + V(gate);
         I(c1p, x1) <+ cc * ddt(V(c1p, x1));
-        I(x1, c1n) <+ channel(vg + vx / 2.0) - channel(vg - vx / 2.0);
+        I(x1, c1n) <+ channel(vg + n * vx / 2.0) - channel(vg - n * vx / 2.0);
     end
 endmodule
