@@ -6,13 +6,14 @@ built from the circuit elements of the locking-range analysis in *Research on Mi
 Dividers and Phase Shifters*, section 2.3.3.1: two coupled tanks, a negative conductance for each pair and an
 injection device that mixes the LO with the coil-1 voltage. OpenVAF compiles it (``make model``, which ``make
 all`` runs) to build/model/khor_ilfd.osdi, which our decks load with ``pre_osdi``. It uses continuous
-constructs only. A 90 ns lock run of the model takes about a second, against 2 to 3 CPU minutes for the same
+constructs only. A 90 ns lock run of the model takes about a second, against 30 to 60 CPU seconds for the same
 run of the transistors with the extracted core, so we use it for the sweeps that are too long to run on
 transistors, such as the sensitivity curve.
 
 Every parameter is set by the bench from simulations of the kit's transistors at the same corner, after the
 band trim, with the core extracted from its layout and the other cells from their schematics. Nothing in the
-model is typed in except the defaults, which the benches always override.
+model is typed in except the defaults, which the benches always override, and nothing is tuned to a lock edge
+or to the trim's frequency.
 
 Equations
 ---------
@@ -26,8 +27,8 @@ The model has the differential voltages v1 and v2 across coil 1 and coil 2, and 
    tank 1     i1 + c1 dv1/dt + g1 v1 + cx/2 d(v1 - v2)/dt + pair_a(v1) + i_cc = 0
    tank 2     i2 + c2 dv2/dt + g2 v2 + cx/2 d(v2 - v1)/dt + pair_b(v2) = 0
    pairs      pair(v) = -isat tanh(g0 v / isat)
-   injection  i_cc = cc d(v1 - vx)/dt = F(vg + vx/2) - F(vg - vx/2)
-              F(u) = beta slope^2 / 2 * ln^2(1 + exp((u - vt) / slope))
+   injection  i_cc = cc d(v1 - vx)/dt = F(vg + n vx/2) - F(vg - n vx/2)
+              F(u) = gmax od^2 / (vk + od),   od = slope ln(1 + exp((u - vt) / slope))
    gate       vg = vinj + a,   a + da/dt / (2 pi fpole) = vlim tanh(gain v_lo / vlim)
    LO pins    i_lo = gterm v_lo
 
@@ -37,12 +38,12 @@ cx pulls the tank. Each like-end capacitor then sits at half of v1 - v2, which i
 
 The injection device sits across coil 1 behind its coupling capacitors (cc is CI1 and CI2 in series, with
 their fringe). Its channel current is a forward part less a reverse part, each a function of the gate voltage
-less one terminal's voltage, with the terminals at plus and minus vx/2 about avss, as the return resistors hold
-them. For a small vx this is the channel conductance F'(vg) times vx, which is the mixing term of the
-analysis. For the coil-1 swing that the device really sees, the side whose terminal rises toward the gate
-pinches off, which a plain conductance misses (doc/failures.rst). The LO reaches the gate through the input
-stage, modelled as a gain with one pole from the differential voltage at the pins, limited by a tanh as the
-input pair's tail switches over.
+less n times one terminal's voltage, with the terminals at plus and minus vx/2 about avss, as the return
+resistors hold them. n, the slope factor, weighs a terminal against the gate: a terminal that swings below
+avss turns the channel on more than the same rise of the gate would. Each part rises as the square of its
+overdrive od while od is under vk and linearly above it, as a short channel does. The LO reaches the gate
+through the input stage, modelled as a gain with one pole from the differential voltage at the pins, limited
+by a tanh as the input pair's tail switches over.
 
 Block simulations and fit
 -------------------------
@@ -64,10 +65,16 @@ extracted devices are renumbered, everything is measured through node voltages a
    * - c1, c2, g1, g2
      - AC at f0 with both coils driven alike (the wanted mode), the transformer replaced by a 1 H copy of
        itself that keeps its capacitance and is a short at DC
-     - c = Im(Y) / w and g = Re(Y), less the injection branch on coil 1 and plus each pair's own g0,
-       since the model adds those back
+     - c = Im(Y) / w and g = Re(Y), less the injection branch on coil 1 as measured (gate on less gate
+       off) and plus each pair's own g0, since the model adds those back
+   * - c1, c2 (large signal)
+     - the coils' swing free-running with the LO off, from the trim's settled start (40 ns); then both
+       coils forced at that swing and phase at f0, tail free, injection gate held at 0 V, against the same
+       drive at a fiftieth of it
+     - each coil takes the capacitance that it loses at full swing, Im(Y) / w at full swing less that at a
+       fiftieth
    * - cx
-     - the same AC with coil 2 driven in antiphase (the odd mode)
+     - the AC of the wanted mode with coil 2 driven in antiphase (the odd mode)
      - coil 1's Im(Y) in the odd mode less that in the wanted mode, over w
    * - cc
      - the same AC with the injection gate forced to vinj and to 0 V
@@ -79,10 +86,12 @@ extracted devices are renumbered, everything is measured through node voltages a
      - DC sweep of v from -1 to 1 V with both coils held at ct + v/2 and ct - v/2 and ct left to the tail,
        which shows the current limit of the tail that both pairs share
      - g0 from the slope within 40 mV of zero, isat by golden section on the squared error
-   * - beta, vt, slope
-     - DC sweep of the injection gate from 0 to 1.8 V with +-5 mV across the device, less its value at 0 V
+   * - gmax, vk, vt, slope, n
+     - DC sweeps of the injection device with its terminals at +v/2 and -v/2 for v from -0.6 to 0.6 V, at
+       each gate voltage within 0.4 V of vinj in 50 mV steps, less the same sweep with the gate at -1 V
        (the return resistors)
-     - F' on a grid of vt and slope, beta in closed form, over vinj +- 0.5 V
+     - relative error, counted from 0.2 mA, by two simplex runs on vt, slope, n and vk with gmax in
+       closed form
    * - gain, fpole, gterm
      - AC from a 100 Ohm source to the pins, the injection gate and inj_p, 4.0 to 5.6 GHz
      - 1 / gain^2 linear in f^2; gterm from the share of the source voltage at the pins
@@ -90,10 +99,133 @@ extracted devices are renumbered, everything is measured through node voltages a
      - DC sweep of the input pair's gates about vcmi
      - tanh fit of inj_p, times the share of inj_p that reaches the injection gate
 
-The small-signal tank gives a free-running 2 f0 up to 4% below the one the trim measures on the transistors,
-since the devices' capacitance at full swing and the harmonics of the swing are not in an AC run. The fit
-therefore scales c1 and c2 by one factor until the model's own free-running 2 f0, timed like the trim's, equals the trim's 2 f0 at the chosen
-code. The factor is printed as fit_capacitance_scale.
+The fit prints the model's own free-running 2 f0 (fit_free_twice_ghz) beside the trim's. It lies 1.5 to 1.8%
+under the trim's at the three corners, which is the model's error on a free-running core, mostly the
+injection branch with no LO (Open items).
+
+The lock edges and how they are compared
+----------------------------------------
+
+Every lock, of the model or of the transistors, is judged by the lock measurement (tcl/khor_lock) on a 90 ns
+run at 0 dBm, with the model's coil-2 voltage as its output. The model bisects its own edges to 0.1% from
+4.75 GHz. The transistor search starts with one probe 1% inside and one 1% outside each model edge and runs
+three probes at once. A bracket that holds no transition is moved in or out by 1% of the model edge. Each
+edge is then bisected until its bracket is at most 0.25% of the model edge wide. tran_lower_ghz and
+tran_upper_ghz are the middles of the brackets. edge_error_pct is the largest error of the model edge against
+either end of either bracket, in per cent of that end, so it bounds the true error from above and reads at
+most 0.25% high.
+
+The model starts from its operating point, with its bias ideal and a 0.2 pC kick across coil 1, and the LO on
+from the start. The transistor probes start the same way: every control on from the operating point, with
+the trim's kick across each coil (``settled`` in khor::bench::locks). From power-down, with the controls in
+the sequencer's order, the free-running 2 f0 starts about 13% high and drifts down over 40 to 50 ns, and
+that start will change once the injection device is biased from core_en on. At 0 dBm neither the start nor
+the run length moves the transistors' edges, as these probes of khor::bench::locks at tt show (code 01,
+scratch runs on the netlists of 81db149):
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO (GHz)
+     - From power-down, 90 ns
+     - Settled, 90 ns
+     - Settled, 180 ns
+   * - 4.13, 4.15
+     - 4.15: not locked
+     - 4.15: not locked
+     - neither locked
+   * - 4.17
+     - not locked (output at 1.980 LO periods)
+     - not locked (1.980)
+     -
+   * - 4.175, 4.18, 4.185
+     - 4.18: locked
+     - 4.175 and 4.18: locked
+     - 4.175 and 4.185: locked
+   * - 4.19
+     - locked 29.1 ns after the start
+     - locked 3.5 ns after the start
+     -
+   * - 5.60, 5.63
+     - locked
+     - locked
+     - 5.63: locked
+   * - 5.66
+     - not locked
+     - not locked
+     - not locked
+
+The start changes how long the lock takes, not where the edge lies, since a 0 dBm edge is where the locked
+state stops existing. The model's edges are the same to 0.1% in 90, 180 and 360 ns runs. So the model bench
+compares both at 90 ns from the settled start, which is the like-for-like comparison, and it stays so when the
+transistors' start from power-down changes.
+
+Where the low-side error came from
+----------------------------------
+
+Before this change the model's 0 dBm lower edge lay 2.5% under the transistors' at tt and its upper edge 0.4%
+over (Results). We traced it with block simulations at tt (scratch decks on the netlists of 81db149, the core
+extracted), each setting one part of the model against the same part on transistors.
+
+The describing function of the injection. Coil 1 is forced at the swing of a locked run, coil 2 at its own
+swing and phase, the coils' common mode held at the tail's DC level, and the LO at 0 dBm. The current into
+coil 1 at the output frequency, less the same with the LO off, over coil 1's voltage, is the admittance that
+the LO adds. Turning the phase of the coils against the LO moves it round a circle, whose centre shifts the
+tank and whose radius pulls it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO, coil-1 swing
+     - Transistors: centre, radius (mS)
+     - Model as it was
+     - Model gate drive, drawn branch
+     - Drawn branch, the old channel equation
+     - Model now
+   * - 4.2 GHz, 0.6 V
+     - -0.06 - j0.32, 2.61
+     - +0.30 - j0.58, 2.97
+     - -0.09 - j0.31, 2.55
+     - +0.35 - j0.67, 3.07
+     - -0.05 - j0.31, 2.52
+   * - 5.5 GHz, 0.4 V
+     - -0.09 - j0.47, 3.20
+     - +0.28 - j0.89, 3.58
+     - -0.12 - j0.47, 3.20
+     -
+     - -0.08 - j0.49, 3.23
+
+The model's gate drive with the injection branch as drawn (the kit's device, CI1, CI2, RI1, RI2 and the
+extracted capacitances) gives the transistors' figures, and the drawn branch with the old channel equation in
+place of the device gives the model's. So the error lay in the channel equation. The old fit took the
+channel's conductance with 5 mV across the device, but coil 1 puts up to about 0.55 V across it. With 0.4 V
+across and the gate at vinj the device carries 2.96 mA where the old equation gave 2.48 mA, and with the gate
+0.5 V lower and 1 V across it carries 1.79 mA against 0.48 mA, because the terminal that swings below avss
+turns the channel on by more than the gate does. With the gate 0.5 V higher it carries 15.0 mA against
+26.3 mA, since the short channel turns linear. The same drawn branch run ten times slower, with every
+capacitor and resistor scaled to match, gives a radius of 2.60 mS against 2.54 mS, so the device's DC
+behaviour accounts for all of it. The channel is now fitted to that DC behaviour (the slope factor n and the
+linear law above vk), with an rms error of 4.3% of the current (counted from 0.2 mA) over the sweep at tt,
+and the model's injection now agrees within 3.5% in radius and 0.02 mS in centre at both ends of the band.
+
+The capacitance scale. The model used to scale c1 and c2 by one factor until its free-running 2 f0 equalled
+the trim's. That factor also took up the channel's error with the LO off. With the new channel it came out
+at 0.918, against 0.985 before, and it put the upper edge 4% high (5.869 GHz). The forced-swing run shows
+the real large-signal change instead: at the free-running swing (0.306 V on coil 1, 0.300 V on coil 2 at tt)
+the pairs' capacitance is 11.0 fF lower on coil 1 and 12.8 fF lower on coil 2 than at small signal, 4 to
+5%, and the model now takes exactly that.
+
+The common mode of the injection device. What remains is that the drawn device's terminals carry a common
+mode at twice the output frequency (34 mV at 4.2 GHz in a locked run, against a 0.35 V swing on the gate),
+mostly the tail's ripple reaching them through the coils' common mode and CI1, CI2 (with the coils forced
+at 0.6 V and the tail free, it is 69 mV with the LO off and 63 mV with it on). The model has no common
+mode, since its terminals sit at plus and minus vx/2 about avss. With a centre-tapped pair of 1 uH coils
+(k = 0.9999) from inj_d and inj_s to avss added to the settled probe, which holds their common mode at avss
+and leaves their difference alone, the transistors lock down to between 4.00 and 4.03 GHz, about 3.7% further
+down than the drawn circuit, while 5.645 GHz still locks and 5.66 GHz does not (the same scratch probes).
+The describing function shows it too: with the coils' common mode left to the tail instead of held, the
+transistors' centre at 4.2 GHz moves from -0.06 - j0.32 to -0.06 - j0.08 mS and the radius from 2.61 to
+2.48 mS. That common mode is the next part to model (Open items).
 
 Benches
 -------
@@ -106,144 +238,43 @@ Benches
      - Rows
    * - model (benches/model.tcl)
      - trim, fit, the model's 0 dBm edges bisected to 0.1% from 4.75 GHz, its sensitivity at 4.8 GHz
-       bisected to 0.25 dB between -40 and +5 dBm, then the transistors' 0 dBm edges
+       bisected to 0.25 dB between -40 and +5 dBm, then the transistors' 0 dBm edges from the settled start
      - model_agreement (at most 3%, tt), model_sensitivity (stretch, at most -15 dBm, tt)
    * - modelfit (benches/modelfit.tcl)
      - trim, fit, the model's sensitivity at 4.8 GHz and its 0 dBm edges, at every corner
      - model_sens (at most -10 dBm), model_band_low (at most 4.5 GHz), model_band_high (at least 5.0 GHz)
    * - sensitivity (benches/sensitivity.tcl, runs/sensitivity.toml)
-     - the model's sensitivity from 4.0 to 5.6 GHz, and transistor points at tt
+     - the model's sensitivity from 4.0 to 5.6 GHz, and transistor points
      - none, run by ``make sensitivity``
-
-Every lock, of the model or of the transistors, is judged by the lock measurement (tcl/khor_lock) on a 90 ns
-run, with the model's coil-2 voltage as its output. The transistor search starts with one probe 1% inside and
-one 1% outside each model edge and runs three probes at once. A bracket that holds no transition is moved in
-or out by 1% of the model edge. Each edge is then bisected until its bracket is at most 1% of the model edge
-wide. tran_lower_ghz and tran_upper_ghz are the middles of the brackets. edge_error_pct is the largest
-error of the model edge against either end of either bracket, in per cent of that end, so it bounds the true
-error from above and reads at most 1% high.
-
-The model's own rows
-~~~~~~~~~~~~~~~~~~~~
 
 The model must lock at 4.8 GHz with -10 dBm at every corner, as the transistors must (lock_sens), and its
 0 dBm lock range must hold 4.5 to 5.0 GHz at every corner, as lock_band asks of the transistors. These three
-rows are the project's own and come from modelfit, which costs a trim and about a minute more at each corner.
+rows are the project's own and come from modelfit, which takes about three minutes at each corner, most of it
+in the trim and the forced-swing runs.
 
-The circuit fault tests/faults/vinj_feed_size.patch draws MPF0 in khor_bias, the mirror that feeds the vinj
-replica, 4 um wide where 40 um was meant. Its two [[fault]] entries catch it in the injop bench (inj_overdrive)
-and in the model fitted from the patched bias (model_band_high). The same slip does not move model_sens the
-wrong way, since the trim recentres 2 f0 and a lower vinj loads the tank less (doc/failures.rst).
+Results
+-------
 
-Results at tt
--------------
-
-``signoff sim signoff/khor.toml model --corner tt -j 1`` (the core extracted, the other cells from their
-schematics) trimmed to code 01, where the transistors' free-running 2 f0 is 4.6487 GHz, and fitted:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - tt
-     - Parameter
-     - tt
-   * - l1, l2
-     - 8.200 nH
-     - cc
-     - 699.5 fF
-   * - k
-     - 0.750
-     - beta
-     - 40.53 mS/V
-   * - r1, r2
-     - 12.37 Ohm
-     - vt
-     - 0.620 V
-   * - c1
-     - 265.0 fF
-     - slope
-     - 55 mV
-   * - c2
-     - 240.5 fF
-     - vinj
-     - 0.7696 V
-   * - cx
-     - 105.0 fF
-     - gterm
-     - 10.67 mS (94 Ohm)
-   * - g1
-     - 0.143 mS
-     - gain
-     - 1.146
-   * - g2
-     - 0.020 mS
-     - fpole
-     - 7.47 GHz
-   * - g0a, g0b
-     - 3.921 mS
-     - vlim
-     - 0.457 V
-   * - isata, isatb
-     - 0.710 mA
-     - capacitance scale, small-signal 2 f0
-     - 0.9845, 4.6126 GHz
-
-The pair's current limit, 0.71 mA, is a quarter of the 3 mA tail less the share that the extracted tail path
-drops, as it should be with two pairs sharing it. cx equals the like-end capacitance of khor_xfmr (cturn / 6),
-since nothing else joins the coils. The model's lock edges at 0 dBm against the transistors', from the model
-bench in ``signoff run signoff/khor.toml`` on commit d0d6aa1 (the same fit, seven transistor probes). The error
-of each edge is taken against the far end of its bracket:
+``signoff sim signoff/khor.toml model --corner tt``, then ``--corner ss_cold,ff_hot``, on commit 2cb7d21
+with the bench's probe count set to one in the working copy to keep the run on two cores (the count changes
+only the order of the probes). Model figures come from the model fitted in that run, transistor figures from
+the whole khor_analog with the core extracted.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Model
-     - Transistors
-     - Error
-   * - Lower edge at 0 dBm (GHz)
-     - 4.0750
-     - 4.1769 (between 4.1565 and 4.1973)
-     - at most 2.91%
-   * - Upper edge at 0 dBm (GHz)
-     - 5.6520
-     - 5.6238 (between 5.5955 and 5.6520)
-     - at most 1.01%
-   * - edge_error_pct (model_agreement, at most 3%)
-     - 
-     - 
-     - 2.913, met
-   * - Least power that locks at 4.8 GHz (model_sensitivity, stretch, at most -15 dBm)
-     - -22.42 dBm
-     - 
-     - met
-
-The transistor edges agree with ``make edges`` (4.175 and 5.634 GHz to 40 MHz, doc/runs/edges.rst). The model
-now reaches about 2.4% further down than the transistors, which is the closest of the rows to its limit.
-Without cx the same fit gave a lower edge of 4.313 GHz, 4.17% above the transistors' (doc/failures.rst). The
-figures of the signed-off design of commit 44ee9be, with 6 nH coils and no cx, were 4.3237 and 5.2929 GHz
-against the transistors' 4.3021 and 5.2135 GHz, 2.04%.
-
-Every corner
-------------
-
-``signoff sim signoff/khor.toml modelfit --corner tt,ss_cold,ff_hot -j 3`` fits the model at each corner and
-judges the three rows of its own, in about 4 minutes of wall time for the three corners, most of it in the
-trim. The figures below are from the modelfit bench in the same sign-off run on d0d6aa1, on the merged
-extraction with the coil capacitance at each corner's cap setting.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (model fitted on the extracted core)
      - tt
      - ss_cold
      - ff_hot
    * - Trim code, 2 f0 (GHz)
      - 01, 4.6487
-     - 00, 4.5476
-     - 10, 4.7062
+     - 00, 4.5477
+     - 10, 4.7061
+   * - Model's free-running 2 f0 (GHz)
+     - 4.5632
+     - 4.4731
+     - 4.6377
    * - vinj (V)
      - 0.770
      - 0.842
@@ -253,155 +284,135 @@ extraction with the coil capacitance at each corner's cap setting.
      - 796
      - 607
    * - c1, c2, cx (fF)
-     - 265, 241, 105
-     - 265, 239, 129
-     - 270, 246, 92
+     - 258, 231, 105
+     - 267, 238, 129
+     - 256, 232, 92
+   * - Large-signal change of c1, c2 (fF)
+     - -11.0, -12.8
+     - -10.4, -12.6
+     - -9.7, -10.3
    * - g0, isat of each pair (mS, mA)
      - 3.92, 0.710
      - 4.19, 0.635
      - 3.48, 0.751
-   * - gain, vlim (V)
-     - 1.146, 0.457
-     - 1.414, 0.464
-     - 0.898, 0.420
-   * - Capacitance scale
-     - 0.985
-     - 0.956
-     - 1.018
-   * - sens_4g8_dbm (model_sens, at most -10)
-     - -22.42
-     - -22.25
-     - -22.07
-   * - Edges at 0 dBm (GHz; model_band_low at most 4.5, model_band_high at least 5.0)
-     - 4.0750 to 5.6520
-     - 3.9313 to 5.8177
-     - 4.1851 to 5.4481
-   * - Transistor edges at 0 dBm from ``make edges`` (GHz, to 40 MHz)
-     - 4.175 to 5.634
-     - 4.031 to 5.679
-     - 4.283 to 5.498
+   * - gmax (mS), vk (mV), vt (V), slope (mV), n
+     - 17.89, 480, 0.674, 72.2, 1.372
+     - 19.27, 439, 0.752, 58.1, 1.357
+     - 16.89, 522, 0.599, 86.8, 1.423
+   * - gain, fpole (GHz), vlim (V)
+     - 1.146, 7.47, 0.457
+     - 1.414, 6.33, 0.464
+     - 0.898, 9.15, 0.420
+   * - sens_4g8_dbm (model_sens, at most -10; model_sensitivity, stretch, at most -15 at tt)
+     - -19.61
+     - -20.84
+     - -18.73
+   * - Model edges at 0 dBm (GHz; model_band_low at most 4.5, model_band_high at least 5.0)
+     - 4.0885 to 5.7327
+     - 3.9493 to 5.7950
+     - 4.1918 to 5.5812
+   * - Transistor lower edge, bracket (GHz)
+     - 4.1703 to 4.1805
+     - 4.0035 to 4.0085
+     - 4.2757 to 4.2861
+   * - Transistor upper edge, bracket (GHz)
+     - 5.6324 to 5.6467
+     - 5.6791 to 5.6936
+     - 5.4975 to 5.5114
+   * - Lower, upper edge error (%)
+     - -2.20, +1.78
+     - -1.48, +2.04
+     - -2.20, +1.52
+   * - edge_error_pct (model_agreement, at most 3%, tt only)
+     - 2.200, met
+     - 2.041 (no row)
+     - 2.199 (no row)
 
-All three rows are met at every corner. The model is only compared with the transistors at tt, as the
-specification asks. Against ``make edges`` its lower edge lies 2.4% low at ss_cold and 2.3% low at ff_hot, and
-its upper edge 2.4% high at ss_cold and 0.9% low at ff_hot.
+Each edge error is taken against the end of its bracket farther from the model edge, which is the locked end
+in all six. The tt run took 10.4 minutes and the other two corners 24.3 minutes, one probe at a time. At tt
+the error was 2.913% in the sign-off run on d0d6aa1, which compared the model with transistors started from
+power-down and bracketed to 1%. The transistors' edges lie within the 40 MHz brackets of ``make edges``
+(doc/runs/edges.rst), which starts from power-down. The model now reaches 1.5 to 2.2% further down than the
+transistors and 1.5 to 2.0% further up, so its 0 dBm range is about 4% too wide at every corner. Against the
+same settled brackets the model of d0d6aa1 (edges from its sign-off run) was 2.5% low and 0.4% high at tt,
+1.9% low and 2.4% high at ss_cold, and 2.4% low and 1.1% low at ff_hot, so its largest error was 2.4 to 2.5%
+where this model's is 2.0 to 2.2%. The aim of 1.5% at tt is not met.
 
 Circuit fault
 -------------
 
-tests/faults/vinj_feed_size.patch draws MPF0 4 um wide where 40 um was meant, so the vinj replica runs at a
-tenth of its current. The figures below come from ``signoff sim signoff/khor.toml modelfit --corner
-tt,ss_cold,ff_hot -j 3`` on a scratch copy of the tree at 0b7fcd6 with the patch applied and ``make netlists``
-run, which is what signoff does for the two [[fault]] entries. The sign-off run on d0d6aa1 reports both
-entries caught.
+tests/faults/vinj_feed_size.patch draws MPF0 in khor_bias 4 um wide where 40 um was meant, so the vinj replica
+runs at a tenth of its current. Its [[fault]] entry vinj_feed_size_model expects model_band_low to fail. With
+the model of this change it no longer does. ``signoff sim signoff/khor.toml modelfit --corner
+ff_hot,tt`` and ``--corner ss_cold`` on a scratch copy of the tree at 2cb7d21 with the patch applied and
+``make netlists layout model`` run gave:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (fault applied)
      - tt
      - ss_cold
      - ff_hot
-     - Row
    * - vinj (V)
      - 0.632
      - 0.722
      - 0.537
-     -
    * - Trim code
      - 11
      - 10
      - 11
-     -
    * - Model edges at 0 dBm (GHz)
-     - 4.2570 to 5.1960
-     - 4.0436 to 5.1026
-     - 4.5636 to 5.3915
-     - model_band_low missed at ff_hot
-   * - sens_4g8_dbm (at most -10)
-     - -31.39
-     - -19.79
-     - -8.71
-     - model_sens, missed at ff_hot
+     - 4.1918 to 5.1054
+     - 4.0099 to 5.0290
+     - 4.4726 to 5.2923
+   * - sens_4g8_dbm
+     - -15.04
+     - -14.16
+     - -20.49
 
-The lower vinj leaves the injection device near its threshold, where its conductance, and with it the mixing,
-is small, so the model's 0 dBm range shrinks. It also loads coil 1 less, so 2 f0 moves up and the trim picks
-another code. With the wider range of the 8.2 nH coils the upper edge stays above 5.0 GHz at every corner, so
-the slip is aimed at model_band_low, which it misses at ff_hot by 64 MHz. On the 6 nH design of commit 44ee9be
-the same slip missed model_band_high at tt and ss_cold.
+The slip still narrows the model's 0 dBm range by about 40% and moves both ends toward the band, but every
+model row is met at every corner, by about 0.6% at the closest: model_band_low reads 4.4726 GHz at ff_hot
+against 4.5, and model_band_high 5.029 GHz at ss_cold against 5.0. The model of d0d6aa1, with its injection
+too strong, missed model_band_low at ff_hot (4.5636 GHz). The patch's other
+entry, on inj_overdrive, runs on transistors and is not touched by this change.
 
 Sensitivity curve
 -----------------
 
 ``make sensitivity`` (runs/sensitivity.tcl, recorded in doc/runs/sensitivity.rst) fits the model at tt,
-ss_cold and ff_hot and bisects the least LO power that locks it at each 100 MHz step from 4.0 to 5.6 GHz. It
-also runs transistor points at 4.5, 4.8 and 5.0 GHz at each corner, bisected to about 1 dB between -20 and
-0 dBm.
+ss_cold and ff_hot and bisects the least LO power that locks it at each 100 MHz step from 4.0 to 5.6 GHz, with
+transistor points beside it. The record was made with the model before this change and has not been rerun.
+With this change the model needs -19.61 dBm at 4.8 GHz at tt, against -22.42 dBm before.
 
-.. image:: ../sensitivity.png
-
-.. list-table::
-   :header-rows: 1
-
-   * - LO (GHz)
-     - Model, tt (dBm)
-     - Transistors, tt (dBm)
-     - Model, ss_cold (dBm)
-     - Transistors, ss_cold (dBm)
-     - Model, ff_hot (dBm)
-     - Transistors, ff_hot (dBm)
-   * - 4.5
-     - -21.54
-     - -16.88
-     - -35.96
-     - -18.75
-     - -14.34
-     - -11.88
-   * - 4.8
-     - -22.42
-     - -20 or less
-     - -22.25
-     - -18.75
-     - -22.07
-     - -20 or less
-   * - 5.0
-     - -15.04
-     - -13.75
-     - -17.15
-     - -15.00
-     - -12.05
-     - -11.25
-
-The model needs 1 to 5 dB less power than the transistors at the band ends, and 17 dB less at 4.5 GHz at
-ss_cold, so it is optimistic at low power, while its 0 dBm edges agree within the 2.91% that model_agreement
-reads. The least power falls to its lowest where the LO is near the trimmed 2 f0 (4.65 GHz at tt, 4.55 GHz at
-ss_cold, 4.71 GHz at ff_hot). At ff_hot the model locks at 4.7 GHz at the -40 dBm bottom of its search, which
-is where the LO sits within 0.2% of the trimmed 2 f0. Note that its input stage limits the gate swing to vlim
-(0.46 V at tt), so power above 0 dBm adds little injection.
+Note that the model's input stage limits the gate swing to vlim (0.46 V at tt), so power above 0 dBm adds
+little injection.
 
 Open items
 ----------
 
-- The model is optimistic by 2 to 4 dB at low power (the sensitivity curve above), while its 0 dBm edges,
-  which model_agreement judges, agree within 2.04%. Where that error comes from has not been found. The
-  injection device's own capacitance, which the model leaves out, is one candidate.
-- The capacitance scale that matches the model's 2 f0 to the trim's stands in for the devices' large-signal
-  capacitance and the harmonics of the swing, which the model does not hold.
-- The model is compared with the transistors at tt only, as the specification asks. At ss_cold its 0 dBm
-  lower edge lies 2.4% below and its upper edge 2.4% above those of ``make edges``.
-- The transistor edges are known only to a bracket 1% of frequency wide. edge_error_pct is taken against the
-  far end of each bracket, so it can read up to 1% high, never low.
-- The injection branch is not fitted consistently. On the design of commit 44ee9be, c1 and g1 were what
-  remained after the measured branch (4.083 + j2.009 mS at tt) was taken off, while the model put back
-  F'(vinj) in series with cc, 4.381 + j2.440 mS, so coil 1 carried 0.30 mS more loss and 29 fF more than
-  measured. Putting back the measured branch instead moved the model's edges at tt from 4.3237 and 5.2929 to
-  4.3354 and 5.2796 GHz and its sensitivity at 4.8 GHz from -19.08 to -18.73 dBm (model runs with the logged
-  parameters, not a bench). The present design has not been checked for the same.
+- The model's lower edge lies 2.2% under the transistors' at tt, not under 1.5%. The injection device's
+  terminals carry a common mode at twice the output frequency, which the model does not have, and holding it
+  at avss in the transistors moves their lower edge 3.7% down. The common mode comes mostly from the tail's
+  ripple through the coils' common mode and CI1, CI2. Modelling it needs the tail node and the coils' common
+  mode as nodes of their own, each from a block simulation.
+- The model's free-running 2 f0 lies 1.5 to 1.8% under the trim's. With the LO off and coil 1 free-running at
+  0.3 V, the model's injection branch carries 215 fF and 4.71 mS of coil 1's admittance where the drawn branch
+  carries 190 fF and 4.77 mS, since the channel equation gives 6.7 mS of small-signal conductance at vinj where
+  the device has 5.9 mS with 50 mV across it. One equation does not fit both the small swing and the large
+  swing within a few per cent.
+- vinj_feed_size_model no longer catches its fault (Circuit fault).
+- The pairs deliver about 0.4 mS more negative conductance at a 0.3 to 0.6 V swing at f0 than the DC sweep's
+  tanh gives, so the model's free-running swing is lower than the core's (0.22 V against 0.31 V on coil 1 at
+  tt). Why has not been found. The tail's capacitance, which a DC sweep cannot show, is one candidate. The
+  0 dBm edges barely move with isat (30% more isat moves them by 0.1%).
+- The transistor edges are known only to a bracket 0.25% of frequency wide. edge_error_pct is taken against
+  the far end of each bracket, so it can read up to 0.25% high, never low.
 - The edge search of the model bench has no tests of its own. tests/model.test covers the fits and the files.
   A search that walks outside 3.6 to 6.2 GHz stops the bench, and so does a model edge at its search bound.
-- A fit can land on the bound of its grid without notice (slope stops at 0.12 V, and fpole at 1e12 Hz where
-  the gain is flat). The fitted values at the three corners are inside their grids (slope 45 to 75 mV).
+- A fit can land on the bound of its grid without notice (fpole at 1e12 Hz where the gain is flat, and the
+  simplex keeps slope above 5 mV, n between 0.8 and 3 and vk above 1 mV).
 - The model bench stops before the transistor search if the model does not lock at 4.8 GHz even at +5 dBm,
   so the stretch row can take the agreement row's figure with it.
-- The start-up noise of the trim and of every probe, 1.9 uA held 50 ps, is sized from the tanknoise bench at
-  tt and used at every corner. It only starts the oscillator. Its effect at the other corners has not been
-  measured.
+- The start-up noise of the trim and of every probe is sized from the tanknoise bench at tt and used at every
+  corner. It only starts the oscillator. Its effect at the other corners has not been measured.
