@@ -94,6 +94,7 @@ inoise1 xdut.c1p xdut.c1n dc 0 trrandom(2 50p 0 {noise_sigma})
 inoise2 xdut.c2p xdut.c2n dc 0 trrandom(2 50p 0 {noise_sigma})
 
 .control
+set num_threads=1
 @control
 .endc
 .end}]
@@ -232,6 +233,7 @@ inoise1 xdut.xana.c1p xdut.xana.c1n dc 0 trrandom(2 50p 0 {noise_sigma})
 inoise2 xdut.xana.c2p xdut.xana.c2n dc 0 trrandom(2 50p 0 {noise_sigma})
 
 .control
+set num_threads=1
 save lo_p lo_n out_p out_n ready en
 tran 2p @stopn 0 5p
 wrdata wave.txt v(lo_p)-v(lo_n) v(out_p)-v(out_n) v(ready) v(en) (v(out_p)+v(out_n))/2

@@ -50,7 +50,7 @@ vout_en out_en 0 {vdd}
 
 xbias avdd 0 iref bias_en fast_charge vbn vbp vinj vob vbr vcmi khor_bias
 xinbuf avdd 0 lo_p lo_n vcmi vbn inj_p inj_n khor_inbuf
-xcore avdd 0 vbp vinj vob vbr core_en out_en inj_p inj_n c1p c1n c2p c2n ct out_p out_n khor_core
+xcore avdd 0 vbp vinj vob vbr core_en out_en fast_charge inj_p inj_n c1p c1n c2p c2n ct out_p out_n khor_core
 xband 0 band0 band1 c1p c1n c2p c2n khor_band
 @coils
 @body
