@@ -280,3 +280,16 @@ Boost release left vbn and vbp off their values
    undelayed edge turned the dip into a 35 mV overshoot. Widening MPFC and MNFD so that fc_d follows fast_charge
    within about 50 ps left the drift at -0.10, -0.12 and -0.01%, and bias_start fell from 17.9 to 16.1 ns at
    ff_hot.
+
+Model's injection too strong under the coil swing
+   The model's injection channel was fitted with 5 mV across the device, while coil 1 puts about 0.55 V across
+   it. With the tank forced at its locked swing at tt, the model's LO-dependent admittance on coil 1 came out 14%
+   larger than the transistors', with a spurious 0.36 mS of conductance, and its lower edge lay 2.9% under the
+   transistors'. The channel is now fitted to DC sweeps with the terminals at plus and minus v/2 over the gate
+   swing, with a slope factor and a law that turns linear above vk (khor_model note).
+
+Capacitance scale hid the channel's error
+   The model's tank capacitances were scaled until its free-running 2 f0 matched the trim's, which also absorbed
+   the old channel's error with the LO off. With the corrected channel the scale came out at 0.918 and put the
+   upper edge 4% high at tt. Each coil now takes its capacitance loss from a run with the coils forced at their
+   free-running swing.

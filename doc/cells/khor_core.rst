@@ -51,7 +51,7 @@ Wider lock at less power
 
 At a fixed 2 f0 the lock range follows 1 / C, so a larger coil with less fixed capacitance widens it. Each coil went from 6 nH to 8.2 nH (khor_xfmr), which cuts the capacitance needed at 2.4 GHz by about a quarter. The longer winding brings more capacitance of its own, so CT1 and CT2 went from 8.15 to 3.2 um and the band units shrank to about 0.73 of their area (khor_band). Most of the tank's loss is in the injection branch rather than in the pairs, so the core tail could fall from 4 mA to 3 mA (MT from 40 to 30 fingers). The vinj replica gained a sixth finger, which takes its density from 40 to 33 uA/um, and MI and MID went from 12 to 14 fingers. MI then loads coil 1 about as before, while the LO modulates about a sixth more conductance. In the output stage RL1 and RL2 went from L = 2.7 to 3.7 um and RREF in khor_bias from 30 to 38 um, so the output tail falls by the ratio by which R_L rises and the output common mode holds (1.313 V at tt in the lock bench, see Whole circuit on the extracted core). MOE went to eight 3 um fingers for current density (Current density, below).
 
-Each of the three levers (less core current, stronger injection, less tank capacitance) was first tried alone as a patch on commit 44ee9be, and doc/runs/lockrange.rst (``make lockrange``) gives their runs beside the signed-off design. Only the larger coil moved the range much: 26.8% at tt against 19.4%, where the other two gave 19.9% and 20.0%. The combination, as drawn, gives 4.175 to 5.634 GHz at tt (29.7%), 4.031 to 5.679 GHz at ss_cold and 4.283 to 5.498 GHz at ff_hot, at least 4.8% beyond each band end (``make edges``, doc/runs/edges.rst, extracted core), and the active current at tt fell from 10.31 to 9.00 mA (sign-off run on d0d6aa1).
+Each of the three levers (less core current, stronger injection, less tank capacitance) was first tried alone as a patch on commit 44ee9be, and doc/runs/lockrange.rst (``make lockrange``) gives their runs beside the signed-off design. Only the larger coil moved the range much: 26.8% at tt against 19.4%, where the other two gave 19.9% and 20.0%. The combination, as drawn, gave 4.175 to 5.634 GHz at tt (29.7%), 4.031 to 5.679 GHz at ss_cold and 4.283 to 5.498 GHz at ff_hot, at least 4.8% beyond each band end (``make edges``, extracted core of d0d6aa1), and the active current at tt fell from 10.31 to 9.00 mA (sign-off run on d0d6aa1). The settled release below lowered RI1 and RI2 to 1.1 kOhm, which loads coil 1 a little more, and the edges are now 4.175 to 5.543 GHz at tt (28.2%), 3.995 to 5.611 GHz at ss_cold and 4.283 to 5.407 GHz at ff_hot, still at least 4.8% beyond each band end (``make edges`` on 2d98dcf, doc/runs/edges.rst).
 
 Settled at release
 ------------------
@@ -107,18 +107,22 @@ with MI's gate and the mean of its taps.
      - 203
    * - step of 2 f0 when the output stage turns off (%)
      - 0.59
-     - 0.57
+     - 0.56
      - 0.58
    * - settled 2 f0, band 01 (GHz)
      - 4.606
      - 4.324
      - 4.825
 
-These come from ``signoff sim signoff/khor.toml release --corner tt,ss_cold,ff_hot`` on commit 2d98dcf, extracted
-core. The output stage's step is inside the drift: the ten cycles run with out_en low and the settled mean with
+These come from ``signoff run signoff/khor.toml`` on commit 2e43958, extracted core (the release bench's run.log
+at each corner). At the six crossings of ``make crossings`` (doc/runs/crossings.rst) the drift lies between
+-0.49% and +0.45%, with the overdrive at least 120 mV. Those crossings ran on commit 2d98dcf, before the start-up
+noise of parts.spice moved from 1.76 to 1.77 uA. The output stage's step is inside the drift: the ten cycles run with out_en low and the settled mean with
 it high, so without it the drift would read about 0.6% lower at each corner. The lock from en shows the same
-change. At 4.8 GHz and -10 dBm it came 41.9 to 43.6 ns after en at two held-out conditions, and it now comes
-about 25.5 ns after en at every corner, the same as at 0 dBm (Whole circuit on the extracted core).
+change. At 4.8 GHz and -10 dBm it came 41.9 to 43.6 ns after en at two held-out conditions of the older design,
+and it now comes 25.67 to 25.68 ns after en at the three corners, with en raised just after a clk edge, which is
+as soon as the output stage is enabled. At 0 dBm it comes 25.35 to 25.75 ns after en (wake_lock_sens and
+wake_lock in the same sign-off run).
 
 Sizes
 -----
@@ -713,7 +717,10 @@ code left above it.
 On commit 057e200 the trim at tt gives 4.851, 4.649, 4.476 and 4.320 GHz at codes 00 to 11 and picks 01,
 1.1% under the target. At 4.8 GHz and 0 dBm the whole circuit then locks 26.0 ns after en, with 975 mV of
 swing and an output common mode of 1.313 V, and ready follows 36.9 ns after lock (``signoff sim
-signoff/khor.toml lock --corner tt --at lo_ghz=4.8 --at lo_dbm=0``, extracted core).
+signoff/khor.toml lock --corner tt --at lo_ghz=4.8 --at lo_dbm=0``, extracted core). In the sign-off run on
+2e43958, with the settled release, the trim at tt gives 4.803, 4.606, 4.436 and 4.282 GHz and picks 01, 2.0%
+under the target, and at 4.8 GHz and 0 dBm the whole circuit locks 25.66 ns after en, with en raised just after a
+clk edge, as soon as the output stage is enabled.
 
 Magic extracts every finger of a multi-finger device as a transistor of its own, 188 devices against the
 schematic's 25, and with them an extracted lock case took about 6.2 CPU minutes. The benches therefore

@@ -338,6 +338,12 @@ same settled brackets the model of d0d6aa1 (edges from its sign-off run) was 2.5
 1.9% low and 2.4% high at ss_cold, and 2.4% low and 1.1% low at ff_hot, so its largest error was 2.4 to 2.5%
 where this model's is 2.0 to 2.2%. The aim of 1.5% at tt is not met.
 
+The table above comes from the netlists of 81db149, before the core was settled at release. On the present
+design the sign-off run on 2e43958 (``signoff run signoff/khor.toml``, extracted core) gives edge_error_pct
+2.04% at tt, which the stretch row model_agreement_aim prints against the 1.5% aim, and sens_4g8_dbm -16.62 dBm
+at tt. Its modelfit bench gives model edges at 0 dBm of 3.958 to 5.755 GHz at the widest and 4.212 to 5.474 GHz
+at ff_hot, and sens_4g8_dbm of -14.51 dBm at ff_hot, the closest to model_sens.
+
 Circuit fault
 -------------
 
@@ -371,11 +377,17 @@ ff_hot,tt`` and ``--corner ss_cold`` on a scratch copy of the tree at 2cb7d21 wi
      - -14.16
      - -20.49
 
-The slip still narrows the model's 0 dBm range by about 40% and moves both ends toward the band, but every
-model row is met at every corner, by about 0.6% at the closest: model_band_low reads 4.4726 GHz at ff_hot
-against 4.5, and model_band_high 5.029 GHz at ss_cold against 5.0. The model of d0d6aa1, with its injection
-too strong, missed model_band_low at ff_hot (4.5636 GHz). The patch's other
-entry, on inj_overdrive, runs on transistors and is not touched by this change.
+The slip still narrows the model's 0 dBm range by about 40% and moves both ends toward the band, but on those
+netlists every model row was met at every corner, by about 0.6% at the closest: model_band_low read 4.4726 GHz
+at ff_hot against 4.5, and model_band_high 5.029 GHz at ss_cold against 5.0. The model of d0d6aa1, with its
+injection too strong, missed model_band_low at ff_hot (4.5636 GHz). The patch's other entry, on inj_overdrive,
+runs on transistors and is not touched by this change.
+
+On the present design, settled at release, the slip is caught again, though narrowly: in the sign-off run on
+2e43958 model_band_low reads 4.5411 GHz at ff_hot with the patch, 0.9% past its limit. A second circuit fault
+that moves the model, tests/faults/inbuf_coupling_size.patch (the input coupling MIMs of khor_inbuf drawn 3.5 um
+square where 15.5 um was meant), leaves a clear margin: with it sens_4g8_dbm reads -7.83 to -1.86 dBm, against
+model_sens's -10 dBm, at all three corners.
 
 Sensitivity curve
 -----------------
@@ -401,7 +413,7 @@ Open items
   carries 190 fF and 4.77 mS, since the channel equation gives 6.7 mS of small-signal conductance at vinj where
   the device has 5.9 mS with 50 mV across it. One equation does not fit both the small swing and the large
   swing within a few per cent.
-- vinj_feed_size_model no longer catches its fault (Circuit fault).
+- vinj_feed_size_model catches its fault by only 0.9% at ff_hot (Circuit fault).
 - The pairs deliver about 0.4 mS more negative conductance at a 0.3 to 0.6 V swing at f0 than the DC sweep's
   tanh gives, so the model's free-running swing is lower than the core's (0.22 V against 0.31 V on coil 1 at
   tt). Why has not been found. The tail's capacitance, which a DC sweep cannot show, is one candidate. The
