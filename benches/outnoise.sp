@@ -1,9 +1,9 @@
 KHOR output noise: additive noise on out_p - out_n with the output stage on and the core's tail off
 
 .param vdd=1.8
-* least differential peak of the lock rows (sign-off run on commit d0d6aa1, ff_hot at 5.0 GHz), so the floor
+* least differential peak of the lock rows (sign-off run on commit 2e43958, ff_hot at 5.0 GHz), so the floor
 * below is the highest of the corners
-.csparam carrier_mv=897
+.csparam carrier_mv=847
 
 .include ../spice/khor_analog.spice
 .include parts.spice

@@ -338,23 +338,30 @@ concrete case, and the plan carries its fix. No limit was eased for any of them.
      - MI is at its operating point from the release on: vinj comes straight from its replica, RG1 and RG2 are
        0.9 kOhm, RI1 and RI2 1.1 kOhm, and the tap clamps MTC1 and MTC2 hold MI's taps at avss until fast_charge
        falls (khor_core note, settled at release).
-     - The project's own rows release_drift (at most 1%, release bench, every corner) and release_drift_aim
-       (stretch, 0.4%), and the planted circuit fault tests/faults/vinj_filter.patch, which release_drift
-       catches.
+     - The project's own rows release_drift (at most 1%, release bench, every corner, 0.12% at the worst in the
+       sign-off run on 2e43958) and release_drift_aim (stretch, 0.4%), and the planted circuit fault
+       tests/faults/vinj_filter.patch, which release_drift catches.
    * - X3
      - minor
      - model_agreement read 2.913% against its 3% limit, the model's lower edge 2.9% below the transistors' at
        tt.
-     - The model's low-side error traced from block simulations, and the model compared with the transistors
-       like for like (khor_model note).
-     - model_agreement in CI; the model's edges at ss_cold and ff_hot in the khor_model note.
+     - The low-side error was traced by forcing coil 1 at its locked swing and swapping parts between the model
+       and the transistors: the channel had been fitted with 5 mV across it, where coil 1 puts 0.55 V. It is
+       now fitted under that swing, and the transistors' edges are probed from the same settled start as the
+       model's. The 1.5% aim is not met: the error is 2.04% at tt, and what is left is a common mode on MI's
+       terminals that the model lacks (khor_model note).
+     - model_agreement in CI; the stretch row model_agreement_aim (1.5%), listed in signoff/pending while it is
+       missed; the model's edges at ss_cold and ff_hot in the khor_model note.
    * - X4
      - minor
      - Duty over the 20 mismatch samples at tt had a mean of 50.23%, and CM1 and CM2 were still the hand
        estimate made for an earlier output stage.
-     - CM1 and CM2 are sized from the output stage's measured load on c2p and c2n (tankload bench), and the
-       systematic duty offset is stated with what was found of its cause (khor_core note, duty).
-     - The tankload bench in every sign-off run; the duty row at tt.
+     - CM1 and CM2 are sized from the output stage's load on c2p and c2n as the tankload bench measures it on
+       the extracted core (41.3 and 41.9 fF at tt), now 4.3 um. With no mismatch the duty reads 50.09% at tt on
+       the extracted core and 49.96% on the schematic, so the systematic offset comes from the layout. The
+       output tracks' uneven coupling was one part of it and was fixed. The rest, about 0.08%, is not traced
+       (khor_core note).
+     - The tankload bench, called by name; the duty row at tt (mean 50.10% in the sign-off run on 2e43958).
    * - X5
      - minor
      - The pending row for the antenna check did not start its reason with 'tool:', though signoff leaves

@@ -892,6 +892,20 @@ figures come from the design of commit 44ee9be and earlier. On commit 057e200 th
 printed with the outputs in a copy of its deck (extracted core), gives 1.320 V at tt, 1.284 V at ss_cold and
 1.369 V at ff_hot.
 
+Duty
+----
+
+The duty row runs khor_analog locked at 4.8 GHz and 0 dBm at tt over 20 mismatch samples. In the sign-off run on
+2e43958 it reads 49.56 to 50.56% with a mean of 50.10%. Without mismatch the same deck gives 50.09% on the
+extracted core and 49.96% on the schematic (design-time copies of benches/duty.sp run through ``signoff sim``
+with no samples, on 613f587 and, for the schematic, on 04640ce), so about 0.1% of systematic offset comes from the layout. We looked for its cause in
+three places. Adding 4.7 fF to c2p, which evened out the output stage's load on coil 2 as it was then, moved the
+duty by 0.03%. Replacing the CML latch by two equal capacitors moved it by less than 0.01%. The output stage's
+tracks coupled out_g1 to out_p by 3.3 fF while out_g2 coupled to neither output, and reordering them so that each
+gate lies beside the opposite output took the duty from 50.11% to 50.09%. The rest is spread over the p and n
+sides of the tank and the injection taps, which differ by 1 to 2 fF in the extraction, and has not been traced
+further.
+
 Open items
 ----------
 

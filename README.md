@@ -47,7 +47,7 @@ Verilog-A model is fitted at each corner from block simulations of the same netl
 transistors' lock edges at tt. The sequencer has its own self-checking bench and reset test in Icarus and has
 been through the stock OpenROAD flow, and the datasheet is doc/datasheet.rst.
 
-The core has since been widened and redrawn. A larger coil (8.2 nH, 5 turns) lets the fixed tank capacitance
+The core was then widened and redrawn. A larger coil (8.2 nH, 5 turns) lets the fixed tank capacitance
 shrink, and the lock range follows 1 / C at a fixed 2 f0. The core tail fell from 4 to 3 mA and the output
 tail from 2 to 1.6 mA. Three attempts, one lever each, are recorded in doc/runs/lockrange.rst (`make
 lockrange`), and the design carries their combination. The lock range at 0 dBm is now 29.7% at tt and at
@@ -55,9 +55,22 @@ least 24.8% at every corner, with at least 4.8% of margin beyond each band end, 
 fell from 10.31 to 9.00 mA (the plan aimed at 8 mA). Every DC path of the drawn core is sized to the kit's
 electromigration limits, which a row of the project's own checks on the layout as drawn.
 
-Both configurations end SIGNOFF PASS on commit d0d6aa1, every binding row met at every corner and both stretch
-figures met (Results). signoff/pending holds the quadrature variant, which is not built yet, and the antenna
-check. signoff runs no antenna check on the drawn core, and none of our own stands in yet (doc/datasheet.rst).
+The core now also starts at its settled frequency. Before, the injection device stayed off for about 20 ns
+after core_en while its bias, its gate network and its AC-coupled terminals settled, so the free-running 2 f0
+started about 13% high and fell over 40 to 50 ns, and at low LO power the lock waited for that drift. vinj now
+comes straight from its replica, the device's gate and terminal resistors are smaller, two small clamps hold its
+terminals at avss while fast_charge is high, and the bias boost lets go of vbn and vbp without a dip. One
+sequencer cycle after core_en, where the quadrature variant will release its second core, 2 f0 now lies within
+0.12% of its settled value at every corner (release bench), and the output locks as soon as the output stage is
+enabled, 25.7 ns after en, at -10 dBm as at 0 dBm. The least LO power that locks is given as two named figures,
+in steady state and from en within the wake-up limit (doc/runs/sensitivity.rst), and the model is compared with
+the transistors started the same way (doc/cells/khor_model.rst).
+
+Both configurations end SIGNOFF PASS on commit 2e43958, every binding row met at every corner (Results). Of the
+stretch figures, lock_range, model_sensitivity and release_drift_aim are met and model_agreement_aim is missed:
+the model's lock edges lie 2.04% from the transistors' at tt against the 1.5% aim. signoff/pending holds that
+miss, the quadrature variant, which is not built yet, and the antenna check, which signoff does not run and
+none of our own stands in for yet (doc/datasheet.rst).
 
 ### Ports
 
@@ -78,8 +91,8 @@ AC-coupled, so a ground-referenced source can drive them directly.
 
 ## Results
 
-From `signoff run signoff/khor.toml` and `signoff run signoff/khor_core.toml`, which `make check` runs in CI, on
-commit d0d6aa1, at tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and
+From `signoff run signoff/khor.toml` on commit 2e43958 and `signoff run signoff/khor_core.toml` on d8ad5bd (the
+core has not changed between the two), which `make check` runs in CI, at tt (1.8 V, 27 C), ss_cold (ss, res and cap high, 1.71 V, -40 C) and ff_hot (ff, res and
 cap low, 1.89 V, 85 C). Every analog bench holds the whole khor_analog, so every transistor figure below comes
 from the core extracted from its layout (Magic, capacitance only, parallel fingers merged) with khor_bias,
 khor_inbuf and khor_band from their schematics. signoff calls such a mixed view "schematic" in its table
@@ -93,50 +106,58 @@ minimum, typical and maximum.
 | divide: the same at every corner | locked | locked | all three | extracted core | divide |
 | lock_band: 4.5 to 5.0 GHz, 0 dBm, after trim | locked | locked in all 18 cases | all | extracted core | lock |
 | lock_sens: 4.8 GHz, -10 dBm, after trim | locked | locked | all three | extracted core | lock |
-| swing: differential peak into the latch | at least 300 mV | 897 mV | ff_hot, 5.0 GHz | extracted core | lock |
-| duty: 20 mismatch samples | 47 to 53% | 49.64 to 50.67% | tt | extracted core | duty |
-| wake_lock: lock after en | at most 60 ns | 28.5 ns | ss_cold, 4.5 GHz | extracted core | lock |
-| wake_ready: ready less lock time | at least 0 ns | 34.4 ns | ss_cold, 4.5 GHz | extracted core | lock |
+| swing: differential peak into the latch | at least 300 mV | 847 mV | ff_hot, 5.0 GHz | extracted core | lock |
+| duty: 20 mismatch samples | 47 to 53% | 49.56 to 50.56% | tt | extracted core | duty |
+| wake_lock: lock after en | at most 60 ns | 25.7 ns | ss_cold, 5.0 GHz | extracted core | lock |
+| wake_ready: ready less lock time | at least 0 ns | 39.5 ns | ss_cold, 5.0 GHz | extracted core | lock |
 | active_current | at most 14 mA | 9.00 mA | tt | extracted core | divide |
 | powerdown | at most 10 µA | 0.017 µA | ff_hot | extracted core | powerdown |
-| core_start: tank peak 100 ns after release | at least 200 mV | 255 mV | ss_cold | extracted core | startup |
-| bias_start: within 2% of settled | at most 20 ns | 17.9 ns | ff_hot | extracted core | biasstart |
-| model_agreement: 0 dBm lock edges, model against transistors | at most 3% | 2.91% | tt | model and extracted core | model |
+| core_start: tank peak 100 ns after release | at least 200 mV | 247 mV | ss_cold | extracted core | startup |
+| bias_start: within 2% of settled, vinj included | at most 20 ns | 16.1 ns | ff_hot | extracted core | biasstart |
+| model_agreement: 0 dBm lock edges, model against transistors | at most 3% | 2.04% | tt | model and extracted core | model |
 | logic_bench: self-checking bench failures | 0 | 0 | | RTL, Icarus | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | | RTL, Icarus | logic |
 | flow_setup: setup slack, 5% derate | at least 0 ns | 0.231 ns | slow Liberty (ss, 1.28 V, -40 C) | routed by the flow | flow |
 | flow_hold: hold slack, 5% derate | at least 0 ns | 0.199 ns | fast Liberty (ff, 1.95 V, -40 C) | routed by the flow | flow |
 | flow_violations: routing DRC, antenna, slew, capacitance and fanout | 0 | 0 | | routed by the flow | flow |
-| lock_range (stretch) | at least 22% | 29.74% (4.175 to 5.634 GHz) | tt | extracted core | edges |
-| model_sensitivity (stretch) | at most -15 dBm | -22.42 dBm | tt | model | model |
+| lock_range (stretch) | at least 22% | 28.15% (4.175 to 5.543 GHz) | tt | extracted core | edges |
+| model_sensitivity (stretch) | at most -15 dBm | -16.62 dBm | tt | model | model |
+| model_agreement_aim (the project's own, stretch, X3) | at most 1.5% | 2.04%, missed | tt | model and extracted core | model |
 | inj_overdrive (the project's own, R1) | at least 100 mV | 117 mV | ss_cold | extracted core | injop |
 | lo_dc (the project's own, LO pins at 0 V and avdd) | at most 1 µA | 3e-11 µA, numerically zero | ff_hot | extracted core | lodc |
-| out_cm (the project's own, T2) | 1.2 to 1.5 V | 1.272 to 1.368 V | ss_cold and ff_hot | extracted core | lock |
-| inpair_vdg (the project's own, T3) | at most 1.95 V | 0.210 V | ss_cold | extracted core | powerdown |
-| model_sens (the project's own) | at most -10 dBm | -22.07 dBm | ff_hot | model | modelfit |
-| model_band_low, model_band_high (the project's own) | at most 4.5 GHz, at least 5.0 GHz | 4.185 GHz, 5.448 GHz | ff_hot | model | modelfit |
-| drawn_start (the project's own, core alone) | at least 200 mV | 254 mV | ss_cold | extracted core | core_alone |
+| out_cm (the project's own, T2) | 1.2 to 1.5 V | 1.274 to 1.369 V | ss_cold and ff_hot | extracted core | lock |
+| inpair_vdg (the project's own, T3) | at most 1.95 V | 0.213 V | ss_cold | extracted core | powerdown |
+| model_sens (the project's own) | at most -10 dBm | -14.51 dBm | ff_hot | model | modelfit |
+| model_band_low, model_band_high (the project's own) | at most 4.5 GHz, at least 5.0 GHz | 4.212 GHz, 5.474 GHz | ff_hot | model | modelfit |
+| release_drift (the project's own, X2 and X8): 2 f0 one cycle after core_en | at most 1% | 0.12% | ss_cold | extracted core | release |
+| release_drift_aim (the project's own, stretch) | at most 0.4% | 0.12% | ss_cold | extracted core | release |
+| release_overdrive (the project's own, X8): MI's overdrive there | at least 100 mV | 121 mV | ss_cold | extracted core | release |
+| wake_lock_sens, wake_ready_sens (the project's own, X9): the wake-up at 4.8 GHz, -10 dBm | at most 60 ns, at least 0 ns | 25.7 ns, 39.6 ns | ss_cold | extracted core | lock |
+| drawn_start (the project's own, core alone) | at least 200 mV | 246 mV | ss_cold | extracted core | core_alone |
 | current_density (the project's own, W1) | at most 1 | 0.922 (MOT's source via array) | ff_hot | drawn and extracted core | density |
 
-signoff/khor.toml ended SIGNOFF PASS with the four faults caught: ref_switch_phase by powerdown,
-vinj_feed_size by inj_overdrive and by model_band_low, and chain_sync_clear by logic_bench.
+signoff/khor.toml ended SIGNOFF PASS with the six fault entries caught: ref_switch_phase by powerdown,
+vinj_feed_size by inj_overdrive and, narrowly (4.541 GHz against 4.5 at ff_hot), by model_band_low,
+inbuf_coupling_size by model_sens, vinj_filter by release_drift, and chain_sync_clear by logic_bench.
 signoff/khor_core.toml also ended SIGNOFF PASS: DRC (Magic and KLayout), LVS (Netgen), the merged extraction
 matched to the schematic, its two rows (drawn_start and current_density) at every corner, and both layout
 faults caught, pair_gate_on_own_drain by LVS and tail_drop_single_cut by current_density. The drawn core covers
-14,881 um2. A `.ci/run` of commit 89f98b6 in a fresh clone with an empty HOME then ended SIGNOFF PASS on both
-configurations with every figure within 0.1% of these, in 717 s of wall time on 8 cores.
+14,455 um2. signoff/khor.toml took 28.6 minutes of wall time on 8 cores, 18.2 of them for its rows, where the
+edges and model benches are the longest, and 10.4 for its faults, where the two that rerun modelfit at every
+corner are the longest.
 
-Outside CI, on the extracted core (doc/runs):
+Outside CI, on the extracted core (doc/runs). Every run below except `make lockrange` ran on the present circuit, which
+has not changed since commit 133bb78:
 
 | Run | Result |
 |---|---|
-| `make lockrange` | the signed-off design of 44ee9be and three attempts on it, each at three corners with its loss budget. Less core current (3 mA) gave 19.9% at tt, stronger injection for the same loading 20.0%, and 8.2 nH coils with less fixed capacitance 26.8% (its upper edge at the old 5.6 GHz search bound), against 19.4% |
-| `make edges` | lock edges at 0 dBm: tt 4.175 to 5.634 GHz, ss_cold 4.031 to 5.679 GHz, ff_hot 4.283 to 5.498 GHz. The least margin beyond the band is 4.8% below 4.5 GHz and 10.0% above 5.0 GHz, both at ff_hot |
-| `make crossings` | startup, biasstart, powerdown, injop and lock at 4.8 GHz, 0 dBm met every row at six crossings of process, passives, supply and temperature; output common mode 1.241 to 1.386 V |
-| `make mismatch` | lock at 4.8 GHz, -10 dBm, tt: every one of 20 mismatch samples locked, lock time 34.9 to 36.6 ns |
-| `make demo` | whole circuit at tt, 4.8 GHz at 0 dBm: locked 26.0 ns after en, ready 62.9 ns after en, swing 975 mV; doc/wakeup.png from `make wakeup-picture` |
-| `signoff sim signoff/khor.toml outnoise --corner tt,ss_cold,ff_hot -j 3` | output noise density at 2.4 GHz from .noise, core tail off: 9.73 nV/sqrt(Hz) at tt, 8.70 to 9.73 over the corners, a far-out floor near -159 dBc/Hz against 897 mV (an estimate, doc/datasheet.rst) |
-| `make sensitivity` | least LO power to lock on the transistors, to about 1 dB, at 4.5, 4.8 and 5.0 GHz: tt -16.9, -20 or less, -13.8 dBm; ss_cold -18.8, -18.8, -15.0 dBm; ff_hot -11.9, -20 or less, -11.3 dBm. So -10 dBm now locks both band ends at every corner. The model, fitted at each corner, covers 4.0 to 5.6 GHz (doc/sensitivity.png) |
+| `make lockrange` | the signed-off design of 44ee9be and three attempts on it, each at three corners with its loss budget. Less core current (3 mA) gave 19.9% at tt, stronger injection for the same loading 20.0%, and 8.2 nH coils with less fixed capacitance 26.8% (its upper edge at the old 5.6 GHz search bound), against 19.4%. Its as-built entry is the wider-lock design before the settled release and has not been rerun since |
+| `make edges` | lock edges at 0 dBm: tt 4.175 to 5.543 GHz, ss_cold 3.995 to 5.611 GHz, ff_hot 4.283 to 5.407 GHz. The least margin beyond the band is 4.8% below 4.5 GHz and 8.1% above 5.0 GHz, both at ff_hot |
+| `make crossings` | startup, biasstart, powerdown, injop, release and lock at 4.8 GHz, 0 dBm met every row at six crossings of process, passives, supply and temperature; output common mode 1.242 to 1.387 V, release drift -0.49 to +0.45%, so its 0.4% aim is missed at two crossings |
+| `make mismatch` | lock at 4.8 GHz, -10 dBm, tt: every one of 20 mismatch samples locked, 25.45 to 25.67 ns after en |
+| `make demo` | whole circuit at tt, 4.8 GHz at 0 dBm: locked 25.7 ns after en, ready 65.3 ns after en, swing 955 mV; doc/wakeup.png from `make wakeup-picture` |
+| `signoff sim signoff/khor.toml outnoise --corner tt,ss_cold,ff_hot -j 3` | output noise density at 2.4 GHz from .noise, core tail off: 9.82 nV/sqrt(Hz) at tt, 8.78 to 9.82 over the corners, a far-out floor near -159 dBc/Hz against 847 mV (an estimate, doc/datasheet.rst) |
+| `make sensitivity` | SENSITIVITY |
 
 The lock measurement (tcl/khor_lock) judges each record: the output period must be twice the LO's, the phase
 must stay within 10 degrees of its final value from the lock time to the end, over at least 100 output cycles,
@@ -165,11 +186,11 @@ than below it.
 | Sequencer bench and reset test (Icarus) | tests/logic/, run by benches/logic.tcl (`make logic`) |
 | Sequencer through the stock OpenROAD flow | flow/config.mk, flow/khor_seq.sdc, run and timed by benches/flow.tcl (`make flow`) |
 | Whole circuit with the sequencer in d_cosim | benches/khor_whole.spice |
-| Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl, model.tcl, modelfit.tcl, density.tcl (Tcl commands), benches/parts.spice; benches/loss.sp (the tank's loss budget and the transformer's odd mode) runs only in `make lockrange`, through runs/lockrange.toml |
+| Benches | benches/*.sp (plain decks), benches/lock.tcl, edges.tcl, model.tcl, modelfit.tcl, density.tcl (Tcl commands), benches/parts.spice (which also holds the start-up noise of every transient deck); benches/release.sp times the core's drift after core_en; benches/tanknoise.sp, tankload.sp (the output stage's load on coil 2, which sizes CM1 and CM2) and outnoise.sp run only when called by name, since no row uses them; benches/loss.sp (the tank's loss budget and the transformer's odd mode) runs only in `make lockrange`, through runs/lockrange.toml |
 | Lock measurement (Tcl package) | tcl/khor_lock/, tests in tests/lock.test |
 | Current density of the drawn core's DC paths (Tcl package and bench) | tcl/khor_density/, tests in tests/density.test, benches/density.tcl for the current_density row of signoff/khor_core.toml |
 | Sign-off configuration | signoff/khor.toml, signoff/khor.limits.toml (the specification's limits), signoff/khor_core.toml (the drawn core alone), signoff/pending |
-| Planted faults (deliberate bugs, each applied to a copy by signoff) | tests/faults/ref_switch_phase.patch (circuit, caught by powerdown), tests/faults/vinj_feed_size.patch (circuit, caught by inj_overdrive and by the model's model_band_low), tests/faults/pair_gate_on_own_drain.patch (layout, caught by LVS), tests/faults/tail_drop_single_cut.patch (layout, caught by current_density), tests/faults/chain_sync_clear.patch (logic, caught by logic_bench) |
+| Planted faults (deliberate bugs, each applied to a copy by signoff) | tests/faults/ref_switch_phase.patch (circuit, caught by powerdown), tests/faults/vinj_feed_size.patch (circuit, caught by inj_overdrive and by the model's model_band_low), tests/faults/inbuf_coupling_size.patch (circuit, caught by the model's model_sens), tests/faults/vinj_filter.patch (circuit, caught by release_drift), tests/faults/pair_gate_on_own_drain.patch (layout, caught by LVS), tests/faults/tail_drop_single_cut.patch (layout, caught by current_density), tests/faults/chain_sync_clear.patch (logic, caught by logic_bench) |
 | Cell notes | doc/cells/ |
 | Design review and failures | doc/design_review.rst, doc/failures.rst |
 | Runs outside CI (Tcl) and their results | runs/edges.tcl, crossings.tcl, mismatch.tcl, sensitivity.tcl, lockrange.tcl with runs/crossings.toml, runs/mismatch.toml, runs/sensitivity.toml and runs/lockrange.toml; doc/runs/, doc/sensitivity.png |
@@ -215,7 +236,7 @@ so each of its cases takes two cores.
 make edges       # both lock edges at 0 dBm after trim, at tt, ss_cold and ff_hot
 make crossings   # startup, biasstart, powerdown, injop and one lock case at each crossing in runs/crossings.toml
 make mismatch    # lock at 4.8 GHz and -10 dBm over 20 mismatch samples at tt
-make sensitivity # least LO power to lock from 4.0 to 5.6 GHz on the model, and at 4.5, 4.8 and 5.0 GHz on the transistors, at three corners
+make sensitivity # least LO power to lock, in steady state (model, 4.0 to 5.6 GHz, with settled transistor points) and from en (transistors), at three corners
 make lockrange   # the signed-off design, each lock-range attempt and the current commit, each built in its own copy
 ```
 
