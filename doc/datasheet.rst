@@ -11,14 +11,15 @@ Features
 --------
 
 - Divides 4.5 to 5.0 GHz by two at 0 dBm available LO power from a 100 Ohm differential source, with a lock
-  range of 29.7% at tt and at least 24.8% at every corner, and 4.8 GHz down to -10 dBm at every corner
+  range of 28.2% at tt and at least 23.2% at every corner, and 4.8 GHz down to -10 dBm at every corner
   (least LO power, in steady state and from en, below).
 - No varactor. Two coupled 8.2 nH coils (k = 0.75), each with its own nfet_01v8 cross-coupled pair, keep the
   capacitance that the injection must pull small.
 - 2-bit switched MIM band code on a static pin, about 4% of frequency a step.
 - One 1.71 to 1.89 V supply on 1.8 V devices, -40 to 85 C.
-- Enable pin with full power-down, which needs no clock. The output is locked within 60 ns of en, and ready
-  follows at a fixed count of 11 clock cycles.
+- Enable pin with full power-down, which needs no clock. The core runs at its settled frequency from its
+  release, so the output is locked as soon as the output stage is enabled, 25.8 ns after en at the latest, well
+  within 60 ns, and ready follows at a fixed count of 11 clock cycles.
 - LO pins with no DC current, which a ground-referenced source can drive directly.
 
 Block diagram
@@ -249,8 +250,9 @@ colour:
 The wake-up of the whole circuit at tt with a 4.8 GHz LO at 0 dBm shows en, ready and the differential output,
 with the lock and ready times marked. It is the run of ``make demo`` (the lock bench through ``signoff sim
 signoff/khor.toml lock --corner tt --at lo_ghz=4.8 --at lo_dbm=0``, extracted core), plotted by ``make
-wakeup-picture``. In that run the output locked 26.0 ns after en, ready rose 62.9 ns after en and the
-differential peak output swing was 975 mV.
+wakeup-picture``. In that run, on commit 1c81c6a with en raised just after a clk rising edge, the output locked
+25.7 ns after en, as soon as the output stage was enabled, ready rose 65.3 ns after en and the differential peak
+output swing was 955 mV.
 
 .. image:: wakeup.png
 
@@ -306,14 +308,14 @@ divider is locked has to check the divided frequency itself.
 Band code
 ~~~~~~~~~
 
-The lock range at 0 dBm reaches further above the free-running 2 f0 than below it (about 10% below and 21%
+The lock range at 0 dBm reaches further above the free-running 2 f0 than below it (about 9% below and 20%
 above at tt after trim), so the band code should put 2 f0 a little under the band centre. Our benches trim
 with en high and the LO off. The core then free-runs, and the trim picks the code whose 2 f0 (twice the output
 frequency) lies nearest 4.70 GHz. A part can be trimmed the same way at power-up, by counting the output with
 the LO off at each code, for example with the synthesizer's own frequency counter after the next divider.
 
-The free-running 2 f0 at each code, from the trim of the edges bench on the extracted core, with the coil
-capacitance at each corner's cap setting (``make edges``, doc/runs/edges.rst):
+The free-running 2 f0 at each code, from the trim of the lock bench on the extracted core in the sign-off run on
+commit 2e43958, with the coil capacitance at each corner's cap setting:
 
 .. list-table::
    :header-rows: 1
@@ -323,21 +325,21 @@ capacitance at each corner's cap setting (``make edges``, doc/runs/edges.rst):
      - ss_cold (GHz)
      - ff_hot (GHz)
    * - 00
-     - 4.851
-     - 4.548
-     - 5.075
+     - 4.803
+     - 4.515
+     - 5.017
    * - 01
-     - 4.649
-     - 4.353
-     - 4.879
+     - 4.606
+     - 4.324
+     - 4.825
    * - 10
-     - 4.476
-     - 4.190
-     - 4.706
+     - 4.436
+     - 4.163
+     - 4.654
    * - 11
-     - 4.320
-     - 4.040
-     - 4.551
+     - 4.282
+     - 4.015
+     - 4.503
    * - Code picked
      - 01
      - 00
@@ -363,9 +365,9 @@ noise, which gives a far-out floor of
 
    L = 10 log10(v_n^2 / A^2) dBc/Hz.
 
-The bench takes A as 897 mV, the least swing of the lock rows in the sign-off run on commit d0d6aa1 (ff_hot,
+The bench takes A as 847 mV, the least swing of the lock rows in the sign-off run on commit 2e43958 (ff_hot,
 5.0 GHz), so the floor is the highest over the corners. From ``signoff sim signoff/khor.toml outnoise --corner
-tt,ss_cold,ff_hot -j 3`` on the extracted core:
+tt,ss_cold,ff_hot -j 3`` on the extracted core of 3d08431:
 
 .. list-table::
    :header-rows: 1
@@ -375,17 +377,17 @@ tt,ss_cold,ff_hot -j 3`` on the extracted core:
      - ss_cold
      - ff_hot
    * - Output noise density at 2.4 GHz (nV/sqrt(Hz))
-     - 9.73
-     - 9.60
-     - 8.70
+     - 9.82
+     - 9.69
+     - 8.78
    * - Highest density from 2.25 to 2.5 GHz (nV/sqrt(Hz))
-     - 9.74
-     - 9.68
-     - 8.71
-   * - Far-out floor against 897 mV (dBc/Hz)
-     - -159.3
-     - -159.3
-     - -160.3
+     - 9.85
+     - 9.78
+     - 8.79
+   * - Far-out floor against 847 mV (dBc/Hz)
+     - -158.7
+     - -158.8
+     - -159.7
 
 On the design of commit 44ee9be the output density at tt changed by less than 7% from 1.5 to 3 GHz, while
 the passive tank's own noise across coil 2 peaked near 2.4 GHz at only 1.7 nV/sqrt(Hz) (design-time .noise
@@ -404,11 +406,14 @@ takes over. No run here checks the 6 dB.
 Limits not met
 --------------
 
-Every binding row and both stretch figures are met (README, Results). Two items remain open:
+Every binding row is met, and of the stretch figures lock_range, model_sensitivity and release_drift_aim are
+met (README, Results). Three items remain open:
 
+- The model's agreement. Its 0 dBm lock edges lie 2.04% from the transistors' at tt, inside the 3% row but not
+  under the 1.5% aim (khor_model note).
 - Band code at ss_cold. With the coil capacitance at the kit's cap high, the top code, 00, gives 2 f0 of
-  4.548 GHz at ss_cold, 3.2% under the 4.70 GHz target, and no code is left above it. Every lock row still
-  holds there, and the lock edges at 0 dBm are 4.031 and 5.679 GHz (doc/runs/edges.rst).
+  4.515 GHz at ss_cold, 3.9% under the 4.70 GHz target, and no code is left above it. Every lock row still
+  holds there, and the lock edges at 0 dBm are 3.995 and 5.611 GHz (doc/runs/edges.rst).
 - Antenna rules. signoff runs no antenna check on the drawn core. Magic's antennacheck, run by hand on the
   flattened core outside CI, printed no violation, but it is not part of CI and no planted case has shown that
   it would report one, so the rules count as unchecked.
