@@ -129,6 +129,17 @@ ikick2 xdut.c2n xdut.c2p pulse(0 1m 0.2n 20p 20p 200p 1)
 }
 }
 
+# Rising crossings in the last WINDOW_NS of a record that runs RUN_NS
+proc ::khor::bench::late_edges {time values run_ns window_ns} {
+    set edges {}
+    foreach edge [khor::lock::crossings $time $values 0.05] {
+        if {$edge > ($run_ns - $window_ns) * 1e-9} {
+            lappend edges $edge
+        }
+    }
+    return $edges
+}
+
 # Free-running core at each band code with out_en high and the LO off.
 # Returns the code whose 2 f0 lies nearest the target, and code -> 2 f0 in GHz.
 proc ::khor::bench::trim {} {
@@ -148,13 +159,7 @@ proc ::khor::bench::trim {} {
     set best {}
     foreach code {0 1 2 3} {
         set record [khor::lock::read_wave [file join $folder trim$code.txt] {out}]
-        set time [dict get $record time]
-        set edges {}
-        foreach edge [khor::lock::crossings $time [dict get $record out] 0.05] {
-            if {$edge > ($trim_ns - $trim_window_ns) * 1e-9} {
-                lappend edges $edge
-            }
-        }
+        set edges [late_edges [dict get $record time] [dict get $record out] $trim_ns $trim_window_ns]
         if {[llength $edges] < 5} {
             puts "trim: code $code gives no steady oscillation ([llength $edges] edges in the last $trim_window_ns ns)"
             continue

@@ -485,12 +485,7 @@ wrdata model_swing.txt v(xdut.c1p)-v(xdut.c1n) v(xdut.c2p)-v(xdut.c2n)"
         [expr {$code & 1}] [expr {$code >> 1}] $control [::khor::bench::settled]]
     set record [khor::lock::read_wave [file join [::khor::bench::setting SIGNOFF_DIR] model_swing.txt] {one two}]
     set time [dict get $record time]
-    set edges {}
-    foreach edge [khor::lock::crossings $time [dict get $record two] 0.05] {
-        if {$edge > ($free_ns - $free_window_ns) * 1e-9} {
-            lappend edges $edge
-        }
-    }
+    set edges [::khor::bench::late_edges $time [dict get $record two] $free_ns $free_window_ns]
     if {[llength $edges] < 5} {
         error "khor model: the core does not oscillate free at code $code"
     }
@@ -686,12 +681,7 @@ proc ::khor::model::free {parameters} {
     ::khor::bench::ngspice model_free [deck $parameters "model free-running" {rlop lo_p 0 50
 rlon lo_n 0 50} $control]
     set record [khor::lock::read_wave [file join [::khor::bench::setting SIGNOFF_DIR] model_free.txt] {out}]
-    set edges {}
-    foreach edge [khor::lock::crossings [dict get $record time] [dict get $record out] 0.05] {
-        if {$edge > ($free_ns - $free_window_ns) * 1e-9} {
-            lappend edges $edge
-        }
-    }
+    set edges [::khor::bench::late_edges [dict get $record time] [dict get $record out] $free_ns $free_window_ns]
     if {[llength $edges] < 5} {
         error "khor model: the model does not oscillate free"
     }
