@@ -151,6 +151,20 @@ proc bounds {cases what} {
     return $found
 }
 
+# corner, LO frequency and case of every point that CASES holds, in the order of the corners and frequencies
+proc in_order {cases} {
+    global corners frequencies
+    set found {}
+    foreach corner $corners {
+        foreach lo_ghz $frequencies {
+            if {[dict exists $cases $corner $lo_ghz]} {
+                lappend found $corner $lo_ghz [dict get $cases $corner $lo_ghz]
+            }
+        }
+    }
+    return $found
+}
+
 proc figure_of {case name {format %.2f}} {
     if {[dict get $case error] eq "" && [dict exists $case figures $name]} {
         return [format $format [dict get $case figures $name]]
@@ -210,20 +224,14 @@ set curve_table [record::table $header $lines]
 # steady state: like for like, model and settled transistors at the same LO frequency
 set lines {}
 set floor_hits {}
-foreach corner $corners {
-    foreach lo_ghz $frequencies {
-        if {![dict exists $settled $corner $lo_ghz]} {
-            continue
-        }
-        set case [dict get $settled $corner $lo_ghz]
-        set model_dbm [figure_of $case model_dbm]
-        if {$model_dbm eq ""} {
-            set model_dbm [expr {[dict get $case error] eq "" ? "no lock" : "no figures"}]
-        }
-        lappend lines [list $corner $lo_ghz $model_dbm \
-            [figure_of $case floor_dbm] [cell $case] [figure_of $case difference_db]]
-        lappend floor_hits "$corner $lo_ghz GHz" $case
+foreach {corner lo_ghz case} [in_order $settled] {
+    set model_dbm [figure_of $case model_dbm]
+    if {$model_dbm eq ""} {
+        set model_dbm [expr {[dict get $case error] eq "" ? "no lock" : "no figures"}]
     }
+    lappend lines [list $corner $lo_ghz $model_dbm \
+        [figure_of $case floor_dbm] [cell $case] [figure_of $case difference_db]]
+    lappend floor_hits "$corner $lo_ghz GHz" $case
 }
 set settled_table [record::table {Corner "LO (GHz)" "model (dBm)" "search floor (dBm)" \
     "transistors, settled (dBm)" "transistors less model (dB)"} $lines]
@@ -274,25 +282,19 @@ set doubled_table [record::table [list Corner Kind "LO (GHz)" "$run_ns ns run (d
 # from en
 set lines {}
 set wake_hits {}
-foreach corner $corners {
-    foreach lo_ghz $frequencies {
-        if {![dict exists $wake $corner $lo_ghz]} {
-            continue
+foreach {corner lo_ghz case} [in_order $wake] {
+    set steady ""
+    set extra ""
+    if {[dict exists $settled $corner $lo_ghz]} {
+        set other [dict get $settled $corner $lo_ghz]
+        set steady [cell $other]
+        if {[string is double -strict $steady] && [string is double -strict [cell $case]]} {
+            set extra [format %.2f [expr {[cell $case] - $steady}]]
         }
-        set case [dict get $wake $corner $lo_ghz]
-        set steady ""
-        set extra ""
-        if {[dict exists $settled $corner $lo_ghz]} {
-            set other [dict get $settled $corner $lo_ghz]
-            set steady [cell $other]
-            if {[string is double -strict $steady] && [string is double -strict [cell $case]]} {
-                set extra [format %.2f [expr {[cell $case] - $steady}]]
-            }
-        }
-        lappend lines [list $corner $lo_ghz [figure_of $case floor_dbm] [cell $case] [figure_of $case lock_ns] \
-            $steady $extra]
-        lappend wake_hits "$corner $lo_ghz GHz" $case
     }
+    lappend lines [list $corner $lo_ghz [figure_of $case floor_dbm] [cell $case] [figure_of $case lock_ns] \
+        $steady $extra]
+    lappend wake_hits "$corner $lo_ghz GHz" $case
 }
 set wake_table [record::table {Corner "LO (GHz)" "search floor (dBm)" "from en (dBm)" \
     "lock after en at that power (ns)" "settled, for comparison (dBm)" "from en less settled (dB)"} $lines]
