@@ -50,9 +50,10 @@ been through the stock OpenROAD flow, and the datasheet is doc/datasheet.rst.
 The core was then widened and redrawn. A larger coil (8.2 nH, 5 turns) lets the fixed tank capacitance
 shrink, and the lock range follows 1 / C at a fixed 2 f0. The core tail fell from 4 to 3 mA and the output
 tail from 2 to 1.6 mA. Three attempts, one lever each, are recorded in doc/runs/lockrange.rst (`make
-lockrange`), and the design carries their combination. The lock range at 0 dBm is now 29.7% at tt and at
+lockrange`), and the design carries their combination. The lock range at 0 dBm was then 29.7% at tt and at
 least 24.8% at every corner, with at least 4.8% of margin beyond each band end, and the active current at tt
-fell from 10.31 to 9.00 mA (the plan aimed at 8 mA). Every DC path of the drawn core is sized to the kit's
+fell from 10.31 to 9.00 mA (the plan aimed at 8 mA). The settled release below took the range to 28.2% at tt
+and at least 23.2% at every corner, with the same least margin. Every DC path of the drawn core is sized to the kit's
 electromigration limits, which a row of the project's own checks on the layout as drawn.
 
 The core now also starts at its settled frequency. Before, the injection device stayed off for about 20 ns
