@@ -171,56 +171,61 @@ Both transistor figures are bisected to about 1 dB, the model's to about 0.25 dB
      - From en, extracted core (dBm)
    * - tt
      - 4.5
-     - -21.66
-     - to be refreshed
-     - to be refreshed
+     - -39.94
+     - -21.54
+     - -21.88
    * - tt
      - 4.8
-     - -22.42
-     - -21.32
-     - -21.25
+     - -16.71
+     - -17.74
+     - -17.50
    * - tt
      - 5.0
-     - -15.19
-     - to be refreshed
-     - to be refreshed
+     - -12.27
+     - -11.99
+     - -11.88
    * - ss_cold
      - 4.5
-     - to be refreshed
-     - to be refreshed
-     - to be refreshed
+     - -32.45
+     - -38.45 or less
+     - -40.00 or less
    * - ss_cold
      - 4.8
-     - to be refreshed
-     - to be refreshed
-     - to be refreshed
+     - -18.74
+     - -18.55
+     - -18.75
    * - ss_cold
      - 5.0
-     - to be refreshed
-     - to be refreshed
-     - to be refreshed
+     - -15.06
+     - -13.82
+     - -13.75
    * - ff_hot
      - 4.5
-     - to be refreshed
-     - to be refreshed
-     - to be refreshed
+     - -20.64
+     - -14.15
+     - -13.75
    * - ff_hot
      - 4.8
-     - to be refreshed
-     - to be refreshed
-     - to be refreshed
+     - -14.55
+     - -16.05
+     - -16.25
    * - ff_hot
      - 5.0
-     - to be refreshed
-     - to be refreshed
-     - to be refreshed
+     - -9.22
+     - -8.56
+     - -8.75
 
-The figures come from the run of ``make sensitivity`` narrowed to tt and 4.8 GHz
-(``tclsh runs/sensitivity.tcl -j 2 --corners tt --lo 4.8``) on commit 2dbe565, which also gave the model's
-whole curve at tt. At 4.8 GHz the settled transistors need 1.1 dB more than the model, and -22.2 dBm still did
-not lock when the run was doubled to 600 ns. On that commit the injection device is still off for about 20 ns
-after core_en, so the from-en figures will move once it is on from core_en. The cells marked "to be refreshed"
-have no figure yet and take theirs from the full record.
+The figures come from ``make sensitivity`` (``tclsh runs/sensitivity.tcl -j 8``) on commit 2e43958. With the core
+settled at release, the two transistor figures agree to within 0.4 dB at every point, so a divider woken with
+the LO on locks at about the power that holds it. -10 dBm locks every point but one, 5.0 GHz at ff_hot, which
+needs -8.6 dBm settled and -8.8 dBm from en. On the wider-lock design before the settled release that point read
+-11.3 dBm (90 ns from power-down); RI1 and RI2 at 1.1 kOhm now load coil 1 a little more, and the 0 dBm upper
+edge at ff_hot fell from 5.498 to 5.407 GHz. At ss_cold, 4.5 GHz lies 0.3% from the trimmed free-running
+2 f0 of 4.515 GHz, and both searches locked at their floors, so the record gives only a bound there. The model
+sits within 1.5 dB of the settled transistors at 4.8 and 5.0 GHz, but 6 to 18 dB lower at 4.5 GHz at tt and
+ff_hot, because its free-running 2 f0 lies 1.5 to 1.8% under the transistors' and so nearer 4.5 GHz (khor_model
+note). Doubling the run at each corner's lowest point moved no transistor point and the model's by at most
+0.13 dB.
 
 Electrical characteristics
 --------------------------

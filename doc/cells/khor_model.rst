@@ -393,9 +393,13 @@ Sensitivity curve
 -----------------
 
 ``make sensitivity`` (runs/sensitivity.tcl, recorded in doc/runs/sensitivity.rst) fits the model at tt,
-ss_cold and ff_hot and bisects the least LO power that locks it at each 100 MHz step from 4.0 to 5.6 GHz, with
-transistor points beside it. The record was made with the model before this change and has not been rerun.
-With this change the model needs -19.61 dBm at 4.8 GHz at tt, against -22.42 dBm before.
+ss_cold and ff_hot and bisects the least LO power that holds it in steady state at each 100 MHz step from 4.0 to
+5.6 GHz, on 300 ns runs from a kicked tank. Beside it are transistor points from the same kind of start, a
+settled khor_analog, and the least power that locks the whole circuit from en within 60 ns. On commit 2e43958
+the model lies within 1.5 dB of the settled transistors at 4.8 and 5.0 GHz at every corner (-16.71 against
+-17.74 dBm at tt and 4.8 GHz). At 4.5 GHz it lies 6.5 dB under them at ff_hot and 18.4 dB under them at tt,
+because its free-running 2 f0 sits 1.5 to 1.8% under the transistors' (Open items), which puts 4.5 GHz near the
+bottom of its notch, where the least power falls steeply.
 
 Note that the model's input stage limits the gate swing to vlim (0.46 V at tt), so power above 0 dBm adds
 little injection.

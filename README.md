@@ -148,7 +148,7 @@ edges and model benches are the longest, and 10.4 for its faults, where the two 
 corner are the longest.
 
 Outside CI, on the extracted core (doc/runs). Every run below except `make lockrange` ran on the present circuit, which
-has not changed since commit 133bb78:
+has not changed since commit 133bb78 (`make sensitivity` on 2e43958):
 
 | Run | Result |
 |---|---|
@@ -158,7 +158,7 @@ has not changed since commit 133bb78:
 | `make mismatch` | lock at 4.8 GHz, -10 dBm, tt: every one of 20 mismatch samples locked, 25.45 to 25.67 ns after en |
 | `make demo` | whole circuit at tt, 4.8 GHz at 0 dBm: locked 25.7 ns after en, ready 65.3 ns after en, swing 955 mV; doc/wakeup.png from `make wakeup-picture` |
 | `signoff sim signoff/khor.toml outnoise --corner tt,ss_cold,ff_hot -j 3` | output noise density at 2.4 GHz from .noise, core tail off: 9.82 nV/sqrt(Hz) at tt, 8.78 to 9.82 over the corners, a far-out floor near -159 dBc/Hz against 847 mV (an estimate, doc/datasheet.rst) |
-| `make sensitivity` | SENSITIVITY |
+| `make sensitivity` | least LO power to lock, in steady state (model curve and transistor points from a settled start) and from en within 60 ns (transistors): tt -21.5, -17.7, -12.0 dBm settled and -21.9, -17.5, -11.9 dBm from en at 4.5, 4.8 and 5.0 GHz; ss_cold at most -38.5 (at the search floor), -18.6, -13.8 and at most -40, -18.8, -13.8; ff_hot -14.2, -16.1, -8.6 and -13.8, -16.3, -8.8. So -10 dBm locks every point but 5.0 GHz at ff_hot. The model lies within 1.5 dB of the settled points at 4.8 and 5.0 GHz but 6 to 18 dB under them at 4.5 GHz (doc/runs/sensitivity.rst, doc/sensitivity.png) |
 
 The lock measurement (tcl/khor_lock) judges each record: the output period must be twice the LO's, the phase
 must stay within 10 degrees of its final value from the lock time to the end, over at least 100 output cycles,
