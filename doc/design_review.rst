@@ -329,8 +329,9 @@ concrete case, and the plan carries its fix. No limit was eased for any of them.
      - Two named figures: the least power in steady state (the model's curve, with transistor points from a
        settled start and a run length shown sufficient by doubling it) and the least power from en within the
        wake-up limit (transistor points of the whole circuit).
-     - ``make sensitivity`` (doc/runs/sensitivity.rst, doc/sensitivity.png) and the datasheet's sensitivity
-       section.
+     - ``make sensitivity`` on 2e43958 (doc/runs/sensitivity.rst, doc/sensitivity.png) and the datasheet's
+       sensitivity section. The two figures now agree within 0.4 dB at every point. At ss_cold and 4.5 GHz,
+       0.3% from the trimmed 2 f0, both searches still stopped at their floors, which signoff/pending lists.
    * - X2
      - major
      - After core_en the free-running 2 f0 started about 13% high and settled within 0.5% only 40 to 50 ns later,
