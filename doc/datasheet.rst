@@ -305,10 +305,12 @@ ready
 ~~~~~
 
 ready is a fixed count of 11 clock cycles after the synchronised en. It is not a lock detector, since nothing
-watches the output. It is timed to come after lock whenever the LO is inside its frequency and power range,
-which the wake_ready row checks at every corner across the band at 0 dBm. With no LO, or an LO outside its
-range, ready still rises on time while the core free-runs near 2.4 GHz, so a system that must know that the
-divider is locked has to check the divided frequency itself.
+watches the output. It is timed to come after lock wherever the divider locks: across the band at 0 dBm, and
+at 4.8 GHz at -10 dBm, at every corner, which the wake_ready and wake_ready_sens rows check. At ff_hot, 5.0 GHz
+needs -8.8 dBm from en (the least LO power under Operating conditions), and at -10 dBm the divider does not lock
+there while ready still rises. With no LO, or an LO outside its range, ready still rises on time while the core
+free-runs near 2.4 GHz, so a system that must know that the divider is locked has to check the divided
+frequency itself.
 
 Band code
 ~~~~~~~~~

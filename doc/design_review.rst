@@ -159,8 +159,10 @@ concrete case, and the plan carries its fix. No limit was eased for any of them.
      - minor
      - With the LO absent, ready still rises 62.9 ns after en while the core free-runs at 2.40 GHz, yet the
        port table said that ready means the output is locked.
-     - ready is documented as a fixed count of 11 clock cycles after the synchronised en, timed to follow
-       lock whenever the LO is inside its frequency and power range, and not a lock detector.
+     - ready is documented as a fixed count of 11 clock cycles after the synchronised en, not a lock
+       detector, timed to follow lock wherever the divider locks: across the band at 0 dBm, and at 4.8 GHz at
+       -10 dBm, at every corner. At ff_hot, 5.0 GHz needs -8.8 dBm from en, and at -10 dBm the divider does
+       not lock there while ready still rises.
      - The port table in README.md, the khor_seq note and the datasheet (doc/datasheet.rst, section
        ready).
    * - T6

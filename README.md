@@ -79,13 +79,13 @@ none of our own stands in for yet (doc/datasheet.rst).
 |---|---|---|---|
 | avdd, avss | supply | 1.71 to 1.89 V | analog supply and ground |
 | dvdd, dvss | supply | 1.71 to 1.89 V | sequencer supply and ground |
-| lo_p, lo_n | in | 100 Ω differential, any DC level from 0 V to avdd | LO, 4.5 to 5.0 GHz, -10 to 0 dBm available |
+| lo_p, lo_n | in | 100 Ω differential, any DC level from 0 V to avdd | LO, 4.5 to 5.0 GHz, -10 to 0 dBm available (5.0 GHz at ff_hot needs -8.8 dBm, see the datasheet) |
 | out_p, out_n | out | CML, common mode 1.2 to 1.5 V | half-rate clock into the next CML latch |
 | en | in | CMOS, asynchronous | enable, active high; low is power-down. Hold en low until avdd and dvdd are valid, since there is no power-on reset, and for at least 5 ns at a time |
 | clk | in | CMOS, 200 MHz | sequencing clock; may stop while en is low |
 | band[1:0] | in | CMOS, static | tank band code; 00 is the highest frequency, 01 the default |
 | iref | in | 50 µA into the pin | bias reference |
-| ready | out | CMOS | a fixed count of 11 clock cycles after the synchronised en, not a lock detector. It is timed to follow lock whenever the LO is inside its frequency and power range, and it still rises with no LO while the core free-runs |
+| ready | out | CMOS | a fixed count of 11 clock cycles after the synchronised en, not a lock detector. It is timed to follow lock wherever the divider locks: across the band at 0 dBm, and at 4.8 GHz at -10 dBm, at every corner. At ff_hot, 5.0 GHz needs -8.8 dBm from en, and at -10 dBm the divider does not lock there while ready still rises. ready also rises with no LO while the core free-runs |
 
 The LO pins carry no DC current. The termination's centre tap goes to avss through a MIM and the input pair is
 AC-coupled, so a ground-referenced source can drive them directly.
