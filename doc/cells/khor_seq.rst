@@ -41,10 +41,11 @@ ready is a fixed count, not a lock detector. Nothing in the sequencer watches th
 cycle 11 whether or not the core has locked. The count is chosen so that ready follows lock wherever the
 divider locks: across the band at 0 dBm, and at 4.8 GHz at -10 dBm, at every corner. At ff_hot, 5.0 GHz needs
 -8.8 dBm from en, and at -10 dBm the divider does not lock there while ready still rises. With the LO absent
-the core free-runs and ready still rises on time. In the whole-circuit run of ``make demo`` (tt, 4.8 GHz at 0 dBm, the core
-extracted from its layout, the chain below) ready rose 62.86 ns after en and the output locked 25.55 ns after
-en. With the counter that the chain replaced, and the core extracted finger by finger, ``make demo`` gave
-62.86 and 25.13 ns, and ``signoff sim signoff/khor.toml divide --corner tt`` gave the same times with either.
+the core free-runs and ready still rises on time. In the whole-circuit run of ``make demo`` (tt, 4.8 GHz at
+0 dBm, the core extracted from its layout, the chain below) ready rose 62.86 ns after en and the output locked
+25.55 ns after en. With the counter that the chain replaced, and the core extracted finger by finger,
+``make demo`` gave 62.86 and 25.13 ns, and ``signoff sim signoff/khor.toml divide --corner tt`` gave the same
+times with either.
 
 Stage k of the chain rises at cycle k - 1, so bias_en is stage 1, core_en stage 2, out_en stage 4 and ready
 stage 12, while fast_charge is set by stage 0 and cleared by stage 2. Once the chain is full the outputs hold
